@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+BUILD ?= $(CURDIR)/build
+CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL
+CONFIG := signoff/sitesync.toml
+STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
+
+.PHONY: all layout kit site lef sizing sizing-check own-tests signoff test clean
+
+all: layout lef
+
+kit:
+	@test -r $(MAGICRC) || { echo "kit $(PDK): no Magic set-up at $(MAGICRC)"; exit 1; }
+
+layout: kit $(CELLS:%=$(BUILD)/gds/%.gds) site
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/procs.tcl layout/run.tcl tech/rules.tcl
+	@mkdir -p $(BUILD)/layout/$*
+	@cd $(BUILD)/layout/$* && SITESYNC_BUILD=$(BUILD) SITESYNC_CELL=$* \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/run.tcl \
+		</dev/null >magic.log 2>&1 || { grep -h "^error" magic.log; exit 1; }
+	@echo "layout $*: $@"
+
+site: $(BUILD)/lef/unitsync.lef
+
+$(BUILD)/lef/unitsync.lef: tech/site.tcl tech/rules.tcl
+	@mkdir -p $(dir $@)
+	tclsh tech/site.tcl $@
+
+# committed LEF views, which signoff's rebuilt check compares with build/lef
+lef: layout
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/unitsync.lef lef/
+
+sizing:
+	@$(STAGE) tclsh benches/sizing.tcl $(BUILD)/sizing
+
+sizing-check: sizing
+	diff -u doc/sizing_table.rst $(BUILD)/sizing/sizing_table.rst
+
+own-tests:
+	@$(STAGE) tclsh tests/run.tcl
+
+signoff: layout
+	@$(STAGE) signoff run $(CONFIG) | tee $(BUILD)/signoff.txt
+	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
+	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
+
+test: layout own-tests signoff
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,3 @@
+.SUBCKT SI_TAP VGND VPWR
+*.PININFO VGND:B VPWR:B
+.ENDS SI_TAP

@@ -1,0 +1,84 @@
+source [file join [file dirname [file normalize [info script]]] procs.tcl]
+
+begin_cell SI_BUF_X2
+
+# The output stage's pFET width is split into an even number of fingers
+# that fit the pFET band, and its gates are joined by a poly bar.
+set ratio [rule clock_ratio]
+set wn [rule nfet_min_width]
+set band [expr {[rule pdiff_top_max] - [rule pdiff_bottom]}]
+set wp_total [expr {$ratio * 2 * $wn}]
+set fingers [expr {int(ceil($wp_total / $band - 1e-9))}]
+set fingers [expr {max(2, $fingers + $fingers % 2)}]
+set pitch [expr {[rule contact_size] + 2 * [rule contact_gate_spacing] + [rule gate_length]}]
+set sites [expr {int(ceil((1.49 + $fingers * $pitch + 0.125 + [rule diff_edge_margin]) / [rule site_width]))}]
+
+cell_sites $sites
+draw_rails
+draw_wells
+
+set ptop [rule pdiff_top_max]
+set nbottom [rule ndiff_bottom]
+set half [expr {[rule contact_size] / 2.0}]
+set half_gate [expr {[rule gate_length] / 2.0}]
+set input_track 1.19
+set bar_track 1.87
+set output_track 1.53
+
+# input stage
+set wp1 [pfet_width $ratio $wn]
+lassign [device_strip nfet 0.475 1 $nbottom $wn] ncolumns ngates nspan
+lassign [device_strip pfethvt 0.475 1 [expr {$ptop - $wp1}] $wp1] pcolumns pgates pspan
+set gate [lindex $ngates 0]
+wire poly [expr {$gate - $half_gate}] [expr {$nbottom + $wn}] [expr {$gate + $half_gate}] [expr {$ptop - $wp1}]
+set source [lindex $ncolumns 0]
+wire locali [expr {$source - $half}] 0 [expr {$source + $half}] [lindex $nspan 1]
+wire locali [expr {$source - $half}] [lindex $pspan 0] [expr {$source + $half}] [rule row_height]
+gate_contact $gate $input_track
+
+# inner node to the output stage's poly bar
+set drain [lindex $ncolumns 1]
+set inner_x 1.15
+wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$inner_x + $half}] [lindex $nspan 1]
+wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$inner_x + $half}] [lindex $pspan 1]
+wire locali [expr {$inner_x - $half}] [lindex $nspan 0] [expr {$inner_x + $half}] [lindex $pspan 1]
+gate_contact $inner_x $bar_track horizontal
+
+# output stage
+set wp2 [pfet_width [expr {$ratio * 2 / $fingers}] $wn]
+lassign [device_strip nfet 1.49 2 $nbottom $wn] ncolumns2 ngates2 nspan2
+lassign [device_strip pfethvt 1.49 $fingers [expr {$ptop - $wp2}] $wp2] pcolumns2 pgates2 pspan2
+set bar_half [expr {[rule gate_length] / 2.0 + 0.01}]
+wire poly [expr {$inner_x - $half}] [expr {$bar_track - $bar_half}] \
+    [expr {[lindex $pgates2 end] + $half_gate}] [expr {$bar_track + $bar_half}]
+foreach x $pgates2 {
+    wire poly [expr {$x - $half_gate}] $bar_track [expr {$x + $half_gate}] [expr {$ptop - $wp2}]
+}
+foreach x $ngates2 {
+    wire poly [expr {$x - $half_gate}] [expr {$nbottom + $wn}] [expr {$x + $half_gate}] $bar_track
+}
+
+# output stage sources and drains
+foreach x [list [lindex $ncolumns2 0] [lindex $ncolumns2 2]] {
+    wire locali [expr {$x - $half}] 0 [expr {$x + $half}] [lindex $nspan2 1]
+}
+set index 0
+foreach x $pcolumns2 {
+    if {$index % 2 == 0} {
+        wire locali [expr {$x - $half}] [lindex $pspan2 0] [expr {$x + $half}] [rule row_height]
+    } else {
+        wire locali [expr {$x - $half}] [expr {$output_track - $half}] [expr {$x + $half}] [lindex $pspan2 1]
+    }
+    incr index
+}
+set output [lindex $ncolumns2 1]
+wire locali [expr {$output - $half}] [lindex $nspan2 0] [expr {$output + $half}] [expr {$output_track + $half}]
+wire locali [expr {$output - $half}] [expr {$output_track - $half}] \
+    [expr {[lindex $pcolumns2 end-1] + $half}] [expr {$output_track + $half}]
+
+pin A [lindex $ngates 0] $input_track input
+pin X 2.07 $output_track output
+
+rail_labels
+body_labels
+finish_cell
