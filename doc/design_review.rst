@@ -87,10 +87,12 @@ Findings of the plan's review
      - wrong figure
      - Sweep to 12, report a figure not reached as such, and state the corner
        that sets each chosen ratio.
-     - The sizing study's table in the sizing document, regenerated and
-       compared by the ``sizing`` stage of ``.ci/run``, and the picker tests
-       with a figure just past the end of the sweep in
-       ``tests/test_sizing.tcl``.
+     - The sizing study's table in the sizing document, whose figures a
+       ``make sizing-check`` run regenerates and compares, and the picker
+       tests ``sizing-minimum-3``, ``sizing-crossing-3`` to
+       ``sizing-crossing-5`` and ``sizing-clock-3`` in
+       ``tests/test_sizing.tcl``, each with a figure just past an end of the
+       sweep. CI runs the picker tests but not the sweep.
    * - 10
      - About 80 transients per metastability run put the bench at 150
        core-minutes, against 120 for everything.

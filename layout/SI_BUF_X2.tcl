@@ -22,8 +22,8 @@ set nbottom [rule ndiff_bottom]
 set half [expr {[rule contact_size] / 2.0}]
 set half_gate [expr {[rule gate_length] / 2.0}]
 set input_track 1.19
-set bar_track 1.87
-set output_track 1.53
+set bar_track 1.53
+set output_track 1.87
 
 # input stage
 set wp1 [pfet_width $ratio $wn]
@@ -42,14 +42,18 @@ set inner_x 1.15
 wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$inner_x + $half}] [lindex $nspan 1]
 wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$inner_x + $half}] [lindex $pspan 1]
 wire locali [expr {$inner_x - $half}] [lindex $nspan 0] [expr {$inner_x + $half}] [lindex $pspan 1]
-gate_contact $inner_x $bar_track horizontal
+
+# The bar's contact sits half a contact right of the inner node's strap, so
+# that its poly keeps clear of the input contact's corner.
+set bar_contact [expr {$inner_x + $half}]
+gate_contact $bar_contact $bar_track
 
 # output stage
 set wp2 [pfet_width [expr {$ratio * 2 / $fingers}] $wn]
 lassign [device_strip nfet 1.49 2 $nbottom $wn] ncolumns2 ngates2 nspan2
 lassign [device_strip pfethvt 1.49 $fingers [expr {$ptop - $wp2}] $wp2] pcolumns2 pgates2 pspan2
 set bar_half [expr {[rule gate_length] / 2.0 + 0.01}]
-wire poly [expr {$inner_x - $half}] [expr {$bar_track - $bar_half}] \
+wire poly $bar_contact [expr {$bar_track - $bar_half}] \
     [expr {[lindex $pgates2 end] + $half_gate}] [expr {$bar_track + $bar_half}]
 foreach x $pgates2 {
     wire poly [expr {$x - $half_gate}] $bar_track [expr {$x + $half_gate}] [expr {$ptop - $wp2}]

@@ -199,8 +199,8 @@ proc contact_column {type x y1 y2 {end_enclosure ""}} {
     set pitch [expr {$size + [rule contact_spacing]}]
     set count [contact_count [expr {$y2 - $y1}] $end_enclosure]
     set stack [expr {$count * $size + ($count - 1) * [rule contact_spacing]}]
-    set start [expr {($y1 + $y2 - $stack) / 2.0}]
-    set start [expr {[units $start] * [rule manufacturing_grid]}]
+    set grid [rule manufacturing_grid]
+    set start [expr {floor(($y1 + $y2 - $stack) / 2.0 / $grid + 1e-6) * $grid}]
     for {set i 0} {$i < $count} {incr i} {
         set y [expr {$start + $i * $pitch}]
         paint_rect $type [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $size}]

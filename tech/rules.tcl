@@ -35,8 +35,8 @@ namespace eval ::sitesync {
         special_nfet_min_width     0.36 \
         pfet_min_width             0.42 \
         loop_min_width             0.42 \
-        data_ratio                 2.0 \
-        clock_ratio                3.0 \
+        data_ratio                 1.9 \
+        clock_ratio                3.7 \
         \
         ndiff_bottom               0.40 \
         ndiff_top_max              1.56 \

@@ -1,0 +1,13 @@
+sitesync reference manual
+=========================
+
+sitesync is a SKY130 standard-cell library on its own 12-track row for the
+crossings between slow always-on domains and fast core domains.
+
+.. toctree::
+   :maxdepth: 1
+
+   template
+   cells
+   sizing
+   design_review
