@@ -1,5 +1,7 @@
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder of the process kits)
+endif
 PDK ?= sky130A
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

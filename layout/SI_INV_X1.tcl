@@ -18,20 +18,22 @@ wire poly [expr {$gate - $half_gate}] [expr {[rule ndiff_bottom] + $wn}] \
 # sources to rails
 set half [expr {[rule contact_size] / 2.0}]
 set source [lindex $ncolumns 0]
-wire locali [expr {$source - $half}] 0 [expr {$source + $half}] [expr {[rule ndiff_bottom] + 0.3}]
-wire locali [expr {$source - $half}] [expr {$ptop - 0.3}] [expr {$source + $half}] [rule row_height]
+wire locali [expr {$source - $half}] 0 [expr {$source + $half}] [lindex $nspan 1]
+wire locali [expr {$source - $half}] [lindex $pspan 0] [expr {$source + $half}] [rule row_height]
 
 # output
 set drain [lindex $ncolumns 1]
-set out_x 1.15
-wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$out_x + $half}] [lindex $nspan 1]
-wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$out_x + $half}] [lindex $pspan 1]
-wire locali [expr {$out_x - $half}] [lindex $nspan 0] [expr {$out_x + $half}] [lindex $pspan 1]
+set output_x 1.15
+wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$output_x + $half}] [lindex $nspan 1]
+wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$output_x + $half}] [lindex $pspan 1]
+wire locali [expr {$output_x - $half}] [lindex $nspan 0] [expr {$output_x + $half}] [lindex $pspan 1]
 
-# input
-gate_contact $gate 1.53
-pin A $gate 1.53 input
-pin Y $out_x 1.87 output
+# pins
+set input_track 1.53
+set output_track 1.87
+gate_contact $gate $input_track
+pin A $gate $input_track input
+pin Y $output_x $output_track output
 
 rail_labels
 body_labels

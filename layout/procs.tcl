@@ -151,14 +151,18 @@ proc draw_wells {{kind logic}} {
 
 proc body_labels {} {
     set x [rule pin_x_offset]
+    set half [expr {[rule contact_size] / 2.0}]
     set top [rule row_height]
-    paint_rect pwell [expr {$x - 0.085}] 0.30 [expr {$x + 0.085}] 0.47
-    box_um [expr {$x - 0.085}] 0.30 [expr {$x + 0.085}] 0.47
+    set inset 0.30
+    set low [list [expr {$x - $half}] $inset [expr {$x + $half}] [expr {$inset + 2 * $half}]]
+    set high [list [expr {$x - $half}] [expr {$top - $inset - 2 * $half}] [expr {$x + $half}] [expr {$top - $inset}]]
+    paint_rect pwell {*}$low
+    box_um {*}$low
     label VNB FreeSans 0.1um 0 0 0 c pwell
     port make
     port VNB class bidirectional
     port VNB use ground
-    box_um [expr {$x - 0.085}] [expr {$top - 0.47}] [expr {$x + 0.085}] [expr {$top - 0.30}]
+    box_um {*}$high
     label VPB FreeSans 0.1um 0 0 0 c nwell
     port make
     port VPB class bidirectional

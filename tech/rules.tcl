@@ -16,6 +16,8 @@ namespace eval ::sitesync {
         nwell_bottom               1.90 \
         nwell_overhang             0.19 \
         implant_edge               1.90 \
+        nwell_tap_enclosure        0.18 \
+        implant_diff_enclosure     0.13 \
         hvtp_bottom                1.90 \
         hvtp_overhang              0.19 \
         hvtp_width                 0.38 \
