@@ -1,8 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-
-# A test named in tests/misses is a known miss. Its failure is printed but not
-# counted, and a listed test that passes fails the run.
+# A test named in the misses file is a known miss. Its failure is printed but
+# not counted, and a listed test that passes fails the run.
 proc read_misses {path} {
     set misses [dict create]
     if {![file exists $path]} {
@@ -15,7 +12,7 @@ proc read_misses {path} {
             continue
         }
         if {![regexp {^(\S+)\s+(.+)$} $line -> name reason]} {
-            error "tests/misses: no reason given for '$line'"
+            error "[file tail $path]: no reason given for '$line'"
         }
         dict set misses $name $reason
     }
@@ -23,65 +20,80 @@ proc read_misses {path} {
     return $misses
 }
 
-set misses [read_misses [file join $here misses]]
-set pattern [expr {[llength $argv] ? [lindex $argv 0] : "test_*.tcl"}]
-set files [lsort [glob -nocomplain -directory $here $pattern]]
-if {![llength $files]} {
-    puts stderr "no test files match $pattern"
-    exit 1
-}
+# Runs each file in its own tclsh and returns the passed, failed and missed
+# counts. Every file's output and a line for each miss or fault go to the
+# command prefix report.
+proc run_files {files misses {whole_list 1} {report puts}} {
+    set passed 0
+    set failed 0
+    set missed 0
+    set seen {}
+    foreach file $files {
+        set name [file tail $file]
+        set status [catch {exec [info nameofexecutable] $file -verbose e 2>@1} output]
+        {*}$report $output
 
-set passed 0
-set failed 0
-set missed 0
-set seen_misses {}
-
-foreach file $files {
-    set name [file tail $file]
-    set status [catch {exec [info nameofexecutable] $file -verbose e 2>@1} output]
-    puts $output
-
-    # each file ends with tcltest's own count line
-    if {![regexp -line "^\\S+:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" \
-              $output -> total file_passed skipped file_failed]} {
-        puts "FAIL $name: no tcltest count line (exit status $status)"
-        incr failed
-        continue
-    }
-    if {$skipped > 0} {
-        puts "FAIL $name: $skipped tests skipped, and no test may be skipped"
-        incr failed $skipped
-    }
-    set failures [regexp -all -inline -line {^==== (\S+) FAILED} $output]
-    set known 0
-    foreach {whole test} $failures {
-        if {[dict exists $misses $test]} {
-            puts "MISS $test: [dict get $misses $test]"
-            lappend seen_misses $test
-            incr known
+        # tcltest's count line, the last one where a file prints others
+        set counts [regexp -all -inline -line \
+            "^\\S+:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" $output]
+        if {![llength $counts]} {
+            {*}$report "FAIL $name: no tcltest count line (exit status $status)"
+            incr failed
+            continue
         }
-    }
-    incr passed $file_passed
-    incr missed $known
-    incr failed [expr {$file_failed - $known}]
-    if {$file_failed == 0 && $status != 0} {
-        puts "FAIL $name: exit status $status with no failed test"
-        incr failed
-    }
-}
+        lassign [lrange $counts end-4 end] whole total file_passed skipped file_failed
+        if {$skipped > 0} {
+            {*}$report "FAIL $name: $skipped tests skipped, and no test may be skipped"
+            incr failed $skipped
+        }
 
-# a listed miss that no longer fails must leave the list
-if {$pattern eq "test_*.tcl"} {
-    foreach test [dict keys $misses] {
-        if {$test ni $seen_misses} {
-            puts "FAIL $test is listed in tests/misses but did not fail"
+        # known misses
+        set known 0
+        foreach {whole test} [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
+            if {[dict exists $misses $test]} {
+                {*}$report "MISS $test: [dict get $misses $test]"
+                lappend seen $test
+                incr known
+            }
+        }
+        incr passed $file_passed
+        incr missed $known
+        incr failed [expr {$file_failed - $known}]
+        if {$file_failed == 0 && $status != 0} {
+            {*}$report "FAIL $name: exit status $status with no failed test"
             incr failed
         }
     }
+
+    # stale misses
+    if {$whole_list} {
+        foreach test [dict keys $misses] {
+            if {$test ni $seen} {
+                {*}$report "FAIL $test is listed as a miss but did not fail"
+                incr failed
+            }
+        }
+    }
+    return [list $passed $failed $missed]
 }
 
-if {$missed} {
-    puts "$missed known misses listed in tests/misses"
+proc main {arguments} {
+    set here [file dirname [file normalize [info script]]]
+    set pattern [expr {[llength $arguments] ? [lindex $arguments 0] : "test_*.tcl"}]
+    set files [lsort [glob -nocomplain -directory $here $pattern]]
+    if {![llength $files]} {
+        puts "no test files match $pattern"
+        return 1
+    }
+    set misses [read_misses [file join $here misses]]
+    lassign [run_files $files $misses [expr {$pattern eq "test_*.tcl"}]] passed failed missed
+    if {$missed} {
+        puts "$missed known misses listed in tests/misses"
+    }
+    puts "$passed passed, $failed failed"
+    return [expr {$failed ? 1 : 0}]
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    exit [main $argv]
+}
