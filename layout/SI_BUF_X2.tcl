@@ -11,7 +11,9 @@ set wp_total [expr {$ratio * 2 * $wn}]
 set fingers [expr {int(ceil($wp_total / $band - 1e-9))}]
 set fingers [expr {max(2, $fingers + $fingers % 2)}]
 set pitch [expr {[rule contact_size] + 2 * [rule contact_gate_spacing] + [rule gate_length]}]
-set sites [expr {int(ceil((1.49 + $fingers * $pitch + 0.125 + [rule diff_edge_margin]) / [rule site_width]))}]
+set first_column 1.49
+set diff_end [expr {[rule contact_size] / 2.0 + [rule diff_contact_enclosure]}]
+set sites [expr {int(ceil(($first_column + $fingers * $pitch + $diff_end + [rule diff_edge_margin]) / [rule site_width]))}]
 
 cell_sites $sites
 draw_rails
@@ -26,22 +28,8 @@ set bar_track 1.53
 set output_track 1.87
 
 # input stage
-set wp1 [pfet_width $ratio $wn]
-lassign [device_strip nfet 0.475 1 $nbottom $wn] ncolumns ngates nspan
-lassign [device_strip pfethvt 0.475 1 [expr {$ptop - $wp1}] $wp1] pcolumns pgates pspan
-set gate [lindex $ngates 0]
-wire poly [expr {$gate - $half_gate}] [expr {$nbottom + $wn}] [expr {$gate + $half_gate}] [expr {$ptop - $wp1}]
-set source [lindex $ncolumns 0]
-wire locali [expr {$source - $half}] 0 [expr {$source + $half}] [lindex $nspan 1]
-wire locali [expr {$source - $half}] [lindex $pspan 0] [expr {$source + $half}] [rule row_height]
-gate_contact $gate $input_track
-
-# inner node to the output stage's poly bar
-set drain [lindex $ncolumns 1]
 set inner_x 1.15
-wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$inner_x + $half}] [lindex $nspan 1]
-wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$inner_x + $half}] [lindex $pspan 1]
-wire locali [expr {$inner_x - $half}] [lindex $nspan 0] [expr {$inner_x + $half}] [lindex $pspan 1]
+set gate [draw_inverter 0.475 $wn [pfet_width $ratio $wn] $inner_x $input_track]
 
 # The bar's contact sits half a contact right of the inner node's strap, so
 # that its poly keeps clear of the input contact's corner.
@@ -50,11 +38,10 @@ gate_contact $bar_contact $bar_track
 
 # output stage
 set wp2 [pfet_width [expr {$ratio * 2 / $fingers}] $wn]
-lassign [device_strip nfet 1.49 2 $nbottom $wn] ncolumns2 ngates2 nspan2
-lassign [device_strip pfethvt 1.49 $fingers [expr {$ptop - $wp2}] $wp2] pcolumns2 pgates2 pspan2
-set bar_half [expr {[rule gate_length] / 2.0 + 0.01}]
-wire poly $bar_contact [expr {$bar_track - $bar_half}] \
-    [expr {[lindex $pgates2 end] + $half_gate}] [expr {$bar_track + $bar_half}]
+lassign [device_strip nfet $first_column 2 $nbottom $wn] ncolumns2 ngates2 nspan2
+lassign [device_strip pfethvt $first_column $fingers [expr {$ptop - $wp2}] $wp2] pcolumns2 pgates2 pspan2
+wire poly $bar_contact [expr {$bar_track - $half}] \
+    [expr {[lindex $pgates2 end] + $half_gate}] [expr {$bar_track + $half}]
 foreach x $pgates2 {
     wire poly [expr {$x - $half_gate}] $bar_track [expr {$x + $half_gate}] [expr {$ptop - $wp2}]
 }
@@ -80,7 +67,7 @@ wire locali [expr {$output - $half}] [lindex $nspan2 0] [expr {$output + $half}]
 wire locali [expr {$output - $half}] [expr {$output_track - $half}] \
     [expr {[lindex $pcolumns2 end-1] + $half}] [expr {$output_track + $half}]
 
-pin A [lindex $ngates 0] $input_track input
+pin A $gate $input_track input
 pin X 2.07 $output_track output
 
 rail_labels

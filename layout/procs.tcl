@@ -267,21 +267,45 @@ proc device_strip {device x0 gates y1 width} {
     return [list $columns $centres $span]
 }
 
-# poly contact with its li1 pad, its wider poly enclosure along the gate
-# (vertical) or along a poly bar (horizontal)
-proc gate_contact {x y {along vertical}} {
+# poly contact on a gate with its li1 pad
+proc gate_contact {x y} {
     set half [expr {[rule contact_size] / 2.0}]
     set side [rule poly_contact_enclosure]
     set end [rule poly_contact_end_enclosure]
-    if {$along eq "horizontal"} {
-        lassign [list $end $side] side end
-    }
     paint_rect poly [expr {$x - $half - $side}] [expr {$y - $half - $end}] \
         [expr {$x + $half + $side}] [expr {$y + $half + $end}]
     paint_rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     set reach [rule li_contact_enclosure]
     paint_rect locali [expr {$x - $half}] [expr {$y - $half - $reach}] \
         [expr {$x + $half}] [expr {$y + $half + $reach}]
+}
+
+# A one-gate inverter whose sources are strapped to the rails and whose
+# drains meet in an li1 column at strap_x. Returns the x of its gate.
+proc draw_inverter {x0 wn wp strap_x input_track} {
+    set half [expr {[rule contact_size] / 2.0}]
+    set half_gate [expr {[rule gate_length] / 2.0}]
+    set nbottom [rule ndiff_bottom]
+    set ptop [rule pdiff_top_max]
+    lassign [device_strip nfet $x0 1 $nbottom $wn] ncolumns ngates nspan
+    lassign [device_strip pfethvt $x0 1 [expr {$ptop - $wp}] $wp] pcolumns pgates pspan
+    set gate [lindex $ngates 0]
+    wire poly [expr {$gate - $half_gate}] [expr {$nbottom + $wn}] \
+        [expr {$gate + $half_gate}] [expr {$ptop - $wp}]
+
+    # sources to rails
+    set source [lindex $ncolumns 0]
+    wire locali [expr {$source - $half}] 0 [expr {$source + $half}] [lindex $nspan 1]
+    wire locali [expr {$source - $half}] [lindex $pspan 0] [expr {$source + $half}] [rule row_height]
+
+    # drains to the strap
+    set drain [lindex $ncolumns 1]
+    wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$strap_x + $half}] [lindex $nspan 1]
+    wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$strap_x + $half}] [lindex $pspan 1]
+    wire locali [expr {$strap_x - $half}] [lindex $nspan 0] [expr {$strap_x + $half}] [lindex $pspan 1]
+
+    gate_contact $gate $input_track
+    return $gate
 }
 
 proc wire {layer x1 y1 x2 y2} {

@@ -52,16 +52,10 @@ namespace eval ::sitesync {
         diff_contact_end_enclosure 0.06 \
         tap_contact_end_enclosure  0.12 \
         li_contact_enclosure       0.08 \
-        li_width                   0.17 \
-        li_spacing                 0.17 \
         poly_contact_enclosure     0.05 \
         poly_contact_end_enclosure 0.08 \
         poly_endcap                0.13 \
-        poly_spacing               0.21 \
-        poly_diff_spacing          0.075 \
-        diff_spacing               0.27 \
         diff_edge_margin           0.135 \
-        met1_mcon_enclosure        0.06 \
     ]
 }
 
@@ -72,8 +66,4 @@ proc rule {name} {
         error "$cell: unknown rule name '$name'"
     }
     return [dict get $::sitesync::rules $name]
-}
-
-proc rule_names {} {
-    return [dict keys $::sitesync::rules]
 }
