@@ -6,11 +6,11 @@ PDK ?= sky130A
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD ?= $(CURDIR)/build
-CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL
+CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef sizing sizing-check own-tests signoff test clean
+.PHONY: all layout kit site lef sizing sizing-check tau-estimate own-tests signoff test clean
 
 all: layout lef
 
@@ -41,6 +41,9 @@ sizing:
 
 sizing-check: sizing
 	diff -u doc/sizing_table.rst $(BUILD)/sizing/sizing_table.rst
+
+tau-estimate:
+	@$(STAGE) tclsh benches/tau_estimate.tcl $(BUILD)/tau_estimate
 
 own-tests:
 	@$(STAGE) tclsh tests/run.tcl

@@ -48,9 +48,17 @@ Cell list
      - 1.877
      - sky130_fd_sc_hd__fill_1
      - 1.251
+   * - SI_SYNC2R_X1
+     - Q = D after two rising edges of CLK, cleared while RN is low
+     - 38
+     - 71.318
+     - two sky130_fd_sc_hd__dfrtp_1
+     - 50.048
 
 The areas are the ``area_um2`` figures of signoff's lvs check in
-``make test``, and the kit's areas come from the SIZE of its LEF views. A
+``make test``, and the kit's areas come from the SIZE of its LEF views.
+SI_SYNC2R_X1 takes 1.42 times the area of the two kit flops that a plain
+two-flop synchroniser would use. A
 sitesync cell is 1.5 times as high as a kit cell of the same number of
 sites, since its row is 4.08 um high against the kit's 2.72 um. The tie
 cell and the buffer need one and two more sites than the kit's. The tie cell
@@ -81,6 +89,14 @@ Ports
    * - HI, LO
      - output
      - SI_TIEHL
+     - li1 pin on the site and track grid
+   * - CLK, D, RN
+     - input
+     - SI_SYNC2R_X1
+     - li1 pin on the site and track grid, RN joined to its met1 track
+   * - Q
+     - output
+     - SI_SYNC2R_X1
      - li1 pin on the site and track grid
    * - VPWR, VGND
      - inout
@@ -129,3 +145,143 @@ tied straight to a rail.
 SI_BUF_X2 joins the gates of its output stage by a poly bar between the
 nFET and pFET rows. The input stage's drains reach the bar through an li1
 strap and one poly contact.
+
+SI_SYNC2R_X1
+------------
+
+SI_SYNC2R_X1 is a two-stage synchroniser with an active-low asynchronous
+reset. Each stage is a master-slave flop clocked on the rising edge of CLK,
+and Q follows the second stage, so a level on D reaches Q at the second
+rising edge. While RN is low both stages hold 0 and Q is 0 at once,
+whatever CLK does. One clock buffer inside the cell drives both stages, so
+the stages see no skew from the routed clock.
+
+The cell is drawn left to right as the clock buffer, the first stage, the
+second stage and the output inverter. The schematic ``cells/SI_SYNC2R_X1.cdl``
+uses the two stage subcircuits ``SI_LOOP_STAGE_R`` and ``SI_LAST_STAGE_R``,
+which differ only in their device kinds, and the layout draws both with the
+one procedure ``draw_sync_stage`` in ``layout/procs.tcl``. SI_SYNC3R_X1 and
+SI_DFFHR_X1 are to reuse both.
+
+.. list-table:: Nets
+   :header-rows: 1
+
+   * - Net
+     - Meaning
+   * - clkn, clkp
+     - the inverted and the buffered clock
+   * - m1, m1b
+     - the first stage's master pair; m1 follows D while CLK is low
+   * - q1, q1b
+     - the first stage's slave pair; q1 follows m1 while CLK is high and is the
+       stage's output
+   * - m2, m2b, q2, q2b
+     - the same pairs of the second stage
+   * - x1_fm, x1_fs, x2_fm, x2_fs
+     - each latch's inverter output, between the inverter and the gate that
+       closes the loop, named after the stage instances of the schematic
+
+All but the last row are labelled in the layout's top cell, so that they
+keep their names in the extracted netlist, also under a layout fault.
+
+Latches
+~~~~~~~
+
+Every latch of the cell is the same circuit. A transmission gate writes the
+storage node while the latch is open. The storage node drives a NAND2 with
+RN, whose output is the complementary node; an inverter of that node is
+switched back onto the storage node by a second transmission gate while the
+latch holds. A low RN forces the NAND output high, which clears the storage
+node through the inverter. The master writes D, or the previous stage's q,
+on a low clock, and the slave writes m on a high one.
+
+.. list-table:: Devices of one stage (width in um, length 0.15 um)
+   :header-rows: 1
+
+   * - Device
+     - Nets
+     - SI_LOOP_STAGE_R
+     - SI_LAST_STAGE_R
+   * - writing gate
+     - D to m, nFET on clkn, pFET on clkp
+     - nfet_01v8 0.42, pfet_01v8_hvt 0.42
+     - the same
+   * - holding gates
+     - inverter output to m or q
+     - nfet_01v8_lvt 0.42, pfet_01v8 0.42
+     - nfet_01v8 0.42, pfet_01v8_hvt 0.42
+   * - inverters
+     - mb to its output, qb to its output
+     - nfet_01v8_lvt 0.84, pfet_01v8 1.00
+     - nfet_01v8 0.84, pfet_01v8_hvt 1.00
+   * - NAND2 storage inputs
+     - m or q to mb or qb
+     - nfet_01v8_lvt 0.84, pfet_01v8 1.00
+     - nfet_01v8 0.84, pfet_01v8_hvt 1.00
+   * - NAND2 reset inputs
+     - RN, series nFET and parallel pFET
+     - nfet_01v8_lvt 0.84, pfet_01v8_hvt 0.42
+     - nfet_01v8 0.84, pfet_01v8_hvt 0.42
+   * - passing gate
+     - m to q, nFET on clkp, pFET on clkn
+     - nfet_01v8 0.42, pfet_01v8_hvt 0.42
+     - the same
+
+The first stage keeps both of its storage loops in the loop pair, and the
+second stage, the last, keeps both in the default pair, as the plan's device
+rule asks. In each NAND the reset nFET sits between the output and the
+storage input's nFET, whose source is on VGND, and is as wide as it, so that
+the reset device adds no source resistance under the gain of the loop. The
+parallel reset pFET is a default device outside the hvtp opening, and its
+drain adds to the complementary node.
+
+The clock buffer is an inverter of 0.42 and 1.555 um for clkn and two
+fingers of the same for clkp, at the clock ratio of the sizing study. The
+output inverter of 0.65 and 1.235 um, at the data ratio, drives Q from q2b
+and is drawn by the same procedure as SI_INV_X1.
+
+The first stage's tau, estimated from the schematic beside the kit flop's,
+is in the Schematic tau estimate.
+
+Layout
+~~~~~~
+
+Each stage is one nFET strip and one pFET strip. The master latch is drawn
+mirrored, so that both holding gates and the passing gate stand between the
+two latches and share the m and q contacts. Each latch's lvt gates lie in
+one lvtn island and its plain pFETs in one opening of the hvtp band. The
+writing gate stands left of the master on its own diffusion, and m and q
+reach the NAND gates that read them along the storage track. The reset
+track joins every reset gate to RN, and the two clock phases run below and
+above the devices (Row template, Tracks of sequential cells).
+
+.. list-table:: Wiring capacitance of the storage nodes (fF)
+   :header-rows: 1
+
+   * - m1
+     - m1b
+     - q1
+     - q1b
+     - m2
+     - m2b
+   * - 2.20
+     - 1.07
+     - 2.22
+     - 1.07
+     - 2.20
+     - 1.07
+
+These are the sums of the wiring capacitors on each net in the netlist that
+``signoff extract signoff/sitesync.toml SI_SYNC2R_X1`` writes, whose total
+of 36.98 fF is signoff's ``SI_SYNC2R_X1.wiring_fF``. About 1.4 fF of each
+storage node is coupling to RN and the two clocks along the storage track
+and the contact straps, which are quiet while a latch resolves.
+
+Checks
+~~~~~~
+
+signoff's drc, abutment, lvs, pex, lef, original and logic checks pass for
+the cell in ``make test``. The logic check drives the cell through the
+sequences it takes from the Verilog model, so the cell needs no vectors. The fault ``sync2r_reset_cut`` cuts the reset track
+between the two stages. signoff's lvs check and its logic check, which
+sees Q stay high while RN is low, both catch it.

@@ -24,9 +24,11 @@ Findings of the plan's review
      - blocks Tw in Liberty
      - Each side is primed to the opposite of the value it captures, and the
        outcome is judged on the master pair.
-     - Not built yet. The metastability bench brings a test that runs both
-       sides on one cell and gets a finite window on each
-       (``sitesync:spec:tau_ratio_sync2r``).
+     - The schematic tau estimate already judges every run on the master
+       pair and never on an output (``tau-outcome-1`` in
+       ``tests/test_tau_estimate.tcl``). The bench test that runs both sides
+       on one cell and gets a finite window on each comes with the
+       metastability bench (``sitesync:spec:tau_ratio_sync2r``).
    * - 2
      - ``loop_min_width`` cannot fail the 0.80 times dfrtp_1 row, since a
        minimum loop raises tau only 1.3 to 1.7 times.
@@ -42,8 +44,13 @@ Findings of the plan's review
      - blocks the ss -40 C figures
      - Outcome read from the master pair, window from a first tau estimate,
        bisection to 1e-16 s.
-     - Not built yet. The ``make corners`` run of the kit flop at ss -40 C and
-       a bench test with an unresolved run (``unbuilt:corner:ss_n40C_1v60``).
+     - The ``make tau-estimate`` run measured the kit flop at ss -40 C with a
+       window of 116 ns set from its first growth, bisected to 1.4e-21 s
+       (Schematic tau estimate, Results). ``tau-growth-9`` and
+       ``tau-growth-10`` make an unresolved run fail with the cell and corner
+       named, and ``tau-window-1`` tests the window rule. The ``make
+       corners`` run of the full bench comes later
+       (``unbuilt:corner:ss_n40C_1v60``).
    * - 4
      - The equal time-point rule fails healthy sweeps, because the D ramp's
        breakpoints move with the offset.
@@ -114,8 +121,10 @@ Findings of the plan's review
        sweep goes flat below 5e-15 s.
      - wrong figure
      - Offsets are written by Tcl with 17 digits.
-     - Not built yet. The offset round-trip test comes with the metastability
-       bench.
+     - The schematic tau estimate writes its offsets so, and
+       ``tau-offset-1`` and ``tau-offset-2`` read an offset back from its
+       deck to the last bit. The metastability bench brings its own
+       round-trip test.
    * - 13
      - A glitch bench that moves EN within the hold window, and counts only
        pulses that start while EN moves, can miss a direct AND.
@@ -136,18 +145,26 @@ Findings of the plan's review
        from its mirror across a shared rail.
      - DRC failure at abutment
      - Islands stay 0.19 um from the top and bottom edges too.
-     - The rule table holds the island margins, and every layout script
-       checks them when it loads the table. The tests ``island-margins-table``
-       to ``hvtp-overhang-short`` in ``tests/test_layout.tcl`` take each
-       margin 5 nm short. signoff's abutment check judges the island in every
-       flip once SI_SYNC2R_X1 is drawn (``unbuilt:cell:SI_SYNC2R_X1``).
+     - signoff's abutment check places SI_SYNC2R_X1, with its two lvtn
+       islands and hvtp openings, beside every other cell and above itself in
+       every flip, and passes in ``make test``. The rule table's margins are
+       checked when each layout script loads it (``island-margins-table`` to
+       ``hvtp-overhang-short`` in ``tests/test_layout.tcl``), and every island
+       and opening against the cell edges when the cell is finished
+       (``shape-side-short``, ``shape-right-short``, ``shape-top-short`` and
+       ``hints-narrow-strip`` in ``tests/test_threshold.tcl``).
    * - 16
      - Inner nets not labelled in the top cell are renamed by a layout fault,
        and the bench loses its probe.
      - fault not caught
      - Labels ``m1``, ``m1b``, ``q1``, ``m2``, ``m2b`` in every synchroniser.
-     - Not built yet. The ``loop_min_width`` and ``sync2r_reset_cut`` runs
-       (``unbuilt:fault:sync2r_reset_cut``).
+     - SI_SYNC2R_X1 labels them, with ``q1b``, ``q2``, ``q2b``, ``clkn`` and
+       ``clkp``. ``labels-clean`` and ``labels-reset-cut`` in
+       ``tests/test_sync_labels.tcl`` extract the clean layout and the one
+       with the ``sync2r_reset_cut`` patch applied and find every probed net
+       by name. Both ``sync2r_reset_cut`` fault entries are caught in
+       ``make test``. The ``loop_min_width`` run comes with the metastability
+       bench (``unbuilt:fault:loop_min_width``).
    * - 17
      - One priming edge leaves later stages at their DC state, and internal
        power written as charge needs multiplying by VDD.
@@ -165,10 +182,9 @@ fourfold.
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification gave five more cases.
-Nothing was simulated for them yet, because each concerns a part that is not
-built. Each rule below is written into the part's row of ``signoff/pending``
-so that it is taken up when the part is built.
+A second reading of the plan gave nine more cases, and the plan was changed
+for them. Each stands below with the rule it set and the test or run that
+covers it, or the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -177,46 +193,82 @@ so that it is taken up when the part is built.
    * - Case
      - Failing case
      - Rule for the part
-     - Status
-   * - 1
+     - Covered by
+   * - S1
      - The MTBF formula credits a stage's whole period to the master's tau,
-       but the master regenerates only while CLK is high. At ss -40 C and
-       200 MHz the low phase earns about 2.5 nepers with default devices in
-       the slave, not 20.8.
-     - Each stage's high phase is divided by the master's tau and its low
-       phase by the slave's. Each slave tau is measured by dropping CLK while
-       the master is balanced.
-     - Not built yet (``unbuilt:report:mtbf``).
-   * - 2
-     - With default devices in the slaves and later stages, the ss -40 C
-       exponent of a two-stage synchroniser is about 28, and of a three-stage
-       one about 33, against 36 needed for 1e9 years at 200 MHz.
-     - The slave latches and later stages use the loop devices, and the
-       exponent at ss -40 C is checked from schematic taus before
-       SI_SYNC2R_X1 is drawn.
-     - Not built yet (``unbuilt:cell:SI_SYNC2R_X1``,
-       ``unbuilt:cell:SI_SYNC2_X1``, ``unbuilt:cell:SI_SYNC3R_X1``).
-   * - 3
-     - The last stage is credited with a full period of resolution, which
-       logic after Q with zero setup slack consumes.
-     - The last stage is credited only with the routed setup slack from Q.
-       The datasheet credits it with none, or with a stated slack that the
-       user must reserve.
-     - Not built yet (``unbuilt:report:mtbf``, ``unbuilt:view:datasheet``).
-   * - 4
-     - EN falling at the clock gate's setup limit can leave a runt of nearly
-       VDD/2 on GCLK that neither the push-out definition nor the glitch
-       bench sees.
+       but the master regenerates only while CLK is high.
+     - Each stage's high phase is divided by its master's tau and its low
+       phase by its slave's.
+     - Not built yet. An MTBF test against a hand calculation with unequal
+       master and slave taus, in both orders (``unbuilt:report:mtbf``).
+   * - S2
+     - With default devices in the slaves and later stages, a two-stage
+       crossing earns about 28 nepers at ss -40 C against about 41.5 needed.
+     - The loop devices stand in both latches of the first stage and of every
+       later stage but the last.
+     - SI_SYNC2R_X1's first stage holds both loops in the loop pair and its
+       last stage in the default pair, which signoff's lvs check compares
+       device by device with the schematic. From schematic taus the
+       ``make tau-estimate`` run gives 39.2 nepers at ss -40 C against
+       41.48, with 200 ps of each phase kept for setup, so the datasheet is
+       to name SI_SYNC3R_X1 there. The ``make corners``
+       table of every latch's tau comes later
+       (``unbuilt:corner:ss_n40C_1v60``).
+   * - S3
+     - The last stage was credited with a full period that logic after Q can
+       consume.
+     - The last stage is credited only with the routed setup slack at Q, and
+       with none in the datasheet unless a slack is reserved.
+     - Not built yet. An MTBF test with zero slack and with a slack longer
+       than half a period (``unbuilt:report:mtbf``,
+       ``unbuilt:view:datasheet``).
+   * - S4
+     - EN falling at the clock gate's setup limit can leave a runt near
+       VDD/2 on GCLK that neither a push-out nor the glitch bench sees.
      - Setup of a falling EN and hold of a rising EN are defined by GCLK
-       staying below 10 % of VDD. The glitch bench adds EN edges in both
-       directions at the Liberty setup limit.
+       below 5 % of VDD, and the glitch bench moves EN both ways at that
+       limit.
      - Not built yet (``unbuilt:cell:SI_ICG_X1``,
        ``sitesync:spec:icg_glitches``).
-   * - 5
-     - SI_SYNC2R_X1's constraint searches alone, at about 320 transients per
-       corner, take about 29 core-minutes at the two CI corners, against 25
-       for the whole library.
-     - Synchroniser constraints are measured once on the shared first stage
-       with later stages replaced by their input load, and the budget is
-       recomputed from transient counts for the full cell list.
-     - Not built yet (``sitesync:liberty``).
+   * - S5
+     - Characterising each synchroniser's constraints on its own costs about
+       29 core-minutes for SI_SYNC2R_X1 alone.
+     - Constraints are measured once for each first-stage variant.
+     - Not built yet. ``.ci/run``'s stage times and the transient count
+       (``sitesync:liberty``).
+   * - S6
+     - A growth rate started symmetrically around equal voltages misses the
+       balance point of a loop with a reset NAND.
+     - The split of the ``.ic`` start is bisected until the two signs resolve
+       oppositely, and one latch per cell is cross-checked by a clock-to-Q
+       slope.
+     - The schematic tau estimate bisects the split of every held latch
+       (``tau-ic-1`` and ``tau-bisect-1`` to ``tau-bisect-6`` in
+       ``tests/test_tau_estimate.tcl``). The clock-to-Q cross-check of one
+       latch per cell comes with the metastability bench
+       (``unbuilt:report:mtbf``).
+   * - S7
+     - A high phase cut short to leave the master balanced does not reach the
+       internal clock through the cell's buffer.
+     - The slave, like every latch but the first master, is measured in its
+       holding phase by the ``.ic`` growth rate.
+     - The ``make tau-estimate`` run measures the first stage's slave this
+       way. The full bench comes with ``unbuilt:report:mtbf``.
+   * - S8
+     - Shared constraints ignore each cell's clock insertion delay.
+     - Each cell's tables are shifted by its own measured insertion delay.
+     - Not built yet. The second simulation of the synchroniser constraints,
+       per cell (``unbuilt:bench:sync_constraints``).
+   * - S9
+     - A slave bench and the constraint tables would take CI over its limit.
+     - No slave bench; characterisation 30 and metastability 10 core-minutes
+       of the 80.
+     - Not built yet. ``.ci/run``'s stage times.
+
+SI_SYNC3R_X1 will depart from the specification's device rule, which keeps
+the loop devices in the first stage's regeneration loop. Its second stage is
+a loop stage too, because default devices there resolve about 6.6 times more
+slowly at ss -40 C and leave its crossing short of the exponent that 1e9
+years needs, as case S2 found. SI_SYNC2_X1, SI_SYNC2R_X1 and SI_DFFHR_X1
+follow the rule exactly, since only their first stage counts towards the
+MTBF.

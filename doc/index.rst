@@ -10,4 +10,5 @@ crossings between slow always-on domains and fast core domains.
    template
    cells
    sizing
+   tau_estimate
    design_review

@@ -64,11 +64,23 @@ to corner in any pair or flip. The hvtp band reaches past the top edge like
 the nwell, so that an hvtp opening 0.19 from the top still leaves 0.38 of
 hvtp above it in a lone cell.
 
-The first stage of a synchroniser uses other threshold layers in an lvtn
-island and an hvtp opening. These stay at least 0.38 from the left and right
-edges and 0.19 from the top and bottom edges. Each cell script checks these
-margins against the lvtn spacing and the hvtp width when it loads the rule
-table.
+The storage loops of a synchroniser use other threshold layers, an lvtn
+island over the loop nFETs and an opening in the hvtp band over the loop
+pFETs. These stay at least 0.38 from the left and right edges and 0.19 from
+the top and bottom edges. Each cell script checks these margins against the
+lvtn spacing and the hvtp width when it loads the rule table, and checks
+every island and opening against the cell's edges when it finishes the cell.
+
+The rule table holds the kit's threshold distances as Magic's rule deck
+states them, between gates: 0.36 from an lvt gate to any other gate
+(lvtn.3a), 0.415 along a shared diffusion (lvtn.3b), 0.74 from an lvt gate
+to an hvt gate (lvtn.9) and 0.36 from a plain pFET gate to an hvt one
+(hvtp.4). The stage procedure checks every pair of its gates against them.
+The island is drawn 0.18 around its lvt gates (lvtn.4b) and the opening 0.18
+around its plain pFET gates, so that the layers themselves keep the kit's
+layer distances of 0.18, 0.235, 0.38 and 0.18. The opening cuts the hvtp band
+from its lower edge up to 0.19 below the top edge, which leaves 0.38 of hvtp
+above it in a lone cell.
 
 Devices
 -------
@@ -90,7 +102,41 @@ pitch of 0.43.
    * - sky130_fd_pr__special_nfet_01v8
      - nFETs from 0.36 to 0.42 inside areaid.standardc
    * - sky130_fd_pr__pfet_01v8, sky130_fd_pr__nfet_01v8_lvt
-     - the first-stage regeneration loop only, 0.42 and up
+     - the storage loops of every synchroniser stage but the last, 0.42 and up
+
+Tracks of sequential cells
+--------------------------
+
+The synchronisers share one plan of met1 tracks and pad heights, held in the
+rule table. Transmission gates have split gates, with the nFET's pad at
+y = 1.53 and the pFET's at 2.21, and an li1 line over each device reaches a
+clock track. Both clock phases therefore run below and above the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - y
+     - Layer
+     - Use
+   * - 0.51 and 3.23
+     - met1
+     - clkn, the inverted clock
+   * - 0.85 and 3.57
+     - met1
+     - clkp, the buffered clock
+   * - 1.19
+     - met1
+     - RN along the cell, and the CLK and RN pins
+   * - 1.53
+     - met1 and poly pads
+     - storage nodes from their contacts to the NAND gates that read them,
+       nFET gate pads
+   * - 1.87
+     - li1
+     - the D and Q pins
+   * - 2.21
+     - li1 and poly pads
+     - each latch's NAND output to its inverter's gate, pFET gate pads
 
 Taps
 ----

@@ -38,8 +38,8 @@ gate_contact $bar_contact $bar_track
 
 # output stage
 set wp2 [pfet_width [expr {$ratio * 2 / $fingers}] $wn]
-lassign [device_strip nfet $first_column 2 $nbottom $wn] ncolumns2 ngates2 nspan2
-lassign [device_strip pfethvt $first_column $fingers [expr {$ptop - $wp2}] $wp2] pcolumns2 pgates2 pspan2
+lassign [device_strip nfet $first_column 2 $wn] ncolumns2 ngates2 nspan2
+lassign [device_strip pfethvt $first_column $fingers $wp2] pcolumns2 pgates2 pspan2
 wire poly $bar_contact [expr {$bar_track - $half}] \
     [expr {[lindex $pgates2 end] + $half_gate}] [expr {$bar_track + $half}]
 foreach x $pgates2 {

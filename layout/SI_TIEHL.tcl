@@ -10,8 +10,8 @@ set wn [rule nfet_min_width]
 set wp [rule pfet_min_width]
 set ptop [rule pdiff_top_max]
 set nbottom [rule ndiff_bottom]
-lassign [device_strip nfet 0.475 1 $nbottom $wn] ncolumns ngates nspan
-lassign [device_strip pfethvt 0.935 1 [expr {$ptop - $wp}] $wp] pcolumns pgates pspan
+lassign [device_strip nfet 0.475 1 $wn] ncolumns ngates nspan
+lassign [device_strip pfethvt 0.935 1 $wp] pcolumns pgates pspan
 set half [expr {[rule contact_size] / 2.0}]
 set half_gate [expr {[rule gate_length] / 2.0}]
 set low_track 1.19

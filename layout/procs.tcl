@@ -18,6 +18,11 @@ proc units {um} {
     return $rounded
 }
 
+proc snap_grid {um} {
+    set steps [expr {round(1.0 / [rule manufacturing_grid])}]
+    return [expr {round($um * $steps) / double($steps)}]
+}
+
 proc on_grid {value origin pitch} {
     set steps [expr {($value - $origin) / $pitch}]
     return [expr {abs($steps - round($steps)) < 1e-6}]
@@ -81,6 +86,8 @@ proc begin_cell {name {sites ""} {rules ""}} {
         cell_sites $sites
     }
     set ::sitesync::hints [dict create]
+    set ::sitesync::openings {}
+    set ::sitesync::islands {}
     tech unlock *
     cellname rename (UNNAMED) $name
     snap internal
@@ -145,7 +152,7 @@ proc draw_wells {{kind logic}} {
         add_hint NSDM 0 $margin $w [rule implant_edge]
         add_hint PSDM 0 [rule implant_edge] $w [expr {$top - $margin}]
     }
-    add_hint HVTP 0 [rule hvtp_bottom] $w [expr {$top + [rule hvtp_overhang]}]
+    set ::sitesync::hvtp_band [list 0 [rule hvtp_bottom] $w [expr {$top + [rule hvtp_overhang]}]]
     add_hint STDCELL 0 0 $w $top
 }
 
@@ -221,7 +228,7 @@ proc stdcell_device {device x1 y1 x2 y2} {
         nfet    {set plain nfet;    set cell_type scnfet}
         pfet    {set plain pfet;    set cell_type scpfet}
         pfethvt {set plain pfet;    set cell_type scpfethvt}
-        nfetlvt {set plain nfetlvt; set cell_type nfetlvt}
+        nfetlvt {set plain nfet;    set cell_type nfetlvt}
         default {layout_error "unknown device kind $device"}
     }
     box_um $x1 $y1 $x2 $y2
@@ -229,42 +236,20 @@ proc stdcell_device {device x1 y1 x2 y2} {
     paint $cell_type
 }
 
-# A strip of diffusion with gates between contact columns. Returns the x of
-# each contact column, the x of each gate and the y span of the li1 straps.
-proc device_strip {device x0 gates y1 width} {
-    set size [rule contact_size]
-    set gap [rule contact_gate_spacing]
-    set length [rule gate_length]
-    set pitch [expr {$size + 2 * $gap + $length}]
-    set diff [expr {$device eq "nfet" || $device eq "nfetlvt" ? "ndiff" : "pdiff"}]
-    set contact [expr {$diff eq "ndiff" ? "ndc" : "pdc"}]
-    set minimum [rule [expr {$diff eq "ndiff" ? "nfet_min_width" : "pfet_min_width"}]]
-    if {$width < $minimum - 1e-9} {
-        layout_error "$device width $width um is below $minimum um"
-    }
-    set y2 [expr {$y1 + $width}]
-    set half [expr {$size / 2.0}]
-    set enclosure [rule diff_contact_enclosure]
+# A strip of equal gates between contact columns on the contacted pitch.
+# Returns the x of each contact column, the x of each gate and the y span
+# of the li1 straps.
+proc device_strip {device x0 gates width} {
+    set pitch [expr {[rule contact_size] + 2 * [rule contact_gate_spacing] + [rule gate_length]}]
+    set row [expr {$device in {nfet nfetlvt} ? "n" : "p"}]
     set columns {}
     for {set i 0} {$i <= $gates} {incr i} {
         lappend columns [expr {$x0 + $i * $pitch}]
     }
-    set left [expr {[lindex $columns 0] - $half - $enclosure}]
-    set right [expr {[lindex $columns end] + $half + $enclosure}]
-    paint_rect $diff $left $y1 $right $y2
-    set centres {}
-    set endcap [rule poly_endcap]
-    for {set i 0} {$i < $gates} {incr i} {
-        set g1 [expr {[lindex $columns $i] + $half + $gap}]
-        set g2 [expr {$g1 + $length}]
-        lappend centres [expr {($g1 + $g2) / 2.0}]
-        paint_rect poly $g1 [expr {$y1 - $endcap}] $g2 [expr {$y2 + $endcap}]
-        stdcell_device $device $g1 $y1 $g2 $y2
-    }
-    foreach x $columns {
-        set span [contact_column $contact $x $y1 $y2]
-    }
-    return [list $columns $centres $span]
+    set centres [lmap x [lrange $columns 0 end-1] {expr {$x + $pitch / 2.0}}]
+    set spans [draw_strip $row [lmap x $columns {list $x contact}] \
+        [lmap x $centres {list $x $device $width}]]
+    return [list $columns $centres [dict get $spans [lindex $columns end]]]
 }
 
 # poly contact on a gate with its li1 pad
@@ -287,8 +272,8 @@ proc draw_inverter {x0 wn wp strap_x input_track} {
     set half_gate [expr {[rule gate_length] / 2.0}]
     set nbottom [rule ndiff_bottom]
     set ptop [rule pdiff_top_max]
-    lassign [device_strip nfet $x0 1 $nbottom $wn] ncolumns ngates nspan
-    lassign [device_strip pfethvt $x0 1 [expr {$ptop - $wp}] $wp] pcolumns pgates pspan
+    lassign [device_strip nfet $x0 1 $wn] ncolumns ngates nspan
+    lassign [device_strip pfethvt $x0 1 $wp] pcolumns pgates pspan
     set gate [lindex $ngates 0]
     wire poly [expr {$gate - $half_gate}] [expr {$nbottom + $wn}] \
         [expr {$gate + $half_gate}] [expr {$ptop - $wp}]
@@ -337,6 +322,7 @@ proc finish_cell {{class CORE}} {
     set name $::sitesync::cell
     set w $::sitesync::width
     property FIXED_BBOX "0um 0um ${w}um [rule row_height]um"
+    threshold_hints
     foreach layer [dict keys $::sitesync::hints] {
         property MASKHINTS_$layer [dict get $::sitesync::hints $layer]
     }
@@ -373,4 +359,515 @@ proc finish_cell {{class CORE}} {
 proc pfet_width {ratio nfet_width} {
     set grid [rule manufacturing_grid]
     return [expr {round($ratio * $nfet_width / $grid) * $grid}]
+}
+
+# A shape in another threshold layer keeps the rule table's margins from
+# every cell edge, so that no abutment or flip makes a sliver or a gap.
+proc check_threshold_shape {kind x1 y1 x2 y2} {
+    set side [rule island_side_margin]
+    set end [rule island_end_margin]
+    if {$x1 < $side - 1e-9 || $x2 > $::sitesync::width - $side + 1e-9} {
+        layout_error "$kind from x = $x1 to $x2 um comes within $side um of a side edge"
+    }
+    if {$y1 < $end - 1e-9 || $y2 > [rule row_height] - $end + 1e-9} {
+        layout_error "$kind from y = $y1 to $y2 um comes within $end um of the top or bottom edge"
+    }
+}
+
+# Islands and openings are checked against the cell edges when the cell
+# is finished, since a cell may set its width after drawing its devices.
+proc lvtn_island {x1 y1 x2 y2} {
+    lappend ::sitesync::islands [list $x1 $y1 $x2 $y2]
+}
+
+# An opening cuts the hvtp band from its lower edge up to the end margin.
+proc hvtp_opening {x1 x2} {
+    lappend ::sitesync::openings [list $x1 $x2]
+}
+
+proc threshold_hints {} {
+    foreach island $::sitesync::islands {
+        check_threshold_shape "lvtn island" {*}$island
+        add_hint LVTN {*}$island
+    }
+    set roof [expr {[rule row_height] - [rule island_end_margin]}]
+    foreach opening $::sitesync::openings {
+        lassign $opening x1 x2
+        check_threshold_shape "hvtp opening" $x1 [rule hvtp_bottom] $x2 $roof
+    }
+    if {![info exists ::sitesync::hvtp_band]} {
+        return
+    }
+    lassign $::sitesync::hvtp_band left bottom right top
+    set width [rule hvtp_width]
+    set x $left
+    foreach opening [lsort -real -index 0 $::sitesync::openings] {
+        lassign $opening x1 x2
+        if {$x1 - $x < $width - 1e-9 && $x1 > $left + 1e-9} {
+            layout_error "hvtp between openings at x = $x and $x1 um is under $width um wide"
+        }
+        if {$x2 - $x1 < $width - 1e-9} {
+            layout_error "hvtp opening from x = $x1 to $x2 um is under $width um wide"
+        }
+        if {$x1 > $x + 1e-9} {
+            add_hint HVTP $x $bottom $x1 $top
+        }
+        add_hint HVTP $x1 $roof $x2 $top
+        set x $x2
+    }
+    if {$right > $x + 1e-9} {
+        add_hint HVTP $x $bottom $right $top
+    }
+}
+
+# A diffusion strip in the nFET or pFET row. Nodes alternate with gates:
+# a node is {x contact} or {x open}, a gate {x device width}. Gates between
+# two contacts share one width. Returns a dict from each contacted x to the
+# y span of its li1.
+proc draw_strip {row nodes gates} {
+    if {[llength $nodes] != [llength $gates] + 1} {
+        layout_error "a strip of [llength $gates] gates needs [expr {[llength $gates] + 1}] nodes"
+    }
+    if {[lindex $nodes 0 1] ne "contact" || [lindex $nodes end 1] ne "contact"} {
+        layout_error "a strip must end in contacts at both sides"
+    }
+    set half [expr {[rule contact_size] / 2.0}]
+    set reach [expr {$half + [rule diff_contact_enclosure]}]
+    set half_gate [expr {[rule gate_length] / 2.0}]
+    set clearance [expr {$half + [rule contact_gate_spacing] + $half_gate}]
+    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$row eq "n" ? "ndc" : "pdc"}]
+    set minimum [rule [expr {$row eq "n" ? "nfet_min_width" : "pfet_min_width"}]]
+
+    # device spans
+    set spans {}
+    foreach gate $gates {
+        lassign $gate x device width
+        if {$width < $minimum - 1e-9} {
+            layout_error "$device width $width um is below $minimum um"
+        }
+        if {$row eq "n"} {
+            set y1 [rule ndiff_bottom]
+            set y2 [expr {$y1 + $width}]
+        } else {
+            set y2 [rule pdiff_top_max]
+            set y1 [expr {$y2 - $width}]
+        }
+        lappend spans [list $y1 $y2]
+    }
+
+    # diffusion, one rectangle between each pair of contacts
+    set start 0
+    for {set i 1} {$i < [llength $nodes]} {incr i} {
+        if {[lindex $nodes $i 1] ne "contact"} {
+            continue
+        }
+        set run [lrange $spans $start [expr {$i - 1}]]
+        if {[llength [lsort -unique $run]] != 1} {
+            layout_error "gates between contacts at x = [lindex $nodes $start 0] and [lindex $nodes $i 0] um differ in width"
+        }
+        lassign [lindex $run 0] y1 y2
+        paint_rect $diff [expr {[lindex $nodes $start 0] - $reach}] $y1 \
+            [expr {[lindex $nodes $i 0] + $reach}] $y2
+        set start $i
+    }
+
+    # gates
+    set index 0
+    foreach gate $gates span $spans {
+        lassign $gate x device width
+        lassign $span y1 y2
+        set left [lindex $nodes $index 0]
+        set right [lindex $nodes [expr {$index + 1}] 0]
+        foreach {node distance} [list [lindex $nodes $index] [expr {$x - $left}] \
+                                      [lindex $nodes [expr {$index + 1}]] [expr {$right - $x}]] {
+            set limit [expr {[lindex $node 1] eq "contact" ? $clearance \
+                                 : $half_gate + [rule poly_spacing] / 2.0}]
+            if {$distance < $limit - 1e-9} {
+                layout_error "gate at x = $x um is [format %.3f $distance] um from the node at x = [lindex $node 0] um"
+            }
+        }
+        paint_rect poly [expr {$x - $half_gate}] [expr {$y1 - [rule poly_endcap]}] \
+            [expr {$x + $half_gate}] [expr {$y2 + [rule poly_endcap]}]
+        stdcell_device $device [expr {$x - $half_gate}] $y1 [expr {$x + $half_gate}] $y2
+        incr index
+    }
+
+    # contacts, within the narrower of the two devices beside each
+    set result [dict create]
+    for {set i 0} {$i < [llength $nodes]} {incr i} {
+        lassign [lindex $nodes $i] x kind
+        if {$kind ne "contact"} {
+            continue
+        }
+        set beside {}
+        if {$i > 0} {
+            lappend beside [lindex $spans [expr {$i - 1}]]
+        }
+        if {$i < [llength $spans]} {
+            lappend beside [lindex $spans $i]
+        }
+        set y1 [tcl::mathfunc::max {*}[lmap span $beside {lindex $span 0}]]
+        set y2 [tcl::mathfunc::min {*}[lmap span $beside {lindex $span 1}]]
+        dict set result $x [contact_column $contact $x $y1 $y2]
+    }
+    return $result
+}
+
+# li1 to met1 contact with its met1 pad, long along x
+proc mcon_at {x y} {
+    set half [expr {[rule contact_size] / 2.0}]
+    set side [rule mcon_metal_enclosure]
+    set end [rule mcon_metal_end_enclosure]
+    paint_rect locali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_rect metal1 [expr {$x - $half - $end}] [expr {$y - $half - $side}] \
+        [expr {$x + $half + $end}] [expr {$y + $half + $side}]
+    paint_rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# met1 along a track between two x
+proc metal_track {x1 x2 y} {
+    set half [expr {[rule metal_width] / 2.0}]
+    wire metal1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# li1 of contact width between two points on one axis
+proc li_line {x1 y1 x2 y2} {
+    set half [expr {[rule contact_size] / 2.0}]
+    wire locali [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc gate_line {x y1 y2} {
+    set half [expr {[rule gate_length] / 2.0}]
+    wire poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Gates in other threshold layers keep the kit's distances, which Magic's
+# rules state between gates: lvt to any other gate (lvtn.3a), along a
+# shared diffusion (lvtn.3b), lvt to hvt (lvtn.9) and plain pFET to hvt
+# pFET (hvtp.4). Each gate is {x row device y1 y2}.
+proc check_threshold_spacing {gates} {
+    set half [expr {[rule gate_length] / 2.0}]
+    set count [llength $gates]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $gates $i] x1 row1 device1 bottom1 top1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $gates $j] x2 row2 device2 bottom2 top2
+            set dx [expr {max(0.0, abs($x2 - $x1) - 2 * $half)}]
+            set dy [expr {max(0.0, max($bottom1, $bottom2) - min($top1, $top2))}]
+            set distance [expr {hypot($dx, $dy)}]
+            set pair [lsort [list $device1 $device2]]
+            set limit 0
+            if {[llength [lsearch -all $pair nfetlvt]] == 1} {
+                set other [lindex [lsearch -inline -all -not $pair nfetlvt] 0]
+                set limit [rule [expr {$other eq "pfethvt" ? "lvtn_hvtp_spacing" \
+                    : ($row1 eq $row2 && $dy == 0 ? "lvtn_fet_spacing_sd" : "lvtn_fet_spacing")}]]
+            } elseif {$pair eq {pfet pfethvt}} {
+                set limit [rule hvtp_pfet_spacing]
+            }
+            if {$distance < $limit - 1e-9} {
+                lassign [lsort -real -index 0 [list [list $x1 $device1] [list $x2 $device2]]] left right
+                layout_error "[lindex $left 1] gate at x = [lindex $left 0] um and [lindex $right 1] gate at x = [lindex $right 0] um are [format %.3f $distance] um apart, under $limit um"
+            }
+        }
+    }
+}
+
+# The region of one threshold layer around a set of gates, grown by the
+# kit's enclosure.
+proc threshold_region {gates} {
+    set grow [expr {[rule gate_length] / 2.0 + [rule threshold_enclosure]}]
+    set xs [lmap gate $gates {lindex $gate 0}]
+    set y1 [tcl::mathfunc::min {*}[lmap gate $gates {lindex $gate 3}]]
+    set y2 [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 4}]]
+    set edge [rule threshold_enclosure]
+    return [lmap value [list [expr {[tcl::mathfunc::min {*}$xs] - $grow}] [expr {$y1 - $edge}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $grow}] [expr {$y2 + $edge}]] {snap_grid $value}]
+}
+
+# gate pad with li1 to a clock track and its mcon
+proc clock_pad {x pad_y track_y} {
+    gate_contact $x $pad_y
+    li_line $x $pad_y $x $track_y
+    mcon_at $x $track_y
+}
+
+proc rail_strap {x span rail_y} {
+    set half [expr {[rule contact_size] / 2.0}]
+    lassign $span y1 y2
+    wire locali [expr {$x - $half}] [expr {min($y1, $rail_y)}] [expr {$x + $half}] [expr {max($y2, $rail_y)}]
+}
+
+# li1 from an nFET contact to the pFET contact above it
+proc drain_strap {x nspan pspan} {
+    set half [expr {[rule contact_size] / 2.0}]
+    wire locali [expr {$x - $half}] [lindex $nspan 0] [expr {$x + $half}] [lindex $pspan 1]
+}
+
+# Device kinds of a synchroniser stage. The loop stage holds its storage
+# loops in the loop pair, the last stage in the default pair.
+proc stage_devices {flavour} {
+    switch -- $flavour {
+        loop {
+            return [dict create nfet nfetlvt pfet pfet \
+                nwidth [rule loop_nfet_width] pwidth [rule loop_pfet_width] islands 1]
+        }
+        last {
+            return [dict create nfet nfet pfet pfethvt \
+                nwidth [rule last_nfet_width] pwidth [rule last_pfet_width] islands 0]
+        }
+        default {
+            layout_error "unknown stage kind $flavour"
+        }
+    }
+}
+
+# One stage of a synchroniser with reset: a writing transmission gate, the
+# master latch drawn mirrored, the holding and passing gates between the
+# latches, and the slave latch. Each latch is a NAND2 of its storage node
+# and RN and an inverter, closed by a transmission gate. x0 is the left end
+# of the writing gate's diffusion. names gives the nets m, mb, q and qb.
+# Returns a dict of the input strap, the q strap, the slave's qb wire and
+# the next free diffusion x.
+proc draw_sync_stage {x0 flavour names} {
+    set kind [stage_devices $flavour]
+    lassign $names m_name mb_name q_name qb_name
+    set half [expr {[rule contact_size] / 2.0}]
+    set reach [expr {$half + [rule diff_contact_enclosure]}]
+    set near [expr {$half + [rule contact_gate_spacing] + [rule gate_length] / 2.0}]
+    set wide [rule li_pitch]
+    set gap [expr {2 * $reach + [rule diff_spacing]}]
+    set nwidth [dict get $kind nwidth]
+    set pwidth [dict get $kind pwidth]
+    set small_n [rule nfet_min_width]
+    set small_p [rule pfet_min_width]
+    set nbottom [rule ndiff_bottom]
+    set ptop [rule pdiff_top_max]
+    set low [rule storage_track]
+    set high [rule upper_pad_track]
+    set pad_reach [expr {$half + [rule poly_contact_end_enclosure]}]
+    if {$nbottom + $nwidth > $low - $pad_reach - [rule poly_diff_spacing] + 1e-9} {
+        layout_error "nFET of $nwidth um reaches the lower pad track"
+    }
+    if {$ptop - $pwidth < $high + $pad_reach + [rule poly_diff_spacing] - 1e-9} {
+        layout_error "pFET of $pwidth um reaches the upper pad track"
+    }
+
+    # columns of one latch, counted from its F contact outwards
+    set nand [expr {$wide + 2 * $near}]
+    set reset [expr {$nand + [rule gate_length] + [rule hvtp_pfet_spacing]}]
+    set earliest [expr {$nand + $near}]
+    set latest [expr {$reset - [rule gate_length] / 2.0 - [rule poly_diff_spacing] - $reach}]
+    set offsets [dict create inverter $wide rail [expr {$wide + $near}] nand $nand \
+        middle [expr {($nand + $reset) / 2.0}] reset $reset \
+        upper [snap_grid [expr {($earliest + $latest) / 2.0}]] lower [expr {$reset + $wide}] \
+        reset_rail [expr {$reset + $near}]]
+
+    # stage columns
+    set input $x0
+    set write [expr {$input + $wide}]
+    set written [expr {$write + $wide}]
+    set master [expr {$written + $gap + [dict get $offsets lower]}]
+    set hold_master [expr {$master + $wide}]
+    set m [expr {$master + 2 * $wide}]
+    set pass [expr {$master + 3 * $wide}]
+    set q [expr {$master + 4 * $wide}]
+    set hold_slave [expr {$master + 5 * $wide}]
+    set slave [expr {$master + 6 * $wide}]
+
+    # columns of both latches, the master's mirrored
+    set latches [dict create]
+    foreach {name f direction} [list master $master -1 slave $slave 1] {
+        dict set latches $name f $f
+        dict for {column offset} $offsets {
+            dict set latches $name $column [expr {$f + $direction * $offset}]
+        }
+    }
+
+    # writing gate
+    set nodes [list [list $input contact] [list $written contact]]
+    set n_spans [draw_strip n $nodes [list [list $write nfet $small_n]]]
+    set p_spans [draw_strip p $nodes [list [list $write pfethvt $small_p]]]
+    foreach x [list $input $written] {
+        drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
+    }
+
+    # both latches and the gates between them, in two strips
+    set nnodes [lmap x [list $master $m $q $slave] {list $x contact}]
+    set pnodes $nnodes
+    set ngates [list [list $hold_master [dict get $kind nfet] $small_n] [list $pass nfet $small_n] \
+        [list $hold_slave [dict get $kind nfet] $small_n]]
+    set pgates [list [list $hold_master [dict get $kind pfet] $small_p] [list $pass pfethvt $small_p] \
+        [list $hold_slave [dict get $kind pfet] $small_p]]
+    dict for {name at} $latches {
+        dict with at {
+            lappend nnodes [list $rail contact] [list $middle open] [list $lower contact]
+            lappend ngates [list $inverter [dict get $kind nfet] $nwidth] \
+                [list $nand [dict get $kind nfet] $nwidth] [list $reset [dict get $kind nfet] $nwidth]
+            lappend pnodes [list $rail contact] [list $upper contact] [list $reset_rail contact]
+            lappend pgates [list $inverter [dict get $kind pfet] $pwidth] \
+                [list $nand [dict get $kind pfet] $pwidth] [list $reset pfethvt $small_p]
+        }
+    }
+    foreach list {nnodes pnodes ngates pgates} {
+        set $list [lsort -real -index 0 [set $list]]
+    }
+    set n_spans [dict merge $n_spans [draw_strip n $nnodes $ngates]]
+    set p_spans [dict merge $p_spans [draw_strip p $pnodes $pgates]]
+
+    # threshold layers
+    set checked {}
+    foreach gate $ngates {
+        lassign $gate x device width
+        lappend checked [list $x n $device $nbottom [expr {$nbottom + $width}]]
+    }
+    foreach gate $pgates {
+        lassign $gate x device width
+        lappend checked [list $x p $device [expr {$ptop - $width}] $ptop]
+    }
+    lappend checked [list $write n nfet $nbottom [expr {$nbottom + $small_n}]] \
+        [list $write p pfethvt [expr {$ptop - $small_p}] $ptop]
+    check_threshold_spacing $checked
+    if {[dict get $kind islands]} {
+        foreach side [list [list [dict get $latches master reset] $hold_master] \
+                           [list $hold_slave [dict get $latches slave reset]]] {
+            lassign $side left right
+            set inside {}
+            foreach gate $checked {
+                lassign $gate x row device
+                if {$x >= $left - 1e-9 && $x <= $right + 1e-9 && $device in {nfetlvt pfet}} {
+                    lappend inside $gate
+                }
+            }
+            lvtn_island {*}[threshold_region [lsearch -all -inline -index 2 $inside nfetlvt]]
+            lassign [threshold_region [lsearch -all -inline -index 2 $inside pfet]] x1 y1 x2 y2
+            hvtp_opening $x1 $x2
+        }
+    }
+
+    # gates through the band, with their pads
+    dict for {name at} $latches {
+        dict with at {
+            foreach x [list $inverter $nand] {
+                gate_line $x [expr {$nbottom + $nwidth}] [expr {$ptop - $pwidth}]
+            }
+            gate_line $reset [expr {$nbottom + $nwidth}] [expr {$ptop - $small_p}]
+            gate_contact $inverter $high
+            gate_contact $nand $low
+            mcon_at $nand $low
+            gate_contact $reset $low
+            li_line $reset $low $reset [rule reset_track]
+            mcon_at $reset [rule reset_track]
+
+            # rails
+            rail_strap $rail [dict get $n_spans $rail] 0
+            foreach x [list $rail $reset_rail] {
+                rail_strap $x [dict get $p_spans $x] [rule row_height]
+            }
+
+            # F, and the NAND's output to the inverter's gate
+            drain_strap $f [dict get $n_spans $f] [dict get $p_spans $f]
+            li_line $inverter $high $lower $high
+            li_line $upper $high $upper [lindex [dict get $p_spans $upper] 0]
+            li_line $lower [lindex [dict get $n_spans $lower] 1] $lower $high
+        }
+    }
+
+    # transmission gates: master writes on a low clock, slave on a high one
+    set clocks [list \
+        $write       clkn_lower_track clkp_upper_track \
+        $hold_master clkp_lower_track clkn_upper_track \
+        $pass        clkp_lower_track clkn_upper_track \
+        $hold_slave  clkn_lower_track clkp_upper_track]
+    foreach {x ntrack ptrack} $clocks {
+        gate_line $x [expr {$nbottom + $small_n}] $low
+        gate_line $x $high [expr {$ptop - $small_p}]
+        clock_pad $x $low [rule $ntrack]
+        clock_pad $x $high [rule $ptrack]
+    }
+
+    # storage nodes
+    foreach x [list $m $q] {
+        drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
+        mcon_at $x $low
+    }
+    mcon_at $written $low
+    metal_track $written $m $low
+    set next [expr {[dict get $latches slave lower] + $gap}]
+    metal_track $q [dict get $latches slave nand] $low
+
+    # labels
+    inner_label $m_name $m $high locali
+    inner_label $mb_name [dict get $latches master upper] $high locali
+    inner_label $q_name $q $high locali
+    inner_label $qb_name [dict get $latches slave upper] $high locali
+
+    return [dict create input $input q $q qb [dict get $latches slave lower] next $next \
+        hold $hold_slave reset [dict get $latches slave reset]]
+}
+
+# The clock buffer of a sequential cell: CLK to clkn by one inverter, clkn
+# to clkp by two fingers that share the first inverter's rail and are
+# joined by a poly bar at the first finger's pad. x0 is the clkn contact.
+# Returns the CLK gate and its pad, the clkn and clkp straps and the right
+# contact.
+proc draw_clock_buffer {x0} {
+    set half [expr {[rule contact_size] / 2.0}]
+    set near [expr {$half + [rule contact_gate_spacing] + [rule gate_length] / 2.0}]
+    set wide [rule li_pitch]
+    set wn [rule nfet_min_width]
+    set wp [pfet_width [rule clock_ratio] $wn]
+    set nbottom [rule ndiff_bottom]
+    set ptop [rule pdiff_top_max]
+    set clock_track [rule reset_track]
+    set pad_track [rule storage_track]
+    set route_track [expr {$pad_track + [rule track_pitch]}]
+
+    set clkn $x0
+    set clock [expr {$clkn + $wide}]
+    set rail [expr {$clock + $near}]
+    set first [expr {$rail + $wide}]
+    set clkp [expr {$first + $wide}]
+    set second [expr {$clkp + $near}]
+    set right [expr {$second + $near}]
+    set nodes [list [list $clkn contact] [list $rail contact] [list $clkp contact] [list $right contact]]
+    set n_spans [draw_strip n $nodes [lmap x [list $clock $first $second] {list $x nfet $wn}]]
+    set p_spans [draw_strip p $nodes [lmap x [list $clock $first $second] {list $x pfethvt $wp}]]
+
+    foreach x [list $rail $right] {
+        rail_strap $x [dict get $n_spans $x] 0
+        rail_strap $x [dict get $p_spans $x] [rule row_height]
+    }
+    foreach x [list $clock $first $second] {
+        gate_line $x [expr {$nbottom + $wn}] [expr {$ptop - $wp}]
+    }
+    gate_contact $clock $clock_track
+    gate_contact $first $pad_track
+    wire poly $first [expr {$pad_track - $half}] $second [expr {$pad_track + $half}]
+
+    # clkn over the input gate to the first finger
+    li_line $clkn $route_track $first $route_track
+    li_line $first $route_track $first $pad_track
+
+    foreach {x lower upper} [list $clkn clkn_lower_track clkn_upper_track $clkp clkp_lower_track clkp_upper_track] {
+        drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
+        mcon_at $x [rule $lower]
+        mcon_at $x [rule $upper]
+    }
+    inner_label clkn $clkn [rule upper_pad_track] locali
+    inner_label clkp $clkp [rule upper_pad_track] locali
+    return [dict create clock $clock pad $clock_track clkn $clkn clkp $clkp right $right]
+}
+
+# An output inverter whose gate is fed at the upper pad track from the left.
+# x0 is its rail contact. Returns the gate and the output strap.
+proc draw_output_inverter {x0} {
+    set near [expr {[rule contact_size] / 2.0 + [rule contact_gate_spacing] + [rule gate_length] / 2.0}]
+    set wn [rule output_nfet_width]
+    set output [expr {$x0 + $near + [rule li_pitch]}]
+    set pad_track [expr {[rule storage_track] + [rule track_pitch]}]
+    set gate [draw_inverter $x0 $wn [pfet_width [rule data_ratio] $wn] $output $pad_track]
+    li_line $gate $pad_track $gate [rule upper_pad_track]
+    return [dict create gate $gate output $output]
 }

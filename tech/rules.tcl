@@ -31,12 +31,18 @@ namespace eval ::sitesync {
         lvtn_fet_spacing_sd        0.415 \
         lvtn_hvtp_spacing          0.74 \
         hvtp_pfet_spacing          0.36 \
+        threshold_enclosure        0.18 \
         \
         gate_length                0.15 \
         nfet_min_width             0.42 \
         special_nfet_min_width     0.36 \
         pfet_min_width             0.42 \
         loop_min_width             0.42 \
+        loop_nfet_width            0.84 \
+        loop_pfet_width            1.00 \
+        last_nfet_width            0.84 \
+        last_pfet_width            1.00 \
+        output_nfet_width          0.65 \
         data_ratio                 1.9 \
         clock_ratio                3.7 \
         \
@@ -55,6 +61,21 @@ namespace eval ::sitesync {
         poly_contact_enclosure     0.05 \
         poly_contact_end_enclosure 0.08 \
         poly_endcap                0.13 \
+        poly_spacing               0.21 \
+        poly_diff_spacing          0.075 \
+        li_pitch                   0.34 \
+        metal_width                0.14 \
+        mcon_metal_enclosure       0.03 \
+        mcon_metal_end_enclosure   0.06 \
+        diff_spacing               0.27 \
+        \
+        clkn_lower_track           0.51 \
+        clkp_lower_track           0.85 \
+        reset_track                1.19 \
+        storage_track              1.53 \
+        upper_pad_track            2.21 \
+        clkn_upper_track           3.23 \
+        clkp_upper_track           3.57 \
         diff_edge_margin           0.135 \
     ]
 }

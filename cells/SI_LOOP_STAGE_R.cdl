@@ -1,0 +1,23 @@
+.SUBCKT SI_LOOP_STAGE_R D Q M MB QB CLKP CLKN RN VGND VPWR VNB VPB
+*.PININFO D:I Q:O M:B MB:B QB:B CLKP:I CLKN:I RN:I VGND:B VPWR:B VNB:B VPB:B
+MNWRITE M CLKN D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MPWRITE M CLKP D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MNMHOLD M CLKP FM VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+MPMHOLD M CLKN FM VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+MNMINV FM MB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+MPMINV FM MB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+MNMNAND AM M VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+MNMRESET MB RN AM VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+MPMNAND MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+MPMRESET MB RN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MNPASS Q CLKP M VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MPPASS Q CLKN M VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MNSHOLD Q CLKN FS VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+MPSHOLD Q CLKP FS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+MNSINV FS QB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+MPSINV FS QB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+MNSNAND AS Q VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+MNSRESET QB RN AS VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+MPSNAND QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+MPSRESET QB RN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ENDS SI_LOOP_STAGE_R

@@ -1,0 +1,56 @@
+source [file join [file dirname [file normalize [info script]]] procs.tcl]
+
+begin_cell SI_SYNC2R_X1
+set half [expr {[rule contact_size] / 2.0}]
+set reach [expr {$half + [rule diff_contact_enclosure]}]
+set gap [expr {2 * $reach + [rule diff_spacing]}]
+set site [rule site_width]
+set pad_track [expr {[rule storage_track] + [rule track_pitch]}]
+
+proc grid_x {x} {
+    set site [rule site_width]
+    return [expr {[rule pin_x_offset] + $site * ceil(($x - [rule pin_x_offset]) / $site - 1e-9)}]
+}
+
+# devices, left to right; RN and D land on the site grid
+set buffer [draw_clock_buffer [expr {[rule diff_edge_margin] + $reach}]]
+set reset_x [grid_x [expr {[dict get $buffer clkp] + [rule li_pitch]}]]
+set input_x [grid_x [expr {max([dict get $buffer right] + $gap, $reset_x + [rule li_pitch])}]]
+set first [draw_sync_stage $input_x loop {m1 m1b q1 q1b}]
+set second [draw_sync_stage [dict get $first next] last {m2 m2b q2 q2b}]
+set output [draw_output_inverter [dict get $second next]]
+set output_x [dict get $output output]
+cell_sites [expr {int(ceil(($output_x + $reach + [rule diff_edge_margin]) / $site - 1e-9))}]
+draw_rails
+draw_wells
+
+# q1 on to the second stage, q2b on to the output inverter
+metal_track [dict get $first q] [dict get $second input] [rule storage_track]
+mcon_at [dict get $second input] [rule storage_track]
+li_line [dict get $second qb] [rule upper_pad_track] [dict get $output gate] [rule upper_pad_track]
+
+# clocks and reset along the cell
+set clock_end [dict get $second hold]
+foreach {name start} [list clkn [dict get $buffer clkn] clkp [dict get $buffer clkp]] {
+    metal_track $start $clock_end [rule ${name}_lower_track]
+    metal_track $start $clock_end [rule ${name}_upper_track]
+}
+metal_track $reset_x [dict get $second reset] [rule reset_track]
+mcon_at $reset_x [rule reset_track]
+
+# pins
+set clock_pin [grid_x [dict get $buffer clock]]
+li_line $clock_pin [dict get $buffer pad] [dict get $buffer clock] [dict get $buffer pad]
+pin CLK $clock_pin [dict get $buffer pad] input
+set pin_track [expr {[rule storage_track] + [rule track_pitch]}]
+pin D $input_x $pin_track input
+set reach_li [rule li_contact_enclosure]
+li_line $reset_x [expr {[rule reset_track] - $reach_li}] $reset_x [expr {[rule reset_track] + $reach_li}]
+pin RN $reset_x [rule reset_track] input
+set q_pin [grid_x $output_x]
+li_line $q_pin $pin_track $output_x $pin_track
+pin Q $q_pin $pin_track output
+
+rail_labels
+body_labels
+finish_cell
