@@ -176,7 +176,7 @@ test tau-read-7 {a waveform that stops before the end of the window} -body {
 } -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: the pair waveform ends at 2.5e-09 s, not at the end of the window, 3.5e-09 s}
 
 test tau-log-1 {an ngspice error names the run} -body {
-    tau::check_log [tau::read_text [file join $cases unknown_subckt.log]] 1 $where
+    tau::check_log [tau::read_text [file join $cases unknown_subckt_ngspice.txt]] 1 $where
 } -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: ngspice failed: Error: unknown subckt: xcell clk d rn q 0 vdd 0 vdd si_sync2r_x9}
 
 test tau-log-2 {an ngspice that printed nothing} -body {
