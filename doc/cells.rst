@@ -229,7 +229,16 @@ on a low clock, and the slave writes m on a high one.
 
 The first stage keeps both of its storage loops in the loop pair, and the
 second stage, the last, keeps both in the default pair, as the plan's device
-rule asks. In each NAND the reset nFET sits between the output and the
+rule asks. The widths of 0.84 and 1.00 um came from a short sweep of one
+held master latch in its schematic, with 1 fF of wiring on each node, at tt and ss
+-40 C. The sweep is not part of the project and its figures are not kept.
+Wider loop nFETs lowered tau up to 0.84 um and pFETs up to about 1.00 um,
+beyond which the gain was a few per cent, and the holding gate's width moved
+tau by less than 3 %, so that gate stays at 0.42 um. The last stage takes
+the same widths, and among the default-pair widths that the sweep ran, the
+0.84 um nFET gave the lowest tau at ss -40 C.
+
+In each NAND the reset nFET sits between the output and the
 storage input's nFET, whose source is on VGND, and is as wide as it, so that
 the reset device adds no source resistance under the gain of the loop. The
 parallel reset pFET is a default device outside the hvtp opening, and its
