@@ -10,7 +10,7 @@ CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef sizing sizing-check tau-estimate own-tests signoff test clean
+.PHONY: all layout kit site lef sizing sizing-check tau-estimate tau-estimate-check own-tests signoff test clean
 
 all: layout lef
 
@@ -44,6 +44,9 @@ sizing-check: sizing
 
 tau-estimate:
 	@$(STAGE) tclsh benches/tau_estimate.tcl $(BUILD)/tau_estimate
+
+tau-estimate-check: tau-estimate
+	diff -u doc/tau_estimate_table.rst $(BUILD)/tau_estimate/tau_estimate_table.rst
 
 own-tests:
 	@$(STAGE) tclsh tests/run.tcl

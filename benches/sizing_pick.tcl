@@ -419,19 +419,21 @@ proc sizing::hand_ratio {nfet_current pfet_current pfet_width nfet_width} {
     return [expr {$nfet_current / ($pfet_current / $pfet_width) / $nfet_width}]
 }
 
-proc sizing::agreement {what value reference limit where} {
+# The tau estimate uses this check too, with its own bench name and
+# reference.
+proc sizing::agreement {what value reference limit where {source "from the sweep"} {bench sizing}} {
     foreach number [list $value $reference $limit] {
         if {![string is double -strict $number]} {
-            error "sizing: $where: cannot compare '$value' with '$reference' for $what"
+            error "$bench: $where: cannot compare '$value' with '$reference' for $what"
         }
     }
     if {$reference <= 0.0 || $value <= 0.0} {
-        error "sizing: $where: cannot compare '$value' with '$reference' for $what"
+        error "$bench: $where: cannot compare '$value' with '$reference' for $what"
     }
     set difference [expr {($value - $reference) / $reference * 100.0}]
     if {abs($difference) > $limit} {
-        error [format "sizing: %s: %s is %.6g against %.6g from the sweep, %+.1f %%, more than %g %% apart" \
-                   $where $what $value $reference $difference $limit]
+        error [format "%s: %s: %s is %.6g against %.6g %s, %+.1f %%, more than %g %% apart" \
+                   $bench $where $what $value $reference $source $difference $limit]
     }
     return $difference
 }

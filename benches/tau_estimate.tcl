@@ -485,20 +485,7 @@ proc tau::bisection_finished {state} {
 # checks and figures
 
 proc tau::agreement {value reference limit where} {
-    foreach number [list $value $reference $limit] {
-        if {![string is double -strict $number]} {
-            error "tau: $where: cannot compare '$value' with '$reference'"
-        }
-    }
-    if {$value <= 0.0 || $reference <= 0.0} {
-        error "tau: $where: cannot compare '$value' with '$reference'"
-    }
-    set difference [expr {($value - $reference) / $reference * 100.0}]
-    if {abs($difference) > $limit} {
-        error [format "tau: %s: the held loop gives %.6g s against %.6g s near balance, %+.1f %%, more than %g %% apart" \
-                   $where $value $reference $difference $limit]
-    }
-    return $difference
+    return [sizing::agreement "the held loop's tau" $value $reference $limit $where "near balance" tau]
 }
 
 proc tau::required_exponent {years clock_rate data_rate window} {
@@ -1006,7 +993,6 @@ proc main {arguments} {
     set table [tau::table_lines "tclsh benches/tau_estimate.tcl build/tau_estimate" $ordered $checks \
                    $exponents $settings]
     write_lines [file join $folder tau_estimate_table.rst] $table
-    file copy -force [file join $folder tau_estimate_table.rst] [file join $root doc tau_estimate_table.rst]
 
     dict for {key estimate} $ordered {
         puts [format "%-26s %-13s %-12s tau %10.3f ps  from run %s" {*}$key \

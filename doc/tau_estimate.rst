@@ -205,9 +205,11 @@ sky130_fd_sc_hd__dfrtp_1`` into the output folder, then runs one chain of
 runs for each cell, corner and kind of run, 14 chains of 42 runs each and a
 repeat for each doubled window. Each chain works in its own folder, one run
 at a time, and four chains run at once, the ss -40 C chains first. The
-script prints the figures and the check, writes the table to
-``doc/tau_estimate_table.rst``, and exits with a non-zero status on any
-failure. The run that made the table below took 674 s of wall time and
+script prints the figures and the check, writes the table into the output
+folder, and exits with a non-zero status on any failure. ``make
+tau-estimate-check`` runs it and compares that table with the committed
+``doc/tau_estimate_table.rst``, as ``make sizing-check`` does for the sizing
+study. The run that made the table below took 674 s of wall time and
 2317 s of user and system time, about 39 core-minutes.
 
 .. list-table:: Outputs in build/tau_estimate
@@ -223,7 +225,7 @@ failure. The run that made the table below took 674 s of wall time and
      - one row per run with its offset or split, outcome, resolution time
        and window
    * - ``tau_estimate_table.rst``
-     - the tables below, copied to ``doc/tau_estimate_table.rst``
+     - the tables below, committed as ``doc/tau_estimate_table.rst``
    * - ``extracted/``
      - the kit flop's netlist written by ``signoff extract``
    * - ``runs/CELL_CORNER_KIND/``

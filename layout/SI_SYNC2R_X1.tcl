@@ -5,17 +5,11 @@ set half [expr {[rule contact_size] / 2.0}]
 set reach [expr {$half + [rule diff_contact_enclosure]}]
 set gap [expr {2 * $reach + [rule diff_spacing]}]
 set site [rule site_width]
-set pad_track [expr {[rule storage_track] + [rule track_pitch]}]
-
-proc grid_x {x} {
-    set site [rule site_width]
-    return [expr {[rule pin_x_offset] + $site * ceil(($x - [rule pin_x_offset]) / $site - 1e-9)}]
-}
 
 # devices, left to right; RN and D land on the site grid
 set buffer [draw_clock_buffer [expr {[rule diff_edge_margin] + $reach}]]
-set reset_x [grid_x [expr {[dict get $buffer clkp] + [rule li_pitch]}]]
-set input_x [grid_x [expr {max([dict get $buffer right] + $gap, $reset_x + [rule li_pitch])}]]
+set reset_x [next_pin_x [expr {[dict get $buffer clkp] + [rule li_pitch]}]]
+set input_x [next_pin_x [expr {max([dict get $buffer right] + $gap, $reset_x + [rule li_pitch])}]]
 set first [draw_sync_stage $input_x loop {m1 m1b q1 q1b}]
 set second [draw_sync_stage [dict get $first next] last {m2 m2b q2 q2b}]
 set output [draw_output_inverter [dict get $second next]]
@@ -39,7 +33,7 @@ metal_track $reset_x [dict get $second reset] [rule reset_track]
 mcon_at $reset_x [rule reset_track]
 
 # pins
-set clock_pin [grid_x [dict get $buffer clock]]
+set clock_pin [next_pin_x [dict get $buffer clock]]
 li_line $clock_pin [dict get $buffer pad] [dict get $buffer clock] [dict get $buffer pad]
 pin CLK $clock_pin [dict get $buffer pad] input
 set pin_track [expr {[rule storage_track] + [rule track_pitch]}]
@@ -47,7 +41,7 @@ pin D $input_x $pin_track input
 set reach_li [rule li_contact_enclosure]
 li_line $reset_x [expr {[rule reset_track] - $reach_li}] $reset_x [expr {[rule reset_track] + $reach_li}]
 pin RN $reset_x [rule reset_track] input
-set q_pin [grid_x $output_x]
+set q_pin [next_pin_x $output_x]
 li_line $q_pin $pin_track $output_x $pin_track
 pin Q $q_pin $pin_track output
 

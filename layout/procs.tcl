@@ -74,6 +74,12 @@ proc check_pin_place {name x y} {
     }
 }
 
+# the first site-grid x at or right of x
+proc next_pin_x {x} {
+    set site [rule site_width]
+    return [snap_grid [expr {[rule pin_x_offset] + $site * ceil(($x - [rule pin_x_offset]) / $site - 1e-9)}]]
+}
+
 # A cell whose width follows from the rules gives its sites later, by
 # cell_sites, before anything is drawn.
 proc begin_cell {name {sites ""} {rules ""}} {

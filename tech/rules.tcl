@@ -68,6 +68,7 @@ namespace eval ::sitesync {
         mcon_metal_enclosure       0.03 \
         mcon_metal_end_enclosure   0.06 \
         diff_spacing               0.27 \
+        diff_edge_margin           0.135 \
         \
         clkn_lower_track           0.51 \
         clkp_lower_track           0.85 \
@@ -76,7 +77,6 @@ namespace eval ::sitesync {
         upper_pad_track            2.21 \
         clkn_upper_track           3.23 \
         clkp_upper_track           3.57 \
-        diff_edge_margin           0.135 \
     ]
 }
 

@@ -111,6 +111,16 @@ test pfet-width-grid {a ratio's pFET width is rounded to the 5 nm grid} -body {
     pfet_width 2.33 0.42
 } -result 0.98
 
+test next-pin-on-grid {a site centre is its own next pin place} -body {
+    fresh_cell SI_TEST 3
+    next_pin_x 0.69
+} -result 0.69
+
+test next-pin-past-grid {5 nm past a site centre moves to the next one} -body {
+    fresh_cell SI_TEST 3
+    next_pin_x 0.695
+} -result 1.15
+
 test magic-pin-off-grid {Magic stops a cell script with an off-grid pin} -body {
     run_magic SI_PIN_OFF_GRID
 } -match glob -result {1 {error: SI_PIN_OFF_GRID: pin A at x = 0.695 um is off the site grid*}}

@@ -5,7 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set probes {m1 m1b q1 m2 m2b}
 
-# Nets of a flat Magic extraction of the cell in a GDS file.
+# Nets of a flat Magic extraction of the cell in a GDS file. signoff extract
+# writes no netlist for a layout that fails lvs, so Magic extracts it here.
 proc extracted_nets {gds cell folder} {
     file delete -force $folder
     file mkdir $folder

@@ -471,11 +471,11 @@ test tau-check-1 {differences just inside the limit, either way} -body {
 
 test tau-check-2 {a difference just past the limit above} -body {
     tau::agreement 23.41e-12 21.27e-12 10 $where
-} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: the held loop gives 2.341e-11 s against 2.127e-11 s near balance, +10.1 %, more than 10 % apart}
+} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: the held loop's tau is 2.341e-11 against 2.127e-11 near balance, +10.1 %, more than 10 % apart}
 
 test tau-check-3 {a difference just past the limit below} -body {
     tau::agreement 19.13e-12 21.27e-12 10 $where
-} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: the held loop gives 1.913e-11 s against 2.127e-11 s near balance, -10.1 %, more than 10 % apart}
+} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: the held loop's tau is 1.913e-11 against 2.127e-11 near balance, -10.1 %, more than 10 % apart}
 
 test tau-check-4 {a factor of 2 fails} -body {
     tau::agreement 42.54e-12 21.27e-12 10 $where
@@ -483,11 +483,11 @@ test tau-check-4 {a factor of 2 fails} -body {
 
 test tau-check-5 {a swapped sign fails} -body {
     tau::agreement -21.27e-12 21.27e-12 10 $where
-} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: cannot compare '-21.27e-12' with '21.27e-12'}
+} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: cannot compare '-21.27e-12' with '21.27e-12' for the held loop's tau}
 
 test tau-check-6 {a missing held tau fails} -body {
     tau::agreement "" 21.27e-12 10 $where
-} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: cannot compare '' with '21.27e-12'}
+} -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: cannot compare '' with '21.27e-12' for the held loop's tau}
 
 # exponent
 
