@@ -10,7 +10,7 @@ CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef sizing sizing-check tau-estimate tau-estimate-check own-tests signoff test clean
+.PHONY: all layout kit site lef sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
 
 all: layout lef
 
@@ -48,6 +48,14 @@ tau-estimate:
 tau-estimate-check: tau-estimate
 	diff -u doc/tau_estimate_table.rst $(BUILD)/tau_estimate/tau_estimate_table.rst
 
+drive: layout
+	@mkdir -p $(BUILD)/drive
+	@signoff extract $(CONFIG) SI_INV_X1 sky130_fd_sc_hd__inv_1 --to $(BUILD)/drive/extracted >/dev/null
+	@$(STAGE) tclsh benches/drive.tcl $(BUILD)/drive/extracted $(BUILD)/drive
+
+drive-check: drive
+	diff -u doc/drive_table.rst $(BUILD)/drive/drive_table.rst
+
 own-tests:
 	@$(STAGE) tclsh tests/run.tcl
 
@@ -56,7 +64,7 @@ signoff: layout
 	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
 	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
 
-test: layout own-tests signoff
+test: layout own-tests drive-check signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

@@ -107,20 +107,20 @@ proc sizing::parse_values {text} {
     return $values
 }
 
-proc sizing::value {values name where} {
+proc sizing::value {values name where {bench sizing}} {
     if {![dict exists $values $name]} {
-        error "sizing: $where: no value for $name"
+        error "$bench: $where: no value for $name"
     }
     set found [dict get $values $name]
     if {[llength $found] != 1} {
-        error "sizing: $where: $name printed [llength $found] times"
+        error "$bench: $where: $name printed [llength $found] times"
     }
     set text [lindex $found 0]
     # below 12 significant digits ngspice has rounded the value for printing
     if {![regexp {^[-+]?[0-9]\.([0-9]+)[eE][-+][0-9]+$} $text -> decimals]
             || [string length $decimals] < 11
             || ![string is double -strict $text]} {
-        error "sizing: $where: cannot read '$text' for $name"
+        error "$bench: $where: cannot read '$text' for $name"
     }
     return [expr {double($text)}]
 }

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here sizing_pick.tcl]
+source [file join $here netlist.tcl]
 
 namespace eval tau {
     variable levels {0.010 0.100}
@@ -64,13 +65,6 @@ proc tau::where {cell corner {run ""}} {
     return $text
 }
 
-proc tau::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ngspice takes the kit's devices as subcircuits, so each M instance of the
 # CDL becomes an X instance of the same name with an X in front.
 proc tau::spice_from_cdl {path {seen {}}} {
@@ -83,7 +77,7 @@ proc tau::spice_from_cdl {path {seen {}}} {
     }
     lappend seen $path
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [netlist::read_text $path] \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
             lappend lines {*}[spice_from_cdl [file join [file dirname $path] $name] $seen]
         } elseif {[regexp -nocase {^\s*\.include} $line]} {
@@ -95,36 +89,6 @@ proc tau::spice_from_cdl {path {seen {}}} {
         }
     }
     return $lines
-}
-
-proc tau::ports {lines cell} {
-    set found {}
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]
-                && $name eq $cell} {
-            lappend found [regexp -all -inline {\S+} $ports]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "tau: the netlist defines $cell [llength $found] times, not once"
-    }
-    return [lindex $found 0]
-}
-
-proc tau::instance_line {cell ports nets} {
-    set line "Xcell"
-    foreach port $ports {
-        if {![dict exists $nets $port]} {
-            error "tau: no net given for port $port of $cell"
-        }
-        append line " [dict get $nets $port]"
-    }
-    foreach port [dict keys $nets] {
-        if {$port ni $ports} {
-            error "tau: $cell has no port $port"
-        }
-    }
-    return "$line $cell"
 }
 
 # deck text
@@ -166,23 +130,6 @@ proc tau::primed_levels {primes skip vdd} {
 }
 
 # ngspice output
-
-proc tau::check_log {text status where} {
-    if {[string trim $text] eq ""} {
-        error "tau: $where: ngspice printed nothing"
-    }
-    set lines [split $text \n]
-    if {[lsearch -glob $lines "*could not find a valid modelname*"] >= 0} {
-        error "tau: $where: no model bin for a device"
-    }
-    set failed [lsearch -regexp $lines {^\s*Error|aborted}]
-    if {$failed >= 0} {
-        error "tau: $where: ngspice failed: [string trim [lindex $lines $failed]]"
-    }
-    if {$status != 0} {
-        error "tau: $where: ngspice exited with status $status"
-    }
-}
 
 # wrdata writes one time and one difference a line
 proc tau::read_waveform {text where} {
@@ -703,12 +650,12 @@ proc finish_run {key point label stop status} {
     set chain [dict get $chains $key]
     set vdd [dict get $corners $corner vdd]
     set folder [dict get $chain folder]
-    tau::check_log $outputs($key) $status $where
+    netlist::check_log tau $outputs($key) $status $where
     set waveform [file join $folder $label.txt]
     if {![file readable $waveform]} {
         error "tau: $where: ngspice wrote no pair waveform"
     }
-    lassign [tau::read_waveform [tau::read_text $waveform] $where] times values
+    lassign [tau::read_waveform [netlist::read_text $waveform] $where] times values
     tau::check_end $times $stop $where
     set start [dict get $chain start]
 
@@ -895,7 +842,7 @@ proc main {arguments} {
             if {![file readable $path]} {
                 error "tau: cell $cell: signoff extract wrote no $path"
             }
-            set lines [split [tau::read_text $path] \n]
+            set lines [split [netlist::read_text $path] \n]
         }
         dict set netlists $cell $lines
         lappend inputs [format "%s.spice (%s, SHA-256 %s)" $cell [dict get $circuit netlist] \
@@ -934,7 +881,7 @@ proc main {arguments} {
                 }
                 dict set chains $key [dict create folder $chain_folder \
                     library [dict get $libraries $corner] netlist_file $cell.spice \
-                    instance [tau::instance_line $cell [tau::ports [dict get $netlists $cell] $cell] \
+                    instance [netlist::instance_line tau $cell [netlist::ports tau [dict get $netlists $cell] $cell] \
                                   [dict get $circuit nets]] \
                     bisection $bisection start $start window [expr {$first_window_ps * 1e-12}] \
                     doublings 0 window_tau "" window_run "" runs {} deepest ""]

@@ -66,7 +66,9 @@ holds two transistors whose gates cross over, where the kit's conb_1 uses
 two poly resistors, and the buffer's output stage takes the clock ratio of
 the sizing study.
 
-Delay and energy against the kit's cells come with the Liberty files.
+SI_INV_X1's delay, input capacitance and energy against inv_1 are in
+SI_INV_X1 against the kit inverter. Those of the other cells come with the
+Liberty files.
 
 Ports
 -----
@@ -116,7 +118,9 @@ Devices
 
 Every device is 0.15 um long. The pFET widths follow the ratios of the
 sizing study, a data ratio of 1.9 and a clock ratio of 3.7, rounded to the
-5 nm grid.
+5 nm grid. SI_INV_X1's nFET is the data cells' X1 unit, the rule
+``data_nfet_width``, sized so that the cell is no slower than inv_1. The
+clock and tie cells keep the minimum nFET width.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +129,8 @@ sizing study, a data ratio of 1.9 and a clock ratio of 3.7, rounded to the
      - nFET
      - pFET (pfet_01v8_hvt)
    * - SI_INV_X1
-     - 0.42
-     - 0.80
+     - 0.70
+     - 1.33
    * - SI_BUF_X2, input stage
      - 0.42
      - 1.555

@@ -10,5 +10,6 @@ crossings between slow always-on domains and fast core domains.
    template
    cells
    sizing
+   drive
    tau_estimate
    design_review

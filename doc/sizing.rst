@@ -91,11 +91,10 @@ The models are the kit's combined library,
 ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` with the
 section of the corner. At a length of 0.15 um every device of both pairs has
 model bins from 0.42 um upwards, so every width of the sweep has a model.
-nfet_01v8_lvt has none below 0.42 um. At that length the hvt pFET has more than a
-dozen bins up to 3 um and then one from 3 to 5 um, in which it carries about
-half the current per um of the narrower bins. A drawn finger is never wider
-than the band, so it stays out of that bin. Each change of finger count narrows the fingers,
-and the delays and the switching threshold step there.
+nfet_01v8_lvt has none below 0.42 um. A pFET is split into fingers only
+because the row's pFET band holds no wider device, not to keep it out of a
+model bin. Each change of finger count narrows the fingers, and the delays
+and the switching threshold step there.
 
 For the switching threshold, a lone inverter of each ratio, drawn in the
 same way, has its input swept from 0 to VDD. The threshold is the input

@@ -4,7 +4,7 @@ begin_cell SI_INV_X1 3
 draw_rails
 draw_wells
 
-set wn [rule nfet_min_width]
+set wn [rule data_nfet_width]
 set wp [pfet_width [rule data_ratio] $wn]
 set input_track 1.53
 set output_track 1.87

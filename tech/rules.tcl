@@ -43,6 +43,7 @@ namespace eval ::sitesync {
         last_nfet_width            0.84 \
         last_pfet_width            1.00 \
         output_nfet_width          0.65 \
+        data_nfet_width            0.70 \
         data_ratio                 1.9 \
         clock_ratio                3.7 \
         \

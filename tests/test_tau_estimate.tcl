@@ -86,24 +86,24 @@ test tau-cdl-4 {an include line without a file fails} -body {
 } -returnCodes error -result "tau: cannot read the include line '.INCLUDE' of [file join $cases SI_TEST_GARBLED.cdl]"
 
 test tau-ports-1 {ports of the named subcircuit in their order} -body {
-    tau::ports [tau::spice_from_cdl [file join $cases SI_TEST_TOP.cdl]] SI_TEST_TOP
+    netlist::ports tau [tau::spice_from_cdl [file join $cases SI_TEST_TOP.cdl]] SI_TEST_TOP
 } -result {A Y VGND VPWR VNB VPB}
 
 test tau-ports-2 {a subcircuit the netlist does not define fails} -body {
-    tau::ports [tau::spice_from_cdl [file join $cases SI_TEST_TOP.cdl]] SI_SYNC2R_X1
+    netlist::ports tau [tau::spice_from_cdl [file join $cases SI_TEST_TOP.cdl]] SI_SYNC2R_X1
 } -returnCodes error -result {tau: the netlist defines SI_SYNC2R_X1 0 times, not once}
 
 test tau-instance-1 {nets in port order} -body {
-    tau::instance_line sky130_fd_sc_hd__dfrtp_1 {CLK D RESET_B VGND VNB VPB VPWR Q} \
+    netlist::instance_line tau sky130_fd_sc_hd__dfrtp_1 {CLK D RESET_B VGND VNB VPB VPWR Q} \
         [dict get $cells sky130_fd_sc_hd__dfrtp_1 nets]
 } -result {Xcell clk d rn 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1}
 
 test tau-instance-2 {a port without a net fails} -body {
-    tau::instance_line SI_SYNC2R_X1 {CLK D RN Q VGND VPWR VNB VPB SE} [dict get $cells SI_SYNC2R_X1 nets]
+    netlist::instance_line tau SI_SYNC2R_X1 {CLK D RN Q VGND VPWR VNB VPB SE} [dict get $cells SI_SYNC2R_X1 nets]
 } -returnCodes error -result {tau: no net given for port SE of SI_SYNC2R_X1}
 
 test tau-instance-3 {a net for a port the cell lacks fails} -body {
-    tau::instance_line SI_SYNC2R_X1 {CLK D Q VGND VPWR VNB VPB} [dict get $cells SI_SYNC2R_X1 nets]
+    netlist::instance_line tau SI_SYNC2R_X1 {CLK D Q VGND VPWR VNB VPB} [dict get $cells SI_SYNC2R_X1 nets]
 } -returnCodes error -result {tau: SI_SYNC2R_X1 has no port RN}
 
 # deck text
@@ -135,7 +135,7 @@ test tau-ic-1 {a split lies around VDD/2 and the measured pair is not primed} -b
 # ngspice output
 
 test tau-read-1 {a waveform written by ngspice is read} -body {
-    lassign [tau::read_waveform [tau::read_text [file join $cases master_tt.txt]] $where] times values
+    lassign [tau::read_waveform [netlist::read_text [file join $cases master_tt.txt]] $where] times values
     list [llength $times] [lindex $times 0] [lindex $values end]
 } -result {812 1.5e-9 1.553591707333909}
 
@@ -176,19 +176,19 @@ test tau-read-7 {a waveform that stops before the end of the window} -body {
 } -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: the pair waveform ends at 2.5e-09 s, not at the end of the window, 3.5e-09 s}
 
 test tau-log-1 {an ngspice error names the run} -body {
-    tau::check_log [tau::read_text [file join $cases unknown_subckt_ngspice.txt]] 1 $where
+    netlist::check_log tau [netlist::read_text [file join $cases unknown_subckt_ngspice.txt]] 1 $where
 } -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: ngspice failed: Error: unknown subckt: xcell clk d rn q 0 vdd 0 vdd si_sync2r_x9}
 
 test tau-log-2 {an ngspice that printed nothing} -body {
-    tau::check_log "\n" 0 $where
+    netlist::check_log tau "\n" 0 $where
 } -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: ngspice printed nothing}
 
 test tau-log-3 {an ngspice that failed without an error line} -body {
-    tau::check_log "\nCircuit: * tau estimate\n" 134 $where
+    netlist::check_log tau "\nCircuit: * tau estimate\n" 134 $where
 } -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: ngspice exited with status 134}
 
 test tau-log-4 {a device width without a model bin} -body {
-    tau::check_log "\nCircuit: * tau estimate\nError: could not find a valid modelname\n" 1 $where
+    netlist::check_log tau "\nCircuit: * tau estimate\nError: could not find a valid modelname\n" 1 $where
 } -returnCodes error -result {tau: cell SI_SYNC2R_X1, corner ss_n40C_1v60, run master 40: no model bin for a device}
 
 # outcome
@@ -272,7 +272,7 @@ test tau-growth-7 {a pair resting at its old state after the clock edge is no pl
 } -result 20.00
 
 test tau-growth-8 {a run of the bench gives its tau again} -body {
-    lassign [tau::read_waveform [tau::read_text [file join $cases master_tt.txt]] $where] times values
+    lassign [tau::read_waveform [netlist::read_text [file join $cases master_tt.txt]] $where] times values
     set growth [tau::growth $times $values 1.5e-9 1.8 $tau::levels $tau::plateau_taus \
                     $tau::exponential_limit_percent $where]
     list [picoseconds [dict get $growth tau]] [format %.4f [expr {[dict get $growth plateau] * 1e3}]] \

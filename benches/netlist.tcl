@@ -1,0 +1,55 @@
+namespace eval netlist {}
+
+proc netlist::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc netlist::ports {bench lines cell} {
+    set found {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]
+                && $name eq $cell} {
+            lappend found [regexp -all -inline {\S+} $ports]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$bench: the netlist defines $cell [llength $found] times, not once"
+    }
+    return [lindex $found 0]
+}
+
+proc netlist::instance_line {bench cell ports nets {name Xcell}} {
+    set line $name
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            error "$bench: no net given for port $port of $cell"
+        }
+        append line " [dict get $nets $port]"
+    }
+    foreach port [dict keys $nets] {
+        if {$port ni $ports} {
+            error "$bench: $cell has no port $port"
+        }
+    }
+    return "$line $cell"
+}
+
+proc netlist::check_log {bench text status where} {
+    if {[string trim $text] eq ""} {
+        error "$bench: $where: ngspice printed nothing"
+    }
+    set lines [split $text \n]
+    if {[lsearch -glob $lines "*could not find a valid modelname*"] >= 0} {
+        error "$bench: $where: no model bin for a device"
+    }
+    set failed [lsearch -regexp $lines {^\s*Error|aborted}]
+    if {$failed >= 0} {
+        error "$bench: $where: ngspice failed: [string trim [lindex $lines $failed]]"
+    }
+    if {$status != 0} {
+        error "$bench: $where: ngspice exited with status $status"
+    }
+}

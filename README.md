@@ -18,8 +18,9 @@ The reference manual is in `doc/`.
 | Command | What it does |
 |---|---|
 | `make` | draws every cell, writes its GDS and LEF into `build/` and copies the LEF views to `lef/` |
-| `make test` | runs the project's own tests, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
+| `make test` | runs the project's own tests and `make drive-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
 | `make sizing` | runs the Wp/Wn sizing study into `build/sizing` |
+| `make drive` | compares SI_INV_X1 with the kit's inverter on their extracted netlists into `build/drive`; `make drive-check`, part of `make test`, compares its table with `doc/drive_table.rst` |
 | `make tau-estimate` | estimates the synchroniser's first-stage tau from its schematic, beside the kit flop's, into `build/tau_estimate`; `make tau-estimate-check` compares its table with `doc/tau_estimate_table.rst` |
 
 `.ci/run` installs what the project uses and runs `make test`.
