@@ -326,21 +326,10 @@ proc drive::indent {lines} {
 
 # running
 
-proc drive::write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
 proc drive::start {folder deck} {
     file mkdir $folder
-    write_lines [file join $folder deck.cir] $deck
-    write_lines [file join $folder .spiceinit] {
-        "set ngbehavior=hsa"
-        "set ng_nomodcheck"
-        "set num_threads=1"
-        "set numdgt=15"
-    }
+    netlist::write_lines [file join $folder deck.cir] $deck
+    netlist::spiceinit $folder
     set previous [pwd]
     cd $folder
     set channel [open |[list ngspice -b deck.cir 2>@1] r]
@@ -355,7 +344,7 @@ proc drive::finish {channel folder} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
-    write_lines [file join $folder ngspice.log] [list $text]
+    netlist::write_lines [file join $folder ngspice.log] [list $text]
     return [list $text $status]
 }
 
@@ -434,7 +423,7 @@ proc drive::main {arguments} {
         [format "%.3f fF" $reference_ff] [reference_check $results]
 
     file mkdir $folder
-    write_lines [file join $folder drive_table.rst] \
+    netlist::write_lines [file join $folder drive_table.rst] \
         [table_lines "make drive" $results $checks]
     foreach cell $cells {
         foreach load $loads_ff {

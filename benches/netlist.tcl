@@ -1,5 +1,21 @@
 namespace eval netlist {}
 
+proc netlist::write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ngspice ignores OMP_NUM_THREADS, so each session folder says it here
+proc netlist::spiceinit {folder} {
+    write_lines [file join $folder .spiceinit] {
+        "set ngbehavior=hsa"
+        "set ng_nomodcheck"
+        "set num_threads=1"
+        "set numdgt=15"
+    }
+}
+
 proc netlist::read_text {path} {
     set channel [open $path]
     set text [read $channel]

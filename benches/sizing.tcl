@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizing_pick.tcl]
+source [file join $here netlist.tcl]
 source [file join [file dirname $here] tech rules.tcl]
 
 set corners {
@@ -179,11 +180,6 @@ proc second_deck {library corner pair step} {
     return $lines
 }
 
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
 # session pool
 
 proc start_run {run} {
@@ -191,13 +187,8 @@ proc start_run {run} {
     set outputs($run) ""
     set folder [dict get $runs $run folder]
     file mkdir $folder
-    write_lines [file join $folder deck.cir] [dict get $runs $run deck]
-    write_lines [file join $folder .spiceinit] {
-        "set ngbehavior=hsa"
-        "set ng_nomodcheck"
-        "set num_threads=1"
-        "set numdgt=15"
-    }
+    netlist::write_lines [file join $folder deck.cir] [dict get $runs $run deck]
+    netlist::spiceinit $folder
     set previous [pwd]
     cd $folder
     set channel [open |[list ngspice -b deck.cir 2>@1] r]
@@ -219,7 +210,7 @@ proc read_run {run channel} {
         set code [dict get $options -errorcode]
         set statuses($run) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
-    write_lines [file join [dict get $runs $run folder] ngspice.log] [list $outputs($run)]
+    netlist::write_lines [file join [dict get $runs $run folder] ngspice.log] [list $outputs($run)]
     dict unset runs $run channel
     incr running -1
 }
@@ -447,7 +438,7 @@ proc main {arguments} {
                 figures [sizing::figures [sizing::steps] $chains $thresholds $vdd]]
         }
     }
-    write_lines [file join $folder sizing.csv] [csv_lines $results]
+    netlist::write_lines [file join $folder sizing.csv] [csv_lines $results]
 
     # chosen ratios
     set data_figure [dict get $results [list default $data_corner] figures minimum]
@@ -518,7 +509,7 @@ proc main {arguments} {
     set second [dict create sweep $sweep delays $delays differences $differences]
 
     # table
-    write_lines [file join $folder sizing_table.rst] [table_lines $results $data_step $clock $second]
+    netlist::write_lines [file join $folder sizing_table.rst] [table_lines $results $data_step $clock $second]
 
     dict for {key result} $results {
         set figures [dict get $result figures]

@@ -527,12 +527,6 @@ proc tau::table_lines {command estimates checks exponents settings} {
 
 # session pool
 
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
 proc chain_where {key {label ""}} {
     lassign $key cell corner kind
     set run ""
@@ -601,7 +595,7 @@ proc start_run {key} {
     set label [tau::bisection_label $state]
     set stop [expr {[dict get $chain start] + [dict get $chain window]}]
     set folder [dict get $chain folder]
-    write_lines [file join $folder $label.cir] [deck_lines $key $point $stop $label]
+    netlist::write_lines [file join $folder $label.cir] [deck_lines $key $point $stop $label]
     set outputs($key) ""
     set previous [pwd]
     cd $folder
@@ -625,7 +619,7 @@ proc read_run {key channel point label stop} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
     dict unset chains $key channel
-    write_lines [file join [dict get $chains $key folder] $label.log] [list $outputs($key)]
+    netlist::write_lines [file join [dict get $chains $key folder] $label.log] [list $outputs($key)]
     if {[catch {
         finish_run $key $point $label $stop $status
         if {[tau::bisection_finished [dict get $chains $key bisection]]} {
@@ -863,13 +857,8 @@ proc main {arguments} {
                 set key [list $cell $corner $kind]
                 set chain_folder [file join $folder runs ${cell}_${corner}_$kind]
                 file mkdir $chain_folder
-                write_lines [file join $chain_folder $cell.spice] [dict get $netlists $cell]
-                write_lines [file join $chain_folder .spiceinit] {
-                    "set ngbehavior=hsa"
-                    "set ng_nomodcheck"
-                    "set num_threads=1"
-                    "set numdgt=15"
-                }
+                netlist::write_lines [file join $chain_folder $cell.spice] [dict get $netlists $cell]
+                netlist::spiceinit $chain_folder
                 if {$kind eq "master"} {
                     lassign $offset_bracket_ps low high
                     set bisection [tau::bisection_start [expr {$low * 1e-12}] [expr {$high * 1e-12}] \
@@ -933,13 +922,13 @@ proc main {arguments} {
             }
         }
     }
-    write_lines [file join $folder tau_estimate.csv] [csv_lines $ordered]
-    write_lines [file join $folder runs.csv] [run_lines]
+    netlist::write_lines [file join $folder tau_estimate.csv] [csv_lines $ordered]
+    netlist::write_lines [file join $folder runs.csv] [run_lines]
     set settings [dict create check_corner $check_corner check_limit $check_limit_percent \
                       clock_mhz [expr {1e6 / $clock_period_ps}] required $required inputs $inputs]
     set table [tau::table_lines "tclsh benches/tau_estimate.tcl build/tau_estimate" $ordered $checks \
                    $exponents $settings]
-    write_lines [file join $folder tau_estimate_table.rst] $table
+    netlist::write_lines [file join $folder tau_estimate_table.rst] $table
 
     dict for {key estimate} $ordered {
         puts [format "%-26s %-13s %-12s tau %10.3f ps  from run %s" {*}$key \

@@ -244,8 +244,8 @@ all, and runs each in one ngspice session in its own folder, with one thread
 and at most six sessions at a time. The six hand-calculation decks and the
 second simulation follow in the same way. The script prints the figures,
 the chosen ratios and both checks, and exits with a non-zero status on any
-failure. A run takes about 90 s on eight cores and about seven core-minutes
-in all.
+failure. A run of ``make sizing-check`` took 25 s on eight cores and about
+two core-minutes in all.
 
 .. list-table:: Outputs in build/sizing
    :header-rows: 1
