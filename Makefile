@@ -7,12 +7,13 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD ?= $(CURDIR)/build
 CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
+DEVICE_CELLS := SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
+.PHONY: all layout kit site lef liberty lib specify verilog sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
 
-all: layout lef
+all: layout lef lib verilog
 
 kit:
 	@test -r $(MAGICRC) || { echo "kit $(PDK): no Magic set-up at $(MAGICRC)"; exit 1; }
@@ -35,6 +36,23 @@ $(BUILD)/lef/unitsync.lef: tech/site.tcl tech/rules.tcl
 # committed LEF views, which signoff's rebuilt check compares with build/lef
 lef: layout
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/unitsync.lef lef/
+
+# Liberty at both CI corners, from the netlists that signoff extract writes
+liberty: layout
+	@mkdir -p $(BUILD)/char
+	@signoff extract $(CONFIG) $(DEVICE_CELLS) --to $(BUILD)/char/extracted >/dev/null
+	@$(STAGE) tclsh char/char.tcl $(BUILD)/char/extracted $(BUILD)/lef $(BUILD)/lib
+
+# committed Liberty, which signoff's rebuilt check compares with build/lib
+lib: liberty
+	cp $(BUILD)/lib/sitesync__*.lib lib/
+
+# Verilog models with the specify numbers of the committed tt Liberty
+specify:
+	@tclsh char/specify.tcl lib/sitesync__tt_025C_1v80.lib verilog $(BUILD)/verilog
+
+verilog: specify
+	cp $(BUILD)/verilog/SI_*.v verilog/
 
 sizing:
 	@$(STAGE) tclsh benches/sizing.tcl $(BUILD)/sizing
@@ -64,7 +82,7 @@ signoff: layout
 	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
 	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
 
-test: layout own-tests drive-check signoff
+test: layout own-tests drive-check liberty specify signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

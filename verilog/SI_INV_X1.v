@@ -5,5 +5,9 @@ module SI_INV_X1 (A, Y);
     output Y;
 
     not (Y, A);
+    // written by make verilog from char/specify.tcl and the tt Liberty
+    specify
+        (A => Y) = (0.115, 0.075);
+    endspecify
 endmodule
 `endcelldefine

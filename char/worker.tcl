@@ -1,0 +1,184 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root benches sizing_pick.tcl]
+source [file join $root benches netlist.tcl]
+source [file join $here session.tcl]
+source [file join $here cells.tcl]
+source [file join $here runs.tcl]
+
+namespace eval worker {
+    variable channel ""
+    variable loaded ""
+    variable runs 0
+}
+
+# One circuit is loaded at a time. Jobs come sorted by corner and cell, so
+# each is loaded once per worker.
+proc worker::load {job folder} {
+    variable channel
+    variable loaded
+    set key [list [dict get $job corner] [dict get $job cell]]
+    if {$key eq $loaded} {
+        return
+    }
+    lassign $key corner name
+    set deck [file join $folder ${name}_$corner.cir]
+    netlist::write_lines $deck [char::deck_lines $name $corner [dict get $job library] \
+                                    [dict get $job netlist] [dict get $job ports]]
+    set commands [list "source [file tail $deck]"]
+    if {$loaded ne ""} {
+        set commands [linsert $commands 0 remcirc]
+    }
+    set lines [session::send $channel $commands "cell $name, corner $corner, loading the circuit"]
+    foreach line $lines {
+        if {[regexp {^\s*Error|could not find a valid modelname} $line]} {
+            error "char: cell $name, corner $corner: ngspice cannot load the circuit: [string trim $line]"
+        }
+    }
+    set loaded $key
+}
+
+proc worker::simulate {commands where} {
+    variable channel
+    variable runs
+    incr runs
+    return [session::send $channel $commands $where]
+}
+
+proc worker::vdd {job} {
+    return [dict get [char::corner [dict get $job corner]] vdd]
+}
+
+proc worker::table {job} {
+    set results [dict create]
+    foreach point [dict get $job points] {
+        lassign $point slew load
+        set name [dict get $job cell]
+        set corner [dict get $job corner]
+        set run [char::combinational_run $name $corner $slew $load]
+        set where [format "cell %s, corner %s, slew %g ns, load %g pF" $name $corner $slew $load]
+        set lines [simulate [dict get $run commands] $where]
+        dict set results $point [char::read_combinational $lines $run $name $corner $slew $load]
+    }
+    return $results
+}
+
+proc worker::sequence {job} {
+    set results [dict create]
+    foreach point [dict get $job points] {
+        lassign $point slew load
+        set name [dict get $job cell]
+        set corner [dict get $job corner]
+        set run [char::sequence_run $name $corner $slew $load]
+        set where [format "cell %s, corner %s, sequence, slew %g ns, load %g pF" $name $corner $slew $load]
+        set lines [simulate [dict get $run commands] $where]
+        dict set results $point [char::read_sequence $lines $run $name $corner $slew $load]
+    }
+    return $results
+}
+
+proc worker::constraint_probe {job data_slew clock_slew reference where tau} {
+    set run [char::constraint_run [dict get $job cell] [dict get $job corner] [dict get $job kind] \
+                 $data_slew $clock_slew $tau]
+    set lines [simulate [dict get $run commands] "$where, tau $tau ns"]
+    return [char::judge_constraint $lines $run $reference [vdd $job] "$where, tau $tau ns"]
+}
+
+# Each point starts from its neighbour's result, and the push-out is taken
+# against a run with the constrained edge half a slot away.
+proc worker::constraint {job} {
+    variable ::char::first_step_ns
+    variable ::char::resolution_ns
+    variable ::char::expansions
+    set name [dict get $job cell]
+    set corner [dict get $job corner]
+    set kind [dict get $job kind]
+    set results [dict create]
+    set previous 0.0
+    foreach point [dict get $job points] {
+        lassign $point data_slew clock_slew
+        set where [format "cell %s, corner %s, %s, data slew %g ns, clock slew %g ns" \
+                       $name $corner $kind $data_slew $clock_slew]
+        set slot [char::constraint_slot $corner $data_slew $clock_slew]
+        set far [expr {$slot / 2.0}]
+        set reference ""
+        if {$kind ne "removal"} {
+            set reference [constraint_probe $job $data_slew $clock_slew "" "$where, reference" $far]
+            if {$reference == 0} {
+                error "char: $where: no capture with the constrained edge $far ns away"
+            }
+        }
+        set probe [list worker::constraint_probe $job $data_slew $clock_slew $reference $where]
+        set limit [char::search $probe $previous $first_step_ns $resolution_ns \
+                       [expr {-$far}] $far $expansions $where]
+        dict set results $point [dict create limit $limit reference $reference]
+        set previous $limit
+    }
+    return $results
+}
+
+proc worker::width_probe {job slew where width} {
+    set run [char::width_run [dict get $job cell] [dict get $job corner] [dict get $job kind] $slew $width]
+    set lines [simulate [dict get $run commands] "$where, width $width ns"]
+    return [char::judge_width $lines $run [vdd $job] "$where, width $width ns"]
+}
+
+proc worker::width {job} {
+    variable ::char::first_step_ns
+    variable ::char::resolution_ns
+    variable ::char::expansions
+    set name [dict get $job cell]
+    set corner [dict get $job corner]
+    set results [dict create]
+    set previous 0.0
+    foreach slew [dict get $job points] {
+        set where [format "cell %s, corner %s, %s pulse, slew %g ns" $name $corner [dict get $job kind] $slew]
+        set ramp [char::ramp $slew]
+        set probe [list worker::width_probe $job $slew $where]
+        set limit [char::search $probe [expr {max($previous, $ramp)}] $first_step_ns $resolution_ns \
+                       $ramp [expr {$ramp + 20.0}] $expansions $where 1]
+        dict set results $slew $limit
+        set previous $limit
+    }
+    return $results
+}
+
+proc worker::leakage {job} {
+    set name [dict get $job cell]
+    set corner [dict get $job corner]
+    set results [dict create]
+    foreach state [dict get $job points] {
+        set where "cell $name, corner $corner, leakage state [char::state_text $state]"
+        set run [char::leakage_run $name $corner $state]
+        set lines [simulate [dict get $run commands] $where]
+        dict set results $state [char::read_leakage $lines $run [vdd $job] $where]
+    }
+    return $results
+}
+
+proc worker::main {arguments} {
+    variable channel
+    variable runs
+    if {[llength $arguments] != 3} {
+        error "usage: tclsh char/worker.tcl FOLDER JOBS RESULTS"
+    }
+    lassign $arguments folder jobs_file results_file
+    set jobs [netlist::read_text $jobs_file]
+    set channel [session::open $folder]
+    session::send $channel {"set num_threads=1" "set numdgt=15"} "starting ngspice"
+    set results {}
+    foreach job $jobs {
+        load $job $folder
+        set kind [dict get $job run]
+        lappend results [list [dict get $job key] [$kind $job]]
+    }
+    session::close $channel
+    netlist::write_lines $results_file [list [list runs $runs results $results]]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {worker::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
