@@ -11,7 +11,7 @@ DEVICE_CELLS := SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef liberty lib specify verilog sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
+.PHONY: all layout kit site lef extract liberty lib specify verilog constraints constraints-check leakage leakage-check sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
 
 all: layout lef lib verilog
 
@@ -37,11 +37,13 @@ $(BUILD)/lef/unitsync.lef: tech/site.tcl tech/rules.tcl
 lef: layout
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/unitsync.lef lef/
 
-# Liberty at both CI corners, from the netlists that signoff extract writes
-liberty: layout
-	@mkdir -p $(BUILD)/char
-	@signoff extract $(CONFIG) $(DEVICE_CELLS) --to $(BUILD)/char/extracted >/dev/null
-	@$(STAGE) tclsh char/char.tcl $(BUILD)/char/extracted $(BUILD)/lef $(BUILD)/lib
+# the netlists that the characteriser and the benches simulate
+extract: layout
+	@signoff extract $(CONFIG) $(DEVICE_CELLS) --to $(BUILD)/extracted >/dev/null
+
+# Liberty at both CI corners
+liberty: extract
+	@$(STAGE) tclsh char/char.tcl $(BUILD)/extracted $(BUILD)/lef $(BUILD)/lib
 
 # committed Liberty, which signoff's rebuilt check compares with build/lib
 lib: liberty
@@ -53,6 +55,19 @@ specify:
 
 verilog: specify
 	cp $(BUILD)/verilog/SI_*.v verilog/
+
+# second simulation of the synchroniser's constraints from the committed Liberty
+constraints: extract
+	@$(STAGE) tclsh char/second.tcl $(BUILD)/extracted lib $(BUILD)/constraints
+
+constraints-check: constraints
+	diff -u doc/constraint_table.rst $(BUILD)/constraints/constraint_table.rst
+
+leakage: extract
+	@$(STAGE) tclsh benches/leakage.tcl $(BUILD)/extracted $(BUILD)/leakage
+
+leakage-check: leakage
+	diff -u doc/leakage_table.rst $(BUILD)/leakage/leakage_table.rst
 
 sizing:
 	@$(STAGE) tclsh benches/sizing.tcl $(BUILD)/sizing
@@ -74,7 +89,7 @@ drive: layout
 drive-check: drive
 	diff -u doc/drive_table.rst $(BUILD)/drive/drive_table.rst
 
-own-tests:
+own-tests: extract
 	@$(STAGE) tclsh tests/run.tcl
 
 signoff: layout
@@ -82,7 +97,7 @@ signoff: layout
 	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
 	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
 
-test: layout own-tests drive-check liberty specify signoff
+test: layout own-tests drive-check liberty specify constraints-check leakage-check signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

@@ -16,10 +16,11 @@ namespace eval char {
     variable push_out 0.10
     variable settled_fraction 0.02
     variable judged_fraction 0.10
-    variable resolution_ns 0.001
+    variable resolution_ns 0.00025
     variable first_step_ns 0.005
     variable expansions 10
     variable max_step_ps 5
+    variable search_step_ps 10
     variable leakage_hold_ns 100000
     variable leakage_floor 1e-15
     variable timing_options "method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-12"

@@ -21,8 +21,8 @@ proc char::constraint_points {} {
     return $points
 }
 
-# A job's cost is counted in runs of the synchroniser sequence, so that
-# the longest jobs are handed out first.
+# A job's cost is roughly its run time in units of 5 s on this machine, so
+# that the longest jobs are handed out first.
 proc char::plan {corner name} {
     variable slews
     variable loads
@@ -38,22 +38,22 @@ proc char::plan {corner name} {
                     lappend points [list $slew $load]
                 }
             }
-            lappend jobs [dict merge $base [dict create run table points $points cost 2 \
+            lappend jobs [dict merge $base [dict create run table points $points cost 1 \
                                                 key [list $corner $name table]]]
         }
         synchroniser {
             foreach slew $slews {
                 set points [lmap load $loads {list $slew $load}]
-                lappend jobs [dict merge $base [dict create run sequence points $points cost 5 \
+                lappend jobs [dict merge $base [dict create run sequence points $points cost 4 \
                                                     key [list $corner $name sequence $slew]]]
             }
             foreach kind {setup_rise setup_fall hold_rise hold_fall recovery removal} {
                 lappend jobs [dict merge $base [dict create run constraint kind $kind \
-                    points [constraint_points] cost 9 key [list $corner $name constraint $kind]]]
+                    points [constraint_points] cost 10 key [list $corner $name constraint $kind]]]
             }
             foreach kind {clock_high clock_low reset_low} {
                 lappend jobs [dict merge $base [dict create run width kind $kind points $constraint_slews \
-                                                    cost 3 key [list $corner $name width $kind]]]
+                                                    cost 1.5 key [list $corner $name width $kind]]]
             }
         }
     }
@@ -110,6 +110,7 @@ proc char::run_workers {lists folder} {
     }
     set results [dict create]
     set runs 0
+    set times [dict create]
     set failures {}
     foreach {channel results_file} $channels {
         set output [read $channel]
@@ -126,11 +127,14 @@ proc char::run_workers {lists folder} {
         foreach pair [dict get $written results] {
             dict set results {*}$pair
         }
+        foreach pair [dict get $written times] {
+            dict incr times {*}$pair
+        }
     }
     if {[llength $failures]} {
         error [join $failures \n]
     }
-    return [list $results $runs]
+    return [list $results $runs $times]
 }
 
 # cell groups
@@ -404,7 +408,7 @@ proc char::main {arguments} {
             }
         }
     }
-    lassign [run_workers [assign $jobs $workers] [file join $folder runs]] results runs
+    lassign [run_workers [assign $jobs $workers] [file join $folder runs]] results runs times
 
     # liberty
     foreach corner $chosen {
@@ -425,6 +429,10 @@ proc char::main {arguments} {
         puts "liberty $corner: [file join $folder $library_name.lib]"
     }
     puts "char: $runs transients in [llength $jobs] jobs"
+    dict for {kind milliseconds} $times {
+        puts [format "char: %-10s jobs took %6.1f s in all, loading the circuits included" $kind \
+                  [expr {$milliseconds / 1000.0}]]
+    }
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -69,11 +69,14 @@ proc char::alter_load {pin load} {
 }
 
 # The transient runs a little past the stop, where the levels are read.
-proc char::timing_options {stop} {
+proc char::timing_options {stop {step_ps ""}} {
     variable max_step_ps
     variable timing_options
+    if {$step_ps eq ""} {
+        set step_ps $max_step_ps
+    }
     return [list "destroy all" "option $timing_options" \
-                 "tran 1p [seconds [expr {$stop + 0.01}]] 0 ${max_step_ps}p"]
+                 "tran 1p [seconds [expr {$stop + 0.01}]] 0 ${step_ps}p"]
 }
 
 # A measurement that prints its own line and then the value again under
@@ -295,8 +298,11 @@ proc char::constraint_slot {corner data_slew clock_slew} {
     return [expr {[ramp $data_slew] + [ramp $clock_slew] + [settle $corner $capacitance_load]}]
 }
 
-proc char::constraint_run {name corner kind data_slew clock_slew tau} {
+# With follow, a second rising edge carries the first stage's value to Q,
+# which is read at the end.
+proc char::constraint_run {name corner kind data_slew clock_slew tau {follow 0}} {
     variable capacitance_load
+    variable search_step_ps
     set cell [cell $name]
     set vdd [dict get [corner $corner] vdd]
     set data_ramp [ramp $data_slew]
@@ -334,18 +340,26 @@ proc char::constraint_run {name corner kind data_slew clock_slew tau} {
         }
         default { error "char: no constraint kind $kind" }
     }
+    set clock [list [list $prime $clock_ramp $vdd] [list $fall $clock_ramp 0] [list $measured $clock_ramp $vdd]]
+    set end $stop
+    if {$follow} {
+        lappend clock [list $stop $clock_ramp 0] [list [expr {$stop + $slot}] $clock_ramp $vdd]
+        set end [expr {$stop + 2.0 * $slot}]
+    }
     set commands [list [alter_load [dict get $cell output] $capacitance_load] \
                       [alter_source [dict get $cell reset] 0 $reset] \
                       [alter_source [dict get $cell data] {*}$data] \
-                      [alter_source [dict get $cell clock] 0 [list [list $prime $clock_ramp $vdd] \
-                           [list $fall $clock_ramp 0] [list $measured $clock_ramp $vdd]]]]
-    lappend commands {*}[timing_options $stop]
+                      [alter_source [dict get $cell clock] 0 $clock]]
+    lappend commands {*}[timing_options $end $search_step_ps]
     set first xdut.[dict get $cell first]
     set clk [net [dict get $cell clock]]
     if {$expected ne "none"} {
         lappend commands {*}[measure clock_to_first [delay_text $clk rise $first $expected $vdd $measured]]
     }
     lappend commands {*}[measure first_end [level_text $first $stop]]
+    if {$follow} {
+        lappend commands {*}[measure output_end [level_text [net [dict get $cell output]] $end]]
+    }
     return [dict create commands $commands expected $expected stop $stop slot $slot]
 }
 
@@ -375,6 +389,16 @@ proc char::judge_constraint {lines run reference vdd where} {
         return $delay
     }
     return [expr {$delay <= (1.0 + $push_out) * $reference}]
+}
+
+# A limit moves with its slews by a share of the change in their ramps, so
+# the first step from a neighbour's limit grows with that change.
+proc char::first_step {from to} {
+    variable first_step_ns
+    lassign $from data_from clock_from
+    lassign $to data_to clock_to
+    return [expr {$first_step_ns + 0.25 * (abs([ramp $data_to] - [ramp $data_from])
+                                          + abs([ramp $clock_to] - [ramp $clock_from]))}]
 }
 
 # Larger values pass. From a start the search steps away, doubling, until
@@ -441,6 +465,7 @@ proc char::search {probe start step resolution low high expansions where {floor_
 # pulse must clear both stages after two edges have loaded ones.
 proc char::width_run {name corner kind slew width} {
     variable capacitance_load
+    variable search_step_ps
     set cell [cell $name]
     set vdd [dict get [corner $corner] vdd]
     set ramp [ramp $slew]
@@ -482,7 +507,7 @@ proc char::width_run {name corner kind slew width} {
                       [alter_source [dict get $cell reset] 0 $reset] \
                       [alter_source [dict get $cell data] {*}$data] \
                       [alter_source [dict get $cell clock] {*}$clock]]
-    lappend commands {*}[timing_options $stop]
+    lappend commands {*}[timing_options $stop $search_step_ps]
     set nodes [dict create first xdut.[dict get $cell first] output [net [dict get $cell output]]]
     dict for {which expected} $checks {
         lappend commands {*}[measure ${which}_end [level_text [dict get $nodes $which] $stop]]

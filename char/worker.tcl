@@ -87,7 +87,6 @@ proc worker::constraint_probe {job data_slew clock_slew reference where tau} {
 # Each point starts from its neighbour's result, and the push-out is taken
 # against a run with the constrained edge half a slot away.
 proc worker::constraint {job} {
-    variable ::char::first_step_ns
     variable ::char::resolution_ns
     variable ::char::expansions
     set name [dict get $job cell]
@@ -95,6 +94,7 @@ proc worker::constraint {job} {
     set kind [dict get $job kind]
     set results [dict create]
     set previous 0.0
+    set previous_point [lindex [dict get $job points] 0]
     foreach point [dict get $job points] {
         lassign $point data_slew clock_slew
         set where [format "cell %s, corner %s, %s, data slew %g ns, clock slew %g ns" \
@@ -109,10 +109,11 @@ proc worker::constraint {job} {
             }
         }
         set probe [list worker::constraint_probe $job $data_slew $clock_slew $reference $where]
-        set limit [char::search $probe $previous $first_step_ns $resolution_ns \
+        set limit [char::search $probe $previous [char::first_step $previous_point $point] $resolution_ns \
                        [expr {-$far}] $far $expansions $where]
         dict set results $point [dict create limit $limit reference $reference]
         set previous $limit
+        set previous_point $point
     }
     return $results
 }
@@ -167,13 +168,16 @@ proc worker::main {arguments} {
     set channel [session::open $folder]
     session::send $channel {"set num_threads=1" "set numdgt=15"} "starting ngspice"
     set results {}
+    set times {}
     foreach job $jobs {
+        set start [clock milliseconds]
         load $job $folder
         set kind [dict get $job run]
         lappend results [list [dict get $job key] [$kind $job]]
+        lappend times [list $kind [expr {[clock milliseconds] - $start}]]
     }
     session::close $channel
-    netlist::write_lines $results_file [list [list runs $runs results $results]]
+    netlist::write_lines $results_file [list [list runs $runs results $results times $times]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -67,8 +67,9 @@ two poly resistors, and the buffer's output stage takes the clock ratio of
 the sizing study.
 
 SI_INV_X1's delay, input capacitance and energy against inv_1 are in
-SI_INV_X1 against the kit inverter. Those of the other cells come with the
-Liberty files.
+SI_INV_X1 against the kit inverter. Every cell's delays, constraints, pin
+capacitances, energies and leakage at both CI corners are in the Liberty
+files, described in Characterisation.
 
 Ports
 -----

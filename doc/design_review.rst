@@ -79,8 +79,14 @@ Findings of the plan's review
      - wrong, unchecked figures
      - Constraints from the push-out of ``q1``, each kind checked at one point
        by a second simulation judged at Q.
-     - Not built yet. The second-simulation test comes with the
-       characteriser (``unbuilt:bench:sync_constraints``).
+     - ``make constraints-check`` in ``make test`` runs SI_SYNC2R_X1 at one
+       point of each of the six constraint kinds at both CI corners, at the
+       committed limit and 30 % short of it, with a second edge, and judges
+       Q after it (Characterisation, Second simulation of the constraints).
+       All twelve points capture at the limit and are disturbed short of it.
+       signoff's ``arcs`` check notes that it does not simulate these
+       constraints. ``second-captures-1`` to ``second-captures-4`` in
+       ``tests/test_second.tcl`` test the judgement.
    * - 8
      - OpenSTA does not know ``set_max_delay -datapath_only``.
      - blocks the block
@@ -106,8 +112,10 @@ Findings of the plan's review
      - blocks CI in 60 minutes
      - About 40 transients per edge, one side of one edge for the rows, and a
        budget of 80 core-minutes.
-     - ``.ci/run`` prints every stage's wall, user and system time. The bench
-       itself is not built yet.
+     - ``.ci/run`` prints every stage's wall, user and system time. The
+       characterisation of the first cells at both CI corners took 14.4
+       core-minutes in the ``make lib`` run of Characterisation, Results.
+       The metastability bench itself is not built yet.
    * - 11
      - A two-point check from the same runs as the fit moves with it, and
        10 % on Tw is too tight.
@@ -138,8 +146,13 @@ Findings of the plan's review
      - wrong figure
      - State set by a transient, only rail-connected devices summed and
        compared with the supply current.
-     - Not built yet. A leakage test on one flop state against the supply
-       current (``unbuilt:bench:leakage``).
+     - ``make leakage-check`` in ``make test`` sets each of SI_SYNC2R_X1's
+       20 states by a transient, sums only the rail devices' currents and
+       compares the sum with each supply's current within 0.1 % (Leakage at
+       ss 125 C). ``leakage-sum-2`` to ``leakage-sum-7`` in
+       ``tests/test_leakage.tcl`` put the sum just past that limit both ways.
+       The characteriser sets its leakage states the same way, and its
+       ss 125 C figure for SI_SYNC2R_X1 agrees with the bench to 0.1 %.
    * - 15
      - An lvtn island kept from the side edges only can sit 0 to 0.38 um
        from its mirror across a shared rail.
@@ -171,7 +184,12 @@ Findings of the plan's review
      - wrong figure
      - Prime with as many edges as stages, or a reset pulse. Energy is charge
        times VDD.
-     - Not built yet. The characterisation tests (``unbuilt:view:liberty``).
+     - Every synchroniser run of the characteriser starts with a reset
+       pulse, and a delay run passes D through both stages with two edges
+       before Q is measured. ``char-energy-1`` in ``tests/test_char.tcl``
+       compares the inverter's internal energy at one point with a hand
+       calculation from its supply charge, and ``char-energy-2`` checks that
+       energy is charge times VDD.
 
 The review also noted three lesser doubts. The master-loop reset NAND adds a
 parallel pFET to the storage node, which the first stage's tau estimate will
@@ -234,8 +252,11 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
      - Characterising each synchroniser's constraints on its own costs about
        29 core-minutes for SI_SYNC2R_X1 alone.
      - Constraints are measured once for each first-stage variant.
-     - Not built yet. ``.ci/run``'s stage times and the transient count
-       (``sitesync:liberty``).
+     - The first cells take 14.4 core-minutes for both CI corners, of
+       which the constraint searches of SI_SYNC2R_X1 take 528 s, in the
+       ``make lib`` run of Characterisation, Results, and the driver prints
+       its transient count. Later synchronisers reuse the first stage's
+       constraints, as their rows in ``signoff/pending`` say.
    * - S6
      - A growth rate started symmetrically around equal voltages misses the
        balance point of a loop with a reset NAND.
@@ -257,13 +278,17 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
    * - S8
      - Shared constraints ignore each cell's clock insertion delay.
      - Each cell's tables are shifted by its own measured insertion delay.
-     - Not built yet. The second simulation of the synchroniser constraints,
-       per cell (``unbuilt:bench:sync_constraints``).
+     - SI_SYNC2R_X1's constraints are measured on the cell itself, so its
+       own insertion delay is in them, and ``make constraints-check`` checks
+       one point of each kind on it. The shift for later cells comes with
+       them (``unbuilt:cell:SI_SYNC2_X1``, ``unbuilt:cell:SI_SYNC3R_X1``).
    * - S9
      - A slave bench and the constraint tables would take CI over its limit.
      - No slave bench; characterisation 30 and metastability 10 core-minutes
        of the 80.
-     - Not built yet. ``.ci/run``'s stage times.
+     - ``.ci/run``'s stage times. The first cells' characterisation takes
+       14.4 of the 30 core-minutes. The metastability bench is not built
+       yet.
 
 SI_SYNC3R_X1 will depart from the specification's device rule, which keeps
 the loop devices in the first stage's regeneration loop. Its second stage is

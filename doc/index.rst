@@ -11,5 +11,7 @@ crossings between slow always-on domains and fast core domains.
    cells
    sizing
    drive
+   characterisation
+   leakage
    tau_estimate
    design_review

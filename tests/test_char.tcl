@@ -185,6 +185,12 @@ test char-search-6 {a probe that passes down to the bound fails} -body {
     char::search {threshold_probe -2.0} 0.0 0.5 0.001 -1.0 1.0 10 $where
 } -returnCodes error -result "char: $where: passes down to the bound of -1.0 ns"
 
+test char-search-8 {the first step grows with the change of the ramps} -body {
+    list [format %.4f [char::first_step {0.12 0.12} {0.12 0.12}]] \
+         [format %.4f [char::first_step {0.01 0.12} {1.0 0.12}]] \
+         [format %.4f [char::first_step {1.0 0.12} {0.01 0.12}]]
+} -result {0.0050 0.4175 0.4175}
+
 test char-search-7 {a pulse that passes at its ramp takes the ramp} -body {
     char::search {threshold_probe 0.1} 0.3 0.005 0.001 0.2 10.0 10 $where 1
 } -result 0.2

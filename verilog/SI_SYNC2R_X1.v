@@ -23,7 +23,7 @@ module SI_SYNC2R_X1 (CLK, D, RN, Q);
     specify
         (CLK => Q) = (0.576, 0.535);
         (RN => Q) = 0.299;
-        $setuphold(posedge CLK, D, 0.396, 0.439);
+        $setuphold(posedge CLK, D, 0.395, 0.439);
         $recrem(posedge RN, posedge CLK, -0.174, 0.584);
         $width(posedge CLK, 1.667);
         $width(negedge CLK, 1.667);

@@ -1,0 +1,250 @@
+Characterisation
+================
+
+The Liberty files of the library, ``lib/sitesync__tt_025C_1v80.lib`` and
+``lib/sitesync__ss_125C_1v60.lib``, are made by the project's own
+characteriser in ``char/`` from ngspice runs on the netlists that ``signoff
+extract`` writes. signoff's ``arcs`` check simulates the same netlists
+again at one point of each table, so the two can be compared directly.
+
+Driver
+------
+
+``char/char.tcl`` plans the runs of both corners as jobs, hands the jobs
+to eight workers, and writes one Liberty file per corner from what the
+workers return. Each worker, ``char/worker.tcl``, is a Tcl process of its
+own that drives one ngspice in pipe mode, in its own run folder with one
+thread. A worker loads a cell's circuit once for each corner and runs
+every transient of its jobs on it. Between runs it changes the input
+sources with ``alter`` of their PWL points and the load capacitor with
+``alter`` of its value. It ends each batch of commands with ``echo`` of a
+marker and reads up to the line that is exactly the marker, since ngspice
+repeats every command it reads.
+
+Every figure comes back through a ``print`` command and is read strictly.
+A value must appear once, after a ``print``, with at least 12 significant
+digits in its printed form. A measurement that finds no crossing leaves no
+value, and the error line that ngspice prints for it names it. A missing,
+failed or unreadable value stops the run with an error that names the
+cell, the corner, the arc and the point. A measurement made in a control
+block keeps seven significant digits, which resolves 1 fs in a delay of
+1 ns and 10 fs in a time of 100 ns, below every figure that Liberty
+carries.
+
+Edges and thresholds
+--------------------
+
+Every input edge is a straight ramp from rail to rail. Its 20 to 80 % time
+is the slew of the table index, so the ramp lasts the slew divided by 0.6.
+Delays run from the input at 50 % of VDD to the output at 50 %, and slews
+from 20 to 80 % of the output's swing. The Liberty header states these
+thresholds.
+
+.. list-table:: Table indices
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - Input slew (ns), delay, slew and energy tables
+     - 0.01, 0.04, 0.12, 0.35, 1.0
+   * - Output load (pF)
+     - 0.0005, 0.0025, 0.008, 0.025, 0.075
+   * - Slews (ns), constraint and pulse-width tables
+     - 0.01, 0.12, 1.0
+
+Timing runs use trapezoidal integration with a maximum step of 5 ps and
+reltol 1e-4. The searches for constraints and pulse widths use a maximum
+step of 10 ps. Each run ends with the levels that it set checked: an
+output must be within 2 % of VDD of its rail at the end of each window,
+or the run stops with an error.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Method
+   * - Delay and slew, 5 x 5
+     - One transient for each slew and load gives both output edges. Each
+       window lasts the ramp and a settling time of 1.5 ns plus 60 ns per pF
+       of load at tt, 2.5 ns plus 120 ns per pF at ss 125 C.
+   * - Setup, hold, recovery and removal, 3 x 3
+     - A search on the push-out of the first stage's output ``q1`` (below)
+   * - Minimum pulse width
+     - A search on a correct change of both stages (below)
+   * - Pin capacitance
+     - The charge that the input source gives over its rising edge, and
+       takes back over its falling edge, divided by VDD, at a slew of
+       0.12 ns and a load of 0.0005 pF. ``capacitance`` is the mean of the
+       two.
+   * - Internal energy, 5 x 5 for each output arc, 5 points for each input
+       pin
+     - The supply's charge over the edge's window, less the load's C VDD
+       where the supply charges it and less the leakage over the window,
+       times VDD
+   * - Leakage
+     - Every static state, set by a transient and held for 100 us, with a
+       ``when`` for each state of the pins. ``cell_leakage_power`` is the
+       mean over the pin states.
+
+Internal energy is given in pJ, with Liberty's units of pF and V. The
+supply is VPWR and VPB together. A window's energy can be negative where
+the input couples charge back into the supply, as when the inverter's
+input rises.
+
+The leakage runs use gear integration, steps of up to 1 us, reltol 1e-3,
+abstol 1e-15 A, vntol 1e-12 V and gmin 1e-15 S, the settings of the leakage
+bench (Leakage at ss 125 C, Bench). A state is held for 100 us because the
+node between two off devices of a reset NAND's stack settles over tens of
+microseconds. A current within abstol of zero in either direction is read
+as none, which is the tie cell's case.
+
+Synchroniser
+------------
+
+Liberty describes SI_SYNC2R_X1 by one ``ff`` group per stage, IQ1 from D
+and IQ2 from IQ1, each cleared while RN is low, and Q is IQ2. Its arcs are
+CLK to Q on the rising edge, RN to Q as a clear, setup and hold of D,
+recovery and removal of RN, and the minimum pulse widths of CLK high, CLK
+low and RN low.
+
+Each delay point is one transient of 20 slots. RN is released, D = 1
+reaches Q at the second rising edge, a third edge changes nothing, D falls
+and reaches Q two edges later, D rises and reaches Q again, RN clears Q,
+and RN rises and falls once more with Q low. All edges of the run take the
+slew of the point. The delay tables, the output arcs' energy, the input
+pins' energy and the pin capacitances come from the slots where the
+edge in question is the only change.
+
+Q does not move at the edge that captures D, so the constraints are
+defined by the first stage's output ``q1``. A run releases RN, gives a
+priming edge where the kind needs the first stage to hold a one, and then
+the measured edge. The constrained edge has its 50 % point at Tc - tau for
+setup and recovery and at Tc + tau for hold and removal, where Tc is the
+measured clock edge's 50 % point, so that a larger tau always leaves more
+margin. A run passes where ``q1`` makes its transition no more than 10 %
+later than with the constrained edge half a slot away and ends within 10 %
+of VDD of its rail. Removal passes where ``q1`` ends at 0. While the reset
+holds the cell, ``q1`` still rises by about a quarter of VDD at a rising
+clock edge as the master is overwritten, so a peak of ``q1`` would be no
+measure of removal.
+
+The search starts from the limit of the neighbouring point, steps away with
+doubling steps until the outcome changes, and halves the bracket down to
+0.25 ps, half the 0.5 ps that signoff's ``rebuilt`` check allows between
+two runs. It returns the passing end. A search that finds no change within
+ten steps, or passes or fails at the bounds of half a slot either way,
+stops the run.
+
+The constraints are measured on SI_SYNC2R_X1 itself, so its own clock
+buffer and insertion delay are in them. Later synchronisers take the
+constraints of the first stage they share, shifted by the difference of
+the clock insertion delays, as their rows in ``signoff/pending`` say.
+
+A clock pulse is judged on both stages. A first edge loads a one into the
+first stage and D then falls, so that a correct pulse leaves ``q1`` at 0
+and Q at 1. A high pulse must let both slaves pass on their masters'
+values, and a low pulse both masters sample. A reset pulse must clear both
+stages after two edges have loaded ones. A pulse cannot be narrower than
+its own ramp, and where the cell passes at the ramp the ramp is the limit.
+
+The leakage states are every combination of CLK, D, RN and Q that can be
+held, 12 in all. With RN high each is run with ``q1`` at 0 and at 1, which
+the pins do not show, and the larger current stands for the pin state.
+
+Second simulation of the constraints
+------------------------------------
+
+signoff does not simulate the constraints of a cell with two ``ff``
+groups, as its ``arcs`` check notes. ``char/second.tcl`` checks them
+instead at one point of each of the six kinds at both CI corners, the point
+of each table with the largest magnitude, so that 30 % of it lies well
+above the search's resolution. The run is the search's own with a second
+rising edge added, and Q is read after that edge.
+
+At the limit from the committed Liberty file the cell must capture: ``q1``
+makes its transition within the 10 % push-out and Q shows the captured
+value after the second edge. At 30 % short of the limit, tau less 30 % of
+its magnitude, the cell must be disturbed: ``q1`` is pushed out by more
+than 10 %, never makes its transition, or Q shows the wrong value. ``make
+constraints`` runs the check and ``make constraints-check`` compares its
+table with the one below. A missing netlist, Liberty file or table, a
+garbled value, and a reference run that does not capture each stop it.
+
+.. include:: constraint_table.rst
+
+Verilog timing
+--------------
+
+``char/specify.tcl`` writes a ``specify`` block at the end of each Verilog
+model from the committed tt Liberty file. A path delay is the middle entry
+of its table, at a slew of 0.12 ns and a load of 0.008 pF. A setup, hold,
+recovery, removal or pulse width is the largest entry of its tables, so
+that a simulation checks no less than the tables allow. ``make verilog``
+copies the models to ``verilog/``, and signoff's ``rebuilt`` check compares
+them with the ones that ``make specify`` writes into ``build/verilog``.
+
+Running
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make extract``
+     - writes the netlists of SI_INV_X1, SI_BUF_X2, SI_TIEHL and
+       SI_SYNC2R_X1 with ``signoff extract`` into ``build/extracted``
+   * - ``make liberty``
+     - runs ``tclsh char/char.tcl build/extracted build/lef build/lib``
+   * - ``make lib``
+     - copies the two Liberty files to ``lib/``
+   * - ``make specify``, ``make verilog``
+     - write the Verilog models into ``build/verilog``, and copy them to
+       ``verilog/``
+   * - ``make constraints``
+     - runs the second simulation of the constraints into
+       ``build/constraints``
+
+``make test`` runs ``make liberty``, ``make specify`` and ``make
+constraints-check``, and signoff's ``rebuilt`` check then compares the
+Liberty files and the models just made with the committed ones. The first
+cells' share of the characterisation is printed in the ``stage liberty``
+line of ``.ci/run``.
+
+Each worker writes its jobs, its results and a deck for each circuit into
+``build/lib/runs/workerN``. The driver prints the number of transients and
+the time each kind of job took, models loading included.
+
+Results
+-------
+
+The run of ``make lib`` that made the committed files took 1758 transients,
+132 s of wall time on eight cores and 14.4 core-minutes in all. Its
+constraint searches took 528 s of worker time, the synchroniser's delay
+sequences 227 s, the leakage states 60 s, the pulse widths 46 s and the
+combinational tables 29 s, each with the loading of its circuits.
+
+The figures themselves are in the two Liberty files. SI_SYNC2R_X1's
+``cell_leakage_power`` at ss_125C_1v60 agrees with the mean leakage of the
+leakage bench (Leakage at ss 125 C, Results) to 0.1 %, which checks the
+characteriser's leakage against a second bench. Three of SI_SYNC2R_X1's
+figures stand out against the kit's sky130_fd_sc_hd__dfrtp_1.
+
+* D drives the master's storage node through the writing gate with no
+  input inverter, so D's pin capacitance at tt is 8.1 fF against the kit
+  flop's 2.0 fF.
+* RN reaches eight gates of the four reset NANDs along the reset track,
+  and its pin capacitance, 9.9 fF at tt, is the largest of the cell.
+* The first stage's output ``q1`` dips by more than half of VDD as CLK
+  falls while it holds a one, at both corners, and its loop restores it
+  over about half a nanosecond. ``holding-1`` and ``holding-2`` in
+  ``tests/test_sync_holding.tcl`` show it and stand as listed misses in
+  ``tests/misses``.
+
+In the second simulation, a limit 30 % short disturbs the cell in one of
+three ways: ``q1`` is pushed out past 10 % while Q still ends right, as for
+tt setup_rise, ``q1`` makes its transition only at the second edge, which
+shows as a push-out of many times the delay, or Q ends wrong.

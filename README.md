@@ -17,8 +17,13 @@ The reference manual is in `doc/`.
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell, writes its GDS and LEF into `build/` and copies the LEF views to `lef/` |
-| `make test` | runs the project's own tests and `make drive-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
+| `make` | draws every cell, writes its GDS and LEF into `build/`, characterises it, and copies the LEF views, the Liberty files and the Verilog models to `lef/`, `lib/` and `verilog/` |
+| `make test` | runs the project's own tests, `make drive-check`, `make liberty`, `make specify`, `make constraints-check` and `make leakage-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
+| `make extract` | writes the netlists of the cells with devices with `signoff extract` into `build/extracted` |
+| `make liberty` | characterises the cells at tt_025C_1v80 and ss_125C_1v60 into `build/lib`; `make lib` copies the Liberty files to `lib/` |
+| `make specify` | writes the Verilog models with the specify numbers of the committed tt Liberty into `build/verilog`; `make verilog` copies them to `verilog/` |
+| `make constraints` | simulates SI_SYNC2R_X1 at one point of each constraint table, at the limit and 30 % short of it, into `build/constraints`; `make constraints-check` compares its table with `doc/constraint_table.rst` |
+| `make leakage` | gives each cell's leakage at ss_125C_1v60 in every static state, split by device type over the rail devices, and each device type's off current per um, into `build/leakage`; `make leakage-check` compares its table with `doc/leakage_table.rst` |
 | `make sizing` | runs the Wp/Wn sizing study into `build/sizing` |
 | `make drive` | compares SI_INV_X1 with the kit's inverter on their extracted netlists into `build/drive`; `make drive-check`, part of `make test`, compares its table with `doc/drive_table.rst` |
 | `make tau-estimate` | estimates the synchroniser's first-stage tau from its schematic, beside the kit flop's, into `build/tau_estimate`; `make tau-estimate-check` compares its table with `doc/tau_estimate_table.rst` |
