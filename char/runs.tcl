@@ -85,10 +85,6 @@ proc char::measure {name text} {
     return [list "meas tran $name $text" "print $name"]
 }
 
-proc char::crossing {direction count} {
-    return "[expr {$direction eq "rise" ? "rise" : "fall"}]=$count"
-}
-
 proc char::opposite {direction} {
     return [expr {$direction eq "rise" ? "fall" : "rise"}]
 }
@@ -99,17 +95,16 @@ proc char::opposite {direction} {
 proc char::delay_text {from from_direction to to_direction vdd start} {
     set half [format %.6g [expr {$vdd / 2.0}]]
     set delay "td=[seconds $start]"
-    return "trig v($from) val=$half $delay [crossing $from_direction 1] targ v($to) val=$half $delay [crossing $to_direction 1]"
+    return "trig v($from) val=$half $delay $from_direction=1 targ v($to) val=$half $delay $to_direction=1"
 }
 
 proc char::slew_text {node direction vdd start} {
-    set low [format %.6g [expr {0.2 * $vdd}]]
-    set high [format %.6g [expr {0.8 * $vdd}]]
-    set delay "td=[seconds $start]"
-    if {$direction eq "rise"} {
-        return "trig v($node) val=$low $delay rise=1 targ v($node) val=$high $delay rise=1"
+    lassign [list [format %.6g [expr {0.2 * $vdd}]] [format %.6g [expr {0.8 * $vdd}]]] low high
+    if {$direction eq "fall"} {
+        lassign [list $low $high] high low
     }
-    return "trig v($node) val=$high $delay fall=1 targ v($node) val=$low $delay fall=1"
+    set delay "td=[seconds $start]"
+    return "trig v($node) val=$low $delay $direction=1 targ v($node) val=$high $delay $direction=1"
 }
 
 proc char::window_text {quantity from to} {

@@ -178,8 +178,7 @@ proc second::main {arguments} {
     }
     set folder [file normalize $folder]
     file mkdir $folder
-    set worker::channel [session::open $folder]
-    session::send $worker::channel {"set num_threads=1" "set numdgt=15"} "starting ngspice"
+    worker::start $folder
     set results [dict create]
     set failures {}
     foreach corner [dict keys $char::corners] {

@@ -38,6 +38,14 @@ proc worker::load {job folder} {
     set loaded $key
 }
 
+proc worker::start {folder} {
+    variable channel
+    variable loaded
+    set channel [session::open $folder]
+    set loaded ""
+    session::send $channel {"set num_threads=1" "set numdgt=15"} "starting ngspice"
+}
+
 proc worker::simulate {commands where} {
     variable channel
     variable runs
@@ -165,8 +173,7 @@ proc worker::main {arguments} {
     }
     lassign $arguments folder jobs_file results_file
     set jobs [netlist::read_text $jobs_file]
-    set channel [session::open $folder]
-    session::send $channel {"set num_threads=1" "set numdgt=15"} "starting ngspice"
+    start $folder
     set results {}
     set times {}
     foreach job $jobs {

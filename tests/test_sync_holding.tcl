@@ -17,9 +17,7 @@ proc holding_low {corner} {
     set folder [file join [temporaryDirectory] holding_$corner]
     set ports [netlist::ports char [split [netlist::read_text $::netlist] \n] SI_SYNC2R_X1]
     set library [sizing::model_library $::env(PDK_ROOT) sky130A [dict get [char::corner $corner] section]]
-    set worker::channel [session::open $folder]
-    session::send $worker::channel {"set num_threads=1" "set numdgt=15"} "starting ngspice"
-    set worker::loaded ""
+    worker::start $folder
     worker::load [dict create corner $corner cell SI_SYNC2R_X1 library $library netlist $::netlist \
                       ports $ports] $folder
     set run [char::sequence_run SI_SYNC2R_X1 $corner 0.01 0.0005]
