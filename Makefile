@@ -9,9 +9,11 @@ BUILD ?= $(CURDIR)/build
 CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 DEVICE_CELLS := SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
+PYTHON ?= python3
+export PYTHON
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef extract liberty lib specify verilog constraints constraints-check leakage leakage-check sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
+.PHONY: all layout kit site lef extract metastability liberty lib corners specify verilog constraints constraints-check leakage leakage-check sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
 
 all: layout lef lib verilog
 
@@ -41,9 +43,13 @@ lef: layout
 extract: layout
 	@signoff extract $(CONFIG) $(DEVICE_CELLS) --to $(BUILD)/extracted >/dev/null
 
+# tau and window of every synchroniser latch at both CI corners
+metastability: extract
+	@$(STAGE) tclsh char/metastability.tcl $(BUILD)/extracted $(BUILD)/metastability
+
 # Liberty at both CI corners
-liberty: extract
-	@$(STAGE) tclsh char/char.tcl $(BUILD)/extracted $(BUILD)/lef $(BUILD)/lib
+liberty: extract metastability
+	@$(STAGE) tclsh char/char.tcl $(BUILD)/extracted $(BUILD)/lef $(BUILD)/metastability/metastability.tcl $(BUILD)/lib
 
 # committed Liberty, which signoff's rebuilt check compares with build/lib
 lib: liberty
@@ -80,6 +86,11 @@ tau-estimate:
 
 tau-estimate-check: tau-estimate
 	diff -u doc/tau_estimate_table.rst $(BUILD)/tau_estimate/tau_estimate_table.rst
+
+# metastability of SI_SYNC2R_X1 and the kit flop at the three other corners
+corners: extract
+	@$(STAGE) tclsh char/corners.tcl $(BUILD)/extracted $(BUILD)/corners
+	cp $(BUILD)/corners/metastability_corners.rst doc/
 
 drive: layout
 	@mkdir -p $(BUILD)/drive

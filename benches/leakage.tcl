@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizing_pick.tcl]
 source [file join $here netlist.tcl]
+source [file join [file dirname $here] char pool.tcl]
 
 # ngspice puts gmin across every junction, and its default of 1e-12 S adds
 # 1.6 pA to each reverse-biased one, as much as a device's leakage here. At
@@ -745,75 +746,23 @@ proc leakage::table_lines {command results order off checks} {
 
 # running
 
-proc leakage::start_run {run} {
-    variable runs
-    variable outputs
-    set outputs($run) ""
-    set folder [dict get $runs $run folder]
-    file mkdir $folder
-    netlist::write_lines [file join $folder deck.cir] [dict get $runs $run deck]
-    netlist::spiceinit $folder
-    set previous [pwd]
-    cd $folder
-    set channel [open |[list ngspice -b deck.cir 2>@1] r]
-    cd $previous
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list leakage::read_run $run $channel]
-    dict set runs $run channel $channel
+proc leakage::run_where {run} {
+    return [expr {$run eq "off" ? "off currents" : [where {*}$run]}]
 }
 
-proc leakage::read_run {run channel} {
+proc leakage::finish_run {run output status} {
     variable runs
-    variable outputs
-    variable statuses
-    variable running
-    append outputs($run) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    set statuses($run) $status
-    netlist::write_lines [file join [dict get $runs $run folder] ngspice.log] [list $outputs($run)]
-    dict unset runs $run channel
-    incr running -1
+    netlist::write_lines [file join [dict get $runs $run folder] ngspice.log] [list $output]
+    netlist::check_log leakage $output $status [run_where $run]
 }
 
 proc leakage::run_all {order} {
     variable runs
-    variable running
+    variable outputs
     variable workers
-    variable statuses
-    set running 0
-    set waiting $order
-    while {[llength $waiting] || $running} {
-        while {$running < $workers && [llength $waiting]} {
-            set waiting [lassign $waiting run]
-            start_run $run
-            incr running
-        }
-        vwait leakage::running
-        foreach run [array names statuses] {
-            if {$statuses($run) != 0} {
-                stop_all
-                return
-            }
-        }
-    }
-}
-
-proc leakage::stop_all {} {
-    variable runs
-    dict for {run settings} $runs {
-        if {[dict exists $settings channel]} {
-            set channel [dict get $settings channel]
-            catch {exec kill {*}[pid $channel]}
-            catch {close $channel}
-        }
+    set tasks [netlist::batch_tasks $runs $order]
+    dict for {run result} [pool::run $tasks $workers leakage::finish_run] {
+        set outputs($run) [dict get $result output]
     }
 }
 
@@ -826,7 +775,6 @@ proc leakage::main {arguments} {
     variable corner
     variable runs
     variable outputs
-    variable statuses
     variable off_widths
     if {[llength $arguments] != 2} {
         error "usage: tclsh benches/leakage.tcl NETLISTS OUTDIR"
@@ -871,7 +819,6 @@ proc leakage::main {arguments} {
     set runs [dict create off [dict create folder [file join $folder runs off] \
                                    deck [off_deck $library $off_widths]]]
     array unset outputs
-    array unset statuses
     set order {}
     foreach cell $cells {
         foreach levels [states $cell] {
@@ -886,28 +833,15 @@ proc leakage::main {arguments} {
     set ::env(NGSPICE_MEAS_PRECISION) 15
     run_all [concat [list off] $order]
 
-    # read back, a failed run first
-    set keys [concat [list off] $order]
-    foreach key $keys {
-        if {[info exists statuses($key)] && $statuses($key) != 0} {
-            set keys [concat [list $key] [lsearch -all -inline -not -exact $keys $key]]
-            break
-        }
-    }
+    # read back
+    set off [read_off $outputs(off) 0 $off_widths]
     set vdd [dict get $corner vdd]
     set results [dict create]
     set shares [dict create]
-    foreach key $keys {
-        if {![info exists statuses($key)]} {
-            error "leakage: [expr {$key eq "off" ? "off currents" : [where {*}$key]}]: ngspice did not finish"
-        }
-        if {$key eq "off"} {
-            set off [read_off $outputs(off) $statuses(off) $off_widths]
-            continue
-        }
+    foreach key $order {
         lassign $key cell state
         set levels [dict get $runs $key levels]
-        set result [read_state $outputs($key) $statuses($key) $cell $levels [dict get $terminals $cell]]
+        set result [read_state $outputs($key) 0 $cell $levels [dict get $terminals $cell]]
         dict set shares $key [check_state $result $cell $levels $vdd]
         dict set results $key $result
     }

@@ -16,6 +16,19 @@ proc netlist::spiceinit {folder} {
     }
 }
 
+# one pool task for each run, a batch ngspice on the run's deck in its folder
+proc netlist::batch_tasks {runs order} {
+    set tasks [dict create]
+    foreach run $order {
+        set folder [dict get $runs $run folder]
+        file mkdir $folder
+        write_lines [file join $folder deck.cir] [dict get $runs $run deck]
+        spiceinit $folder
+        dict set tasks $run [dict create folder $folder command {ngspice -b deck.cir}]
+    }
+    return $tasks
+}
+
 proc netlist::read_text {path} {
     set channel [open $path]
     set text [read $channel]

@@ -440,6 +440,16 @@ proc sizing::agreement {what value reference limit where {source "from the sweep
 
 # output
 
+# an RST table with its title, and a blank line after it
+proc sizing::table_block {title header rows} {
+    set lines [list ".. table:: $title" ""]
+    foreach line [simple_table $header $rows] {
+        lappend lines "   $line"
+    }
+    lappend lines ""
+    return $lines
+}
+
 proc sizing::simple_table {header rows} {
     set widths {}
     foreach cell $header {

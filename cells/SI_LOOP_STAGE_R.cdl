@@ -10,8 +10,10 @@ MNMNAND AM M VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 MNMRESET MB RN AM VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 MPMNAND MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 MPMRESET MB RN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MNPASS Q CLKP M VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPPASS Q CLKN M VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MPSINPUT PS MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MPSCLOCK Q CLKN PS VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MNSCLOCK Q CLKP NS VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+MNSINPUT NS MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 MNSHOLD Q CLKN FS VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 MPSHOLD Q CLKP FS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 MNSINV FS QB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15

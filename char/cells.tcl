@@ -2,7 +2,13 @@ namespace eval char {
     variable corners {
         tt_025C_1v80 {section tt temperature 25 vdd 1.80 settle_ns 1.5 settle_ns_per_pf 60 process 1}
         ss_125C_1v60 {section ss temperature 125 vdd 1.60 settle_ns 2.5 settle_ns_per_pf 120 process 1}
+        ss_n40C_1v60 {section ss temperature -40 vdd 1.60 process 1}
+        ff_n40C_1v95 {section ff temperature -40 vdd 1.95 process 1}
+        ff_125C_1v95 {section ff temperature 125 vdd 1.95 process 1}
     }
+
+    # Liberty is written at these; the others serve make corners
+    variable ci_corners {tt_025C_1v80 ss_125C_1v60}
 
     # index values in ns and pF
     variable slews {0.01 0.04 0.12 0.35 1.0}

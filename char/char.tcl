@@ -6,6 +6,7 @@ source [file join $here session.tcl]
 source [file join $here cells.tcl]
 source [file join $here runs.tcl]
 source [file join $here liberty.tcl]
+source [file join $here pool.tcl]
 
 # jobs
 
@@ -86,7 +87,8 @@ proc char::assign {jobs workers} {
     foreach list $lists {
         if {[llength $list]} {
             lappend sorted [lsort -command {apply {{a b} {
-                string compare "[dict get $a corner] [dict get $a cell]" "[dict get $b corner] [dict get $b cell]"}}} $list]
+                string compare "[dict get $a corner] [dict get $a cell] [char::deck_name $a]" \
+                    "[dict get $b corner] [dict get $b cell] [char::deck_name $b]"}}} $list]
         }
     }
     return $sorted
@@ -94,7 +96,7 @@ proc char::assign {jobs workers} {
 
 proc char::run_workers {lists folder} {
     global here
-    set channels {}
+    set tasks [dict create]
     set index 0
     foreach list $lists {
         set worker_folder [file join $folder worker$index]
@@ -103,26 +105,34 @@ proc char::run_workers {lists folder} {
         set results_file [file join $worker_folder results.tcl]
         file delete -force $results_file
         netlist::write_lines $jobs_file [list $list]
-        set channel [open |[list [info nameofexecutable] [file join $here worker.tcl] $worker_folder \
-                                $jobs_file $results_file 2>@1] r]
-        lappend channels $channel $results_file
+        dict set tasks worker$index [dict create folder $worker_folder command \
+            [list [info nameofexecutable] [file join $here worker.tcl] $worker_folder $jobs_file $results_file]]
         incr index
     }
+
+    # A worker that fails prints why, and where it printed nothing the
+    # pool's own message names it.
+    set check {{folder worker output status} {
+        set text [string trim $output]
+        if {$status != 0 && $text ne ""} {
+            error $text
+        }
+        if {$status == 0 && ![file readable [file join $folder $worker results.tcl]]} {
+            set reason "char: $worker ended without its results"
+            if {$text ne ""} {
+                append reason ": $text"
+            }
+            error $reason
+        }
+    }}
+    pool::run $tasks [expr {max(1, [dict size $tasks])}] [list apply $check $folder]
+
+    # results in worker order
     set results [dict create]
     set runs 0
     set times [dict create]
-    set failures {}
-    foreach {channel results_file} $channels {
-        set output [read $channel]
-        if {[catch {close $channel}]} {
-            lappend failures [string trim $output]
-            continue
-        }
-        if {![file readable $results_file]} {
-            lappend failures "char: a worker ended without its results: [string trim $output]"
-            continue
-        }
-        set written [netlist::read_text $results_file]
+    foreach worker [dict keys $tasks] {
+        set written [netlist::read_text [file join $folder $worker results.tcl]]
         incr runs [dict get $written runs]
         foreach pair [dict get $written results] {
             dict set results {*}$pair
@@ -130,9 +140,6 @@ proc char::run_workers {lists folder} {
         foreach pair [dict get $written times] {
             dict incr times {*}$pair
         }
-    }
-    if {[llength $failures]} {
-        error [join $failures \n]
     }
     return [list $results $runs $times]
 }
@@ -220,7 +227,16 @@ proc char::sequence_figure {sequence slew load name} {
     return [dict get $sequence [list $slew $load] $name]
 }
 
-proc char::synchroniser_lines {results corner name ports area} {
+# figures in seconds, written in the library's time unit of 1 ns
+proc char::metastability_lines {metastability} {
+    set lines {}
+    dict for {attribute seconds} $metastability {
+        lappend lines "        $attribute : [number [expr {$seconds * 1e9}]];"
+    }
+    return $lines
+}
+
+proc char::synchroniser_lines {results corner name ports area metastability} {
     variable slews
     variable loads
     variable constraint_slews
@@ -238,7 +254,7 @@ proc char::synchroniser_lines {results corner name ports area} {
     set reset [dict get $cell reset]
     set output [dict get $cell output]
     set lines [list "    cell ($name) \{" "        area : [number $area];"]
-    lappend lines {*}[leakage_lines $worst $vdd] {*}[power_pins $ports]
+    lappend lines {*}[metastability_lines $metastability] {*}[leakage_lines $worst $vdd] {*}[power_pins $ports]
     set previous $data
     for {set stage 1} {$stage <= [dict get $cell stages]} {incr stage} {
         lappend lines "        ff (IQ$stage, IQN$stage) \{" "            clocked_on : \"$clock\";" \
@@ -361,13 +377,17 @@ proc char::area {lef_folder name} {
 
 proc char::main {arguments} {
     variable cells
-    variable corners
+    variable ci_corners
     variable workers
-    if {[llength $arguments] < 3} {
-        error "usage: tclsh char/char.tcl NETLISTS LEF OUTDIR ?CORNER ...?"
+    if {[llength $arguments] < 4} {
+        error "usage: tclsh char/char.tcl NETLISTS LEF METASTABILITY OUTDIR ?CORNER ...?"
     }
-    set arguments [lassign $arguments netlist_folder lef_folder folder]
-    set chosen [expr {[llength $arguments] ? $arguments : [dict keys $corners]}]
+    set arguments [lassign $arguments netlist_folder lef_folder metastability_file folder]
+    if {![file readable $metastability_file]} {
+        error "char: no metastability figures at $metastability_file"
+    }
+    set metastability [netlist::read_text $metastability_file]
+    set chosen [expr {[llength $arguments] ? $arguments : $ci_corners}]
     if {![info exists ::env(PDK_ROOT)]} {
         error "char: PDK_ROOT is not set"
     }
@@ -419,7 +439,13 @@ proc char::main {arguments} {
             set cell_ports [dict get $ports $name]
             switch -- [dict get $cell kind] {
                 combinational { lappend lines {*}[combinational_lines $results $corner $name $cell_ports $area] }
-                synchroniser { lappend lines {*}[synchroniser_lines $results $corner $name $cell_ports $area] }
+                synchroniser {
+                    if {![dict exists $metastability $corner $name]} {
+                        error "char: cell $name, corner $corner: no metastability figures in $metastability_file"
+                    }
+                    lappend lines {*}[synchroniser_lines $results $corner $name $cell_ports $area \
+                                          [dict get $metastability $corner $name]]
+                }
                 tie { lappend lines {*}[tie_lines $results $corner $name $cell_ports $area] }
                 physical { lappend lines {*}[physical_lines $name $cell_ports $area] }
             }

@@ -139,6 +139,11 @@ proc char::header {corner library_name} {
         "        voltage : $vdd;" \
         "    \}" \
         "    default_operating_conditions : $corner;" \
+        "    define (metastability_tau, cell, float);" \
+        "    define (metastability_window, cell, float);" \
+        "    define (metastability_tau_slave, cell, float);" \
+        "    define (metastability_tau_stage2, cell, float);" \
+        "    define (metastability_tau_stage2_slave, cell, float);" \
         "    voltage_map (VPWR, $vdd);" \
         "    voltage_map (VPB, $vdd);" \
         "    voltage_map (VGND, 0);" \

@@ -33,6 +33,16 @@ proc char::deck_lines {name corner library netlist ports} {
     return $lines
 }
 
+# A job names the deck it runs on: the characterisation deck, the edge deck
+# of the metastability bench, or one latch's holding deck.
+proc char::deck_name {job} {
+    set kind [expr {[dict exists $job deck] ? [dict get $job deck] : "char"}]
+    if {$kind eq "hold"} {
+        append kind _[dict get $job latch]
+    }
+    return $kind
+}
+
 # waveforms
 
 proc char::seconds {nanoseconds} {

@@ -168,7 +168,7 @@ proc second::main {arguments} {
     }
     set ports [netlist::ports second [split [netlist::read_text $netlist] \n] $cell]
     set cell_groups [dict create]
-    foreach corner [dict keys $char::corners] {
+    foreach corner $char::ci_corners {
         set path [file join $liberty_folder sitesync__$corner.lib]
         if {![file readable $path]} {
             error "second: no Liberty file $path"
@@ -181,11 +181,11 @@ proc second::main {arguments} {
     worker::start $folder
     set results [dict create]
     set failures {}
-    foreach corner [dict keys $char::corners] {
+    foreach corner $char::ci_corners {
         set path [file join $liberty_folder sitesync__$corner.lib]
         set cell_group [dict get $cell_groups $corner]
         set models [sizing::model_library $::env(PDK_ROOT) sky130A [dict get [char::corner $corner] section]]
-        worker::load [dict create corner $corner cell $cell library $models netlist $netlist ports $ports] $folder
+        worker::load [dict create corner $corner cell $cell library $models netlist $netlist ports $ports]
         foreach kind [dict keys $kinds] {
             lassign [pick [table_of $cell_group $kind "$path, cell $cell"] $char::constraint_slews] \
                 clock_slew data_slew limit

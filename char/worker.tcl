@@ -5,42 +5,67 @@ source [file join $root benches netlist.tcl]
 source [file join $here session.tcl]
 source [file join $here cells.tcl]
 source [file join $here runs.tcl]
+source [file join $here growth.tcl]
+source [file join $here meta.tcl]
 
 namespace eval worker {
     variable channel ""
     variable loaded ""
     variable runs 0
+    variable folder ""
 }
 
-# One circuit is loaded at a time. Jobs come sorted by corner and cell, so
-# each is loaded once per worker.
-proc worker::load {job folder} {
+# One circuit is loaded at a time. Jobs come sorted by corner, cell and
+# deck, so each is loaded once per worker.
+proc worker::deck {job} {
+    set name [dict get $job cell]
+    set corner [dict get $job corner]
+    set kind [expr {[dict exists $job deck] ? [dict get $job deck] : "char"}]
+    switch -- $kind {
+        char {
+            return [char::deck_lines $name $corner [dict get $job library] [dict get $job netlist] \
+                        [dict get $job ports]]
+        }
+        edge {
+            return [meta::edge_deck $name $corner [meta::models $job] [dict get $job netlist] [dict get $job ports]]
+        }
+        hold {
+            return [meta::hold_deck $name $corner [dict get $job latch] [meta::models $job] \
+                        [dict get $job netlist] [dict get $job ports]]
+        }
+    }
+    error "char: no deck $kind"
+}
+
+proc worker::load {job} {
     variable channel
     variable loaded
-    set key [list [dict get $job corner] [dict get $job cell]]
+    variable folder
+    set key [list [dict get $job corner] [dict get $job cell] [char::deck_name $job]]
     if {$key eq $loaded} {
         return
     }
-    lassign $key corner name
-    set deck [file join $folder ${name}_$corner.cir]
-    netlist::write_lines $deck [char::deck_lines $name $corner [dict get $job library] \
-                                    [dict get $job netlist] [dict get $job ports]]
+    lassign $key corner name kind
+    set deck [file join $folder ${name}_${corner}_$kind.cir]
+    netlist::write_lines $deck [deck $job]
     set commands [list "source [file tail $deck]"]
     if {$loaded ne ""} {
         set commands [linsert $commands 0 remcirc]
     }
-    set lines [session::send $channel $commands "cell $name, corner $corner, loading the circuit"]
+    set lines [session::send $channel $commands "cell $name, corner $corner, loading the $kind circuit"]
     foreach line $lines {
         if {[regexp {^\s*Error|could not find a valid modelname} $line]} {
-            error "char: cell $name, corner $corner: ngspice cannot load the circuit: [string trim $line]"
+            error "char: cell $name, corner $corner: ngspice cannot load the $kind circuit: [string trim $line]"
         }
     }
     set loaded $key
 }
 
-proc worker::start {folder} {
+proc worker::start {run_folder} {
     variable channel
     variable loaded
+    variable folder
+    set folder $run_folder
     set channel [session::open $folder]
     set loaded ""
     session::send $channel {"set num_threads=1" "set numdgt=15"} "starting ngspice"
@@ -165,6 +190,14 @@ proc worker::leakage {job} {
     return $results
 }
 
+proc worker::meta_side {job} {
+    return [meta::side $job]
+}
+
+proc worker::meta_latch {job} {
+    return [meta::latch $job]
+}
+
 proc worker::main {arguments} {
     variable channel
     variable runs
@@ -178,7 +211,7 @@ proc worker::main {arguments} {
     set times {}
     foreach job $jobs {
         set start [clock milliseconds]
-        load $job $folder
+        load $job
         set kind [dict get $job run]
         lappend results [list [dict get $job key] [$kind $job]]
         lappend times [list $kind [expr {[clock milliseconds] - $start}]]

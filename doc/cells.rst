@@ -50,14 +50,14 @@ Cell list
      - 1.251
    * - SI_SYNC2R_X1
      - Q = D after two rising edges of CLK, cleared while RN is low
-     - 38
-     - 71.318
+     - 45
+     - 84.456
      - two sky130_fd_sc_hd__dfrtp_1
      - 50.048
 
 The areas are the ``area_um2`` figures of signoff's lvs check in
 ``make test``, and the kit's areas come from the SIZE of its LEF views.
-SI_SYNC2R_X1 takes 1.42 times the area of the two kit flops that a plain
+SI_SYNC2R_X1 takes 1.69 times the area of the two kit flops that a plain
 two-flop synchroniser would use. A
 sitesync cell is 1.5 times as high as a kit cell of the same number of
 sites, since its row is 4.08 um high against the kit's 2.72 um. The tie
@@ -192,13 +192,16 @@ keep their names in the extracted netlist, also under a layout fault.
 Latches
 ~~~~~~~
 
-Every latch of the cell is the same circuit. A transmission gate writes the
-storage node while the latch is open. The storage node drives a NAND2 with
-RN, whose output is the complementary node; an inverter of that node is
-switched back onto the storage node by a second transmission gate while the
-latch holds. A low RN forces the NAND output high, which clears the storage
-node through the inverter. The master writes D, or the previous stage's q,
-on a low clock, and the slave writes m on a high one.
+Every latch of the cell holds the same loop. The storage node drives a
+NAND2 with RN, whose output is the complementary node, and an inverter of
+that node is switched back onto the storage node by a transmission gate
+while the latch holds. A low RN forces the NAND output high, which clears
+the storage node through the inverter. The master is written through a
+transmission gate, from D or from the previous stage's q, on a low clock.
+The slave is written on a high clock by a clocked inverter whose input is
+the master's complementary node, so that the master's storage nodes drive
+only gates. A transmission gate from m to q would hang q and its load on
+a balanced m, and q's old level would be shared into m at the clock edge.
 
 .. list-table:: Devices of one stage (width in um, length 0.15 um)
    :header-rows: 1
@@ -227,9 +230,9 @@ on a low clock, and the slave writes m on a high one.
      - RN, series nFET and parallel pFET
      - nfet_01v8_lvt 0.84, pfet_01v8_hvt 0.42
      - nfet_01v8 0.84, pfet_01v8_hvt 0.42
-   * - passing gate
-     - m to q, nFET on clkp, pFET on clkn
-     - nfet_01v8 0.42, pfet_01v8_hvt 0.42
+   * - slave's clocked inverter
+     - mb to q, series pFETs on mb and clkn, series nFETs on clkp and mb
+     - nfet_01v8 0.84, pfet_01v8_hvt 1.00
      - the same
 
 The first stage keeps both of its storage loops in the loop pair, and the
@@ -249,25 +252,40 @@ the reset device adds no source resistance under the gain of the loop. The
 parallel reset pFET is a default device outside the hvtp opening, and its
 drain adds to the complementary node.
 
-The clock buffer is an inverter of 0.42 and 1.555 um for clkn and two
-fingers of the same for clkp, at the clock ratio of the sizing study. The
-output inverter of 0.65 and 1.235 um, at the data ratio, drives Q from q2b
+The clock buffer is an inverter of 0.84 and 3.11 um for clkn, at the clock
+ratio of the sizing study, and a driver of twice those widths for clkp.
+Each device is drawn in the fewest fingers that fit its row: the pFETs in
+two and four fingers of 1.555 um, and the driver's nFET in two of 0.84 um.
+At half these widths the slower clock edges bent the late side of a
+falling D's metastability sweep at tt past the fit's 3 % residual limit.
+The output inverter of 0.65 and 1.235 um, at the data ratio, drives Q from q2b
 and is drawn by the same procedure as SI_INV_X1.
 
 The first stage's tau, estimated from the schematic beside the kit flop's,
-is in the Schematic tau estimate.
+is in the Schematic tau estimate, and every latch's tau and the window,
+measured on the extracted cell, are in Metastability.
 
 Layout
 ~~~~~~
 
-Each stage is one nFET strip and one pFET strip. The master latch is drawn
-mirrored, so that both holding gates and the passing gate stand between the
-two latches and share the m and q contacts. Each latch's lvt gates lie in
+Each stage is drawn as one row of nFET strips and one of pFET strips. The
+master latch is drawn mirrored, so that its holding gate ends at the m
+contact. The slave's strip begins with the clocked inverter's rail
+contact, its mb gate, the uncontacted node of the stack and its clocked
+gate at the q contact, followed by the slave's holding gate. mb reaches the
+clocked inverter's gate on met1 from the master inverter's pad, since the
+F and m straps block li1 there. Each latch's lvt gates lie in
 one lvtn island and its plain pFETs in one opening of the hvtp band. The
 writing gate stands left of the master on its own diffusion, and m and q
 reach the NAND gates that read them along the storage track. The reset
 track joins every reset gate to RN, and the two clock phases run below and
 above the devices (Row template, Tracks of sequential cells).
+
+The clock buffer's inverter stands left of the rail column that it shares
+with the driver, and the driver right of it, and each side's gates are
+joined by a poly bar on the storage track. Both outer gates are pFET
+fingers with no nFET below them: CLK reaches the inverter's from the left,
+and the driver's takes clkn from the lower clkn track.
 
 .. list-table:: Wiring capacitance of the storage nodes (fF)
    :header-rows: 1
@@ -278,18 +296,20 @@ above the devices (Row template, Tracks of sequential cells).
      - q1b
      - m2
      - m2b
-   * - 2.20
+   * - 2.14
+     - 1.74
+     - 2.21
      - 1.07
-     - 2.22
-     - 1.07
-     - 2.20
-     - 1.07
+     - 2.14
+     - 1.74
 
 These are the sums of the wiring capacitors on each net in the netlist that
 ``signoff extract signoff/sitesync.toml SI_SYNC2R_X1`` writes, whose total
-of 36.98 fF is signoff's ``SI_SYNC2R_X1.wiring_fF``. About 1.4 fF of each
-storage node is coupling to RN and the two clocks along the storage track
-and the contact straps, which are quiet while a latch resolves.
+of 42.37 fF is signoff's ``SI_SYNC2R_X1.wiring_fF``. Of m1's and m2's
+wiring, 1.13 fF is coupling to RN and the two clocks along the storage
+track and the contact straps, and 1.41 fF of q1's, all quiet while a latch
+resolves. The met1 route that takes mb to the slave's clocked inverter
+adds about 0.7 fF to m1b and m2b.
 
 Checks
 ~~~~~~

@@ -197,8 +197,14 @@ Running
    * - ``make extract``
      - writes the netlists of SI_INV_X1, SI_BUF_X2, SI_TIEHL and
        SI_SYNC2R_X1 with ``signoff extract`` into ``build/extracted``
+   * - ``make metastability``
+     - runs ``tclsh char/metastability.tcl build/extracted
+       build/metastability``, the metastability bench of both CI corners
+       (Metastability)
    * - ``make liberty``
-     - runs ``tclsh char/char.tcl build/extracted build/lef build/lib``
+     - runs ``tclsh char/char.tcl build/extracted build/lef
+       build/metastability/metastability.tcl build/lib``, which takes the
+       metastability figures into the synchronisers' cells
    * - ``make lib``
      - copies the two Liberty files to ``lib/``
    * - ``make specify``, ``make verilog``
@@ -221,11 +227,16 @@ the time each kind of job took, models loading included.
 Results
 -------
 
-The run of ``make lib`` that made the committed files took 1758 transients,
-132 s of wall time on eight cores and 14.4 core-minutes in all. Its
-constraint searches took 528 s of worker time, the synchroniser's delay
-sequences 227 s, the leakage states 60 s, the pulse widths 46 s and the
-combinational tables 29 s, each with the loading of its circuits.
+The run of ``make lib`` that made the committed files took 1724 transients,
+333 s of wall time on eight cores and 34.1 core-minutes in all for the
+``liberty`` stage. Its constraint searches took 1218 s of worker time, the
+synchroniser's delay sequences 547 s, the leakage states 145 s, the pulse
+widths 95 s and the combinational tables 73 s, each with the loading of
+its circuits. The inverter's and the buffer's tables took 73 s against
+29 s in the run that made these files before SI_SYNC2R_X1 was redrawn,
+on the same netlists, so the host of this run was about 2.5 times slower,
+and core-minutes of runs on different hosts do not compare. The metastability stage that ``make lib``
+runs first is counted in Metastability, Cost.
 
 The figures themselves are in the two Liberty files. SI_SYNC2R_X1's
 ``cell_leakage_power`` at ss_125C_1v60 agrees with the mean leakage of the
@@ -234,13 +245,14 @@ characteriser's leakage against a second bench. Three of SI_SYNC2R_X1's
 figures stand out against the kit's sky130_fd_sc_hd__dfrtp_1.
 
 * D drives the master's storage node through the writing gate with no
-  input inverter, so D's pin capacitance at tt is 8.1 fF against the kit
+  input inverter, so D's pin capacitance at tt is 7.8 fF against the kit
   flop's 2.0 fF.
 * RN reaches eight gates of the four reset NANDs along the reset track,
-  and its pin capacitance, 9.9 fF at tt, is the largest of the cell.
-* The first stage's output ``q1`` dips by more than half of VDD as CLK
-  falls while it holds a one, at both corners, and its loop restores it
-  over about half a nanosecond. ``holding-1`` and ``holding-2`` in
+  and its pin capacitance, 10.2 fF at tt, is the largest of the cell.
+  CLK's is 5.3 fF, as it drives a clock inverter of 0.84 and 3.11 um.
+* The first stage's output ``q1`` dips as CLK falls while it holds a one,
+  to 1.17 V at tt and 1.14 V at ss 125 C, and its loop restores it over
+  about half a nanosecond. ``holding-1`` and ``holding-2`` in
   ``tests/test_sync_holding.tcl`` show it and stand as listed misses in
   ``tests/misses``.
 

@@ -24,55 +24,64 @@ Findings of the plan's review
      - blocks Tw in Liberty
      - Each side is primed to the opposite of the value it captures, and the
        outcome is judged on the master pair.
-     - The schematic tau estimate already judges every run on the master
-       pair and never on an output (``tau-outcome-1`` in
-       ``tests/test_tau_estimate.tcl``). The bench test that runs both sides
-       on one cell and gets a finite window on each comes with the
-       metastability bench (``sitesync:spec:tau_ratio_sync2r``).
+     - ``make metastability`` in ``make test`` runs both sides of both data
+       edges of SI_SYNC2R_X1 at both CI corners, and the fit gives a finite,
+       positive window on each side (Metastability, Results). The bench reads
+       every outcome from the master pair, and ``meta-delay-3`` and
+       ``meta-delay-4`` in ``tests/test_meta.tcl`` refuse an output that was
+       not primed opposite or has not moved.
    * - 2
      - ``loop_min_width`` cannot fail the 0.80 times dfrtp_1 row, since a
        minimum loop raises tau only 1.3 to 1.7 times.
      - blocks a named proof
      - A stated maximum tau per corner, about 15 % above the nominal design,
        is a second row, and the fault targets it.
-     - Not built yet. The ``loop_min_width`` fault entry comes with the
-       metastability bench (``unbuilt:fault:loop_min_width``,
-       ``unbuilt:spec:tau_max``).
+     - The rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` in
+       ``signoff/sitesync.toml``, and the fault entries ``loop_min_width``
+       and ``loop_min_width_ss``, one for each row, both caught in
+       ``make test`` (Metastability, Results). The rows of the cells not
+       built yet stand in ``unbuilt:spec:tau_max``.
    * - 3
      - A 30 ns window at ss -40 C cannot hold the kit flop, and an output
        guard reads an unresolved run as a capture.
      - blocks the ss -40 C figures
      - Outcome read from the master pair, window from a first tau estimate,
        bisection to 1e-16 s.
-     - The ``make tau-estimate`` run measured the kit flop at ss -40 C with a
-       window of 116 ns set from its first growth, bisected to 1.4e-21 s
-       (Schematic tau estimate, Results). ``tau-growth-9`` and
-       ``tau-growth-10`` make an unresolved run fail with the cell and corner
-       named, and ``tau-window-1`` tests the window rule. The ``make
-       corners`` run of the full bench comes later
-       (``unbuilt:corner:ss_n40C_1v60``).
+     - The ``make corners`` run measures the kit flop at ss -40 C with the
+       bench's window rule and bisection (Metastability, Other corners).
+       ``meta-bisect-1`` in ``tests/test_meta.tcl`` ends a bisection at an
+       unresolved run without taking it for a capture, and ``meta-bisect-2``
+       doubles the window while no growth has been read.
    * - 4
      - The equal time-point rule fails healthy sweeps, because the D ramp's
        breakpoints move with the offset.
      - blocks every corner
      - A bound on the fit's worst residual, 3 % of tau.
-     - Not built yet. A fit test just past that bound comes with the
-       metastability bench.
+     - ``tests/test_fit_tau.py`` fits a sweep whose worst residual is just
+       past 3 % of tau, which fails, and one just under, which passes.
    * - 5
      - An MTBF report that credits every stage with the first stage's tau
        overstates SI_SYNC3R_X1 by more than 1e5 at ss -40 C.
      - wrong figure
      - Each stage's tau and Tw are measured and summed in the exponent.
-     - Not built yet. An MTBF test against a hand calculation for two stages
-       of unequal tau, in both orders (``unbuilt:report:mtbf``).
+     - Every latch's tau stands in the Liberty files, the second stage's as
+       ``metastability_tau_stage2`` and ``metastability_tau_stage2_slave``
+       (Metastability, Liberty). The MTBF test against a hand calculation
+       for two stages of unequal tau, in both orders, comes with the report
+       (``unbuilt:report:mtbf``).
    * - 6
      - The 0.80 times limit alone allows an MTBF of about one second for the
        block's crossing at ss -40 C.
      - robustness not shown
      - The datasheet states the stages needed per corner for 1e9 years, and
        the block's crossings get an MTBF row.
-     - Not built yet. The MTBF report over five corners
-       (``unbuilt:spec:mtbf``, ``unbuilt:view:datasheet``).
+     - The ``make corners`` table gives SI_SYNC2R_X1's exponent at 200 MHz
+       with no reserved slack at ss -40 C and both ff corners against the
+       exponent that 1e9 years needs (Metastability, Other corners), and
+       ``corners-needed-1`` and ``corners-earned-1`` in
+       ``tests/test_corners.tcl`` check both against hand calculations. The
+       MTBF report over five corners and the datasheet's stage counts are
+       not built yet (``unbuilt:spec:mtbf``, ``unbuilt:view:datasheet``).
    * - 7
      - Synchroniser constraints cannot come from Q, and signoff does not
        simulate constraints of a cell described by ``vectors``.
@@ -112,27 +121,32 @@ Findings of the plan's review
      - blocks CI in 60 minutes
      - About 40 transients per edge, one side of one edge for the rows, and a
        budget of 80 core-minutes.
-     - ``.ci/run`` prints every stage's wall, user and system time. The
-       characterisation of the first cells at both CI corners took 14.4
-       core-minutes in the ``make lib`` run of Characterisation, Results.
-       The metastability bench itself is not built yet.
+     - ``.ci/run`` prints every stage's wall, user and system time, the
+       metastability stage's among them, and the stage prints its transient
+       count (Metastability, Cost). The specification rows run one side of
+       the rising edge per cell and corner.
    * - 11
      - A two-point check from the same runs as the fit moves with it, and
        10 % on Tw is too tight.
      - wrong figure or false failure
      - tau checked against the master pair's growth rate, Tw against a second
        deck within a factor of 1.5.
-     - Not built yet. Those two tests and the offset round-trip test come with
-       the metastability bench.
+     - Every side's fitted tau is checked against the master pair's growth
+       in a run near balance within 15 %, and the rising edge's window at
+       tt against a second deck that moves the clock, with its own
+       bisection, within a factor of 1.5 (Metastability, Cross-checks).
+       ``meta-growth-1`` and ``meta-window-1`` to ``meta-window-4`` in
+       ``tests/test_meta.tcl`` test both limits in both directions, and
+       ``meta-sources-1`` runs two offsets 1e-16 s apart through ngspice and
+       finds D's crossing moved by that time, earlier for the larger one.
    * - 12
      - Offsets passed through ngspice variables keep about 7 digits, and the
        sweep goes flat below 5e-15 s.
      - wrong figure
      - Offsets are written by Tcl with 17 digits.
-     - The schematic tau estimate writes its offsets so, and
-       ``tau-offset-1`` and ``tau-offset-2`` read an offset back from its
-       deck to the last bit. The metastability bench brings its own
-       round-trip test.
+     - The bench writes every PWL time with 17 digits. ``meta-seconds-1``
+       reads an offset back from its text to the last bit, and
+       ``meta-sources-1`` carries a difference of 1e-16 s through ngspice.
    * - 13
      - A glitch bench that moves EN within the hold window, and counts only
        pulses that start while EN moves, can miss a direct AND.
@@ -176,8 +190,8 @@ Findings of the plan's review
        ``tests/test_sync_labels.tcl`` extract the clean layout and the one
        with the ``sync2r_reset_cut`` patch applied and find every probed net
        by name. Both ``sync2r_reset_cut`` fault entries are caught in
-       ``make test``. The ``loop_min_width`` run comes with the metastability
-       bench (``unbuilt:fault:loop_min_width``).
+       ``make test``, and so are both ``loop_min_width`` entries, whose
+       patch changes the layout and the bench still finds ``m1`` and ``q1``.
    * - 17
      - One priming edge leaves later stages at their DC state, and internal
        power written as charge needs multiplying by VDD.
@@ -229,9 +243,9 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
        device by device with the schematic. From schematic taus the
        ``make tau-estimate`` run gives 39.2 nepers at ss -40 C against
        41.48, with 200 ps of each phase kept for setup, so the datasheet is
-       to name SI_SYNC3R_X1 there. The ``make corners``
-       table of every latch's tau comes later
-       (``unbuilt:corner:ss_n40C_1v60``).
+       to name SI_SYNC3R_X1 there. The ``make corners`` table gives every
+       latch's tau of the drawn cell at ss -40 C and the exponent it earns
+       (Metastability, Other corners).
    * - S3
      - The last stage was credited with a full period that logic after Q can
        consume.
@@ -263,18 +277,20 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
      - The split of the ``.ic`` start is bisected until the two signs resolve
        oppositely, and one latch per cell is cross-checked by a clock-to-Q
        slope.
-     - The schematic tau estimate bisects the split of every held latch
-       (``tau-ic-1`` and ``tau-bisect-1`` to ``tau-bisect-6`` in
-       ``tests/test_tau_estimate.tcl``). The clock-to-Q cross-check of one
-       latch per cell comes with the metastability bench
-       (``unbuilt:report:mtbf``).
+     - The bench bisects the split of every held latch until its two ends
+       resolve oppositely, and checks the second stage's master by Q's
+       delay (Metastability, Other latches). ``meta-latch-2`` in
+       ``tests/test_meta.tcl`` measures a linear pair whose balance lies
+       20 mV off equal voltages against C / (gm - g0), and ``meta-latch-3``
+       refuses a start around equal voltages on it.
    * - S7
      - A high phase cut short to leave the master balanced does not reach the
        internal clock through the cell's buffer.
      - The slave, like every latch but the first master, is measured in its
        holding phase by the ``.ic`` growth rate.
-     - The ``make tau-estimate`` run measures the first stage's slave this
-       way. The full bench comes with ``unbuilt:report:mtbf``.
+     - ``make metastability`` measures the first stage's slave and both
+       latches of the second stage in their holding phase, and
+       ``meta-latch-4`` fails a linear pair held in the wrong clock phase.
    * - S8
      - Shared constraints ignore each cell's clock insertion delay.
      - Each cell's tables are shifted by its own measured insertion delay.
@@ -286,9 +302,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
      - A slave bench and the constraint tables would take CI over its limit.
      - No slave bench; characterisation 30 and metastability 10 core-minutes
        of the 80.
-     - ``.ci/run``'s stage times. The first cells' characterisation takes
-       14.4 of the 30 core-minutes. The metastability bench is not built
-       yet.
+     - ``.ci/run``'s stage times, with the metastability stage's own
+       (Metastability, Cost).
 
 SI_SYNC3R_X1 will depart from the specification's device rule, which keeps
 the loop devices in the first stage's regeneration loop. Its second stage is

@@ -12,6 +12,7 @@ crossings between slow always-on domains and fast core domains.
    sizing
    drive
    characterisation
+   metastability
    leakage
    tau_estimate
    design_review

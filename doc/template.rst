@@ -126,11 +126,11 @@ clock track. Both clock phases therefore run below and above the devices.
      - clkp, the buffered clock
    * - 1.19
      - met1
-     - RN along the cell, and the CLK and RN pins
+     - RN along the cell, and the RN pin
    * - 1.53
      - met1 and poly pads
      - storage nodes from their contacts to the NAND gates that read them,
-       nFET gate pads
+       nFET gate pads, the clock buffer's gate pads and the CLK pin
    * - 1.87
      - li1
      - the D and Q pins

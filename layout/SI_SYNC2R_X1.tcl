@@ -8,7 +8,7 @@ set site [rule site_width]
 
 # devices, left to right; RN and D land on the site grid
 set buffer [draw_clock_buffer [expr {[rule diff_edge_margin] + $reach}]]
-set reset_x [next_pin_x [expr {[dict get $buffer clkp] + [rule li_pitch]}]]
+set reset_x [next_pin_x [expr {[dict get $buffer feed] + [rule li_pitch]}]]
 set input_x [next_pin_x [expr {max([dict get $buffer right] + $gap, $reset_x + [rule li_pitch])}]]
 set first [draw_sync_stage $input_x loop {m1 m1b q1 q1b}]
 set second [draw_sync_stage [dict get $first next] last {m2 m2b q2 q2b}]
@@ -33,7 +33,7 @@ metal_track $reset_x [dict get $second reset] [rule reset_track]
 mcon_at $reset_x [rule reset_track]
 
 # pins
-set clock_pin [next_pin_x [dict get $buffer clock]]
+set clock_pin [previous_pin_x [dict get $buffer clock]]
 li_line $clock_pin [dict get $buffer pad] [dict get $buffer clock] [dict get $buffer pad]
 pin CLK $clock_pin [dict get $buffer pad] input
 set pin_track [expr {[rule storage_track] + [rule track_pitch]}]

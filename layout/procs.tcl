@@ -80,6 +80,12 @@ proc next_pin_x {x} {
     return [snap_grid [expr {[rule pin_x_offset] + $site * ceil(($x - [rule pin_x_offset]) / $site - 1e-9)}]]
 }
 
+# the last site-grid x at or left of x
+proc previous_pin_x {x} {
+    set site [rule site_width]
+    return [snap_grid [expr {[rule pin_x_offset] + $site * floor(($x - [rule pin_x_offset]) / $site + 1e-9)}]]
+}
+
 # A cell whose width follows from the rules gives its sites later, by
 # cell_sites, before anything is drawn.
 proc begin_cell {name {sites ""} {rules ""}} {
@@ -367,6 +373,18 @@ proc pfet_width {ratio nfet_width} {
     return [expr {round($ratio * $nfet_width / $grid) * $grid}]
 }
 
+# The fewest equal fingers that hold a device of the given width inside
+# its row's diffusion band, as the finger count and the finger width.
+proc fingers {row width} {
+    if {$row eq "n"} {
+        set band [expr {[rule ndiff_top_max] - [rule ndiff_bottom]}]
+    } else {
+        set band [expr {[rule pdiff_top_max] - [rule pdiff_bottom]}]
+    }
+    set count [expr {int(ceil($width / $band - 1e-9))}]
+    return [list $count [snap_grid [expr {$width / $count}]]]
+}
+
 # A shape in another threshold layer keeps the rule table's margins from
 # every cell edge, so that no abutment or flip makes a sliver or a gap.
 proc check_threshold_shape {kind x1 y1 x2 y2} {
@@ -630,10 +648,11 @@ proc stage_devices {flavour} {
 }
 
 # One stage of a synchroniser with reset: a writing transmission gate, the
-# master latch drawn mirrored, the holding and passing gates between the
-# latches, and the slave latch. Each latch is a NAND2 of its storage node
-# and RN and an inverter, closed by a transmission gate. x0 is the left end
-# of the writing gate's diffusion. names gives the nets m, mb, q and qb.
+# master latch drawn mirrored with its holding gate, a clocked inverter from
+# mb that writes the slave, and the slave latch with its holding gate. Each
+# latch is a NAND2 of its storage node and RN and an inverter, closed by a
+# transmission gate. x0 is the left end of the writing gate's diffusion.
+# names gives the nets m, mb, q and qb.
 # Returns a dict of the input strap, the q strap, the slave's qb wire and
 # the next free diffusion x.
 proc draw_sync_stage {x0 flavour names} {
@@ -644,20 +663,27 @@ proc draw_sync_stage {x0 flavour names} {
     set near [expr {$half + [rule contact_gate_spacing] + [rule gate_length] / 2.0}]
     set wide [rule li_pitch]
     set gap [expr {2 * $reach + [rule diff_spacing]}]
+    set pad_pitch [expr {[rule contact_size] + 2 * [rule poly_contact_enclosure] + [rule poly_spacing]}]
     set nwidth [dict get $kind nwidth]
     set pwidth [dict get $kind pwidth]
     set small_n [rule nfet_min_width]
     set small_p [rule pfet_min_width]
+    set input_n [rule slave_input_nfet_width]
+    set input_p [rule slave_input_pfet_width]
     set nbottom [rule ndiff_bottom]
     set ptop [rule pdiff_top_max]
     set low [rule storage_track]
     set high [rule upper_pad_track]
     set pad_reach [expr {$half + [rule poly_contact_end_enclosure]}]
-    if {$nbottom + $nwidth > $low - $pad_reach - [rule poly_diff_spacing] + 1e-9} {
-        layout_error "nFET of $nwidth um reaches the lower pad track"
+    foreach width [list $nwidth $input_n] {
+        if {$nbottom + $width > $low - $pad_reach - [rule poly_diff_spacing] + 1e-9} {
+            layout_error "nFET of $width um reaches the lower pad track"
+        }
     }
-    if {$ptop - $pwidth < $high + $pad_reach + [rule poly_diff_spacing] - 1e-9} {
-        layout_error "pFET of $pwidth um reaches the upper pad track"
+    foreach width [list $pwidth $input_p] {
+        if {$ptop - $width < $high + $pad_reach + [rule poly_diff_spacing] - 1e-9} {
+            layout_error "pFET of $width um reaches the upper pad track"
+        }
     }
 
     # columns of one latch, counted from its F contact outwards
@@ -677,10 +703,14 @@ proc draw_sync_stage {x0 flavour names} {
     set master [expr {$written + $gap + [dict get $offsets lower]}]
     set hold_master [expr {$master + $wide}]
     set m [expr {$master + 2 * $wide}]
-    set pass [expr {$master + 3 * $wide}]
-    set q [expr {$master + 4 * $wide}]
-    set hold_slave [expr {$master + 5 * $wide}]
-    set slave [expr {$master + 6 * $wide}]
+    set input_rail [expr {$m + $gap}]
+    set input_gate [expr {$input_rail + $near}]
+    # Both gates of the clocked inverter have a pad on the upper pad track.
+    set input_clock [expr {$input_gate + $pad_pitch}]
+    set input_stack [expr {($input_gate + $input_clock) / 2.0}]
+    set q [expr {$input_clock + $wide}]
+    set hold_slave [expr {$q + $wide}]
+    set slave [expr {$q + 2 * $wide}]
 
     # columns of both latches, the master's mirrored
     set latches [dict create]
@@ -699,36 +729,42 @@ proc draw_sync_stage {x0 flavour names} {
         drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
     }
 
-    # both latches and the gates between them, in two strips
-    set nnodes [lmap x [list $master $m $q $slave] {list $x contact}]
+    # each latch and its holding gate in one strip a row, the slave's from
+    # its input rail
+    set nnodes [dict create master [list [list $master contact] [list $m contact]] \
+        slave [list [list $input_rail contact] [list $input_stack open] [list $q contact] [list $slave contact]]]
     set pnodes $nnodes
-    set ngates [list [list $hold_master [dict get $kind nfet] $small_n] [list $pass nfet $small_n] \
-        [list $hold_slave [dict get $kind nfet] $small_n]]
-    set pgates [list [list $hold_master [dict get $kind pfet] $small_p] [list $pass pfethvt $small_p] \
-        [list $hold_slave [dict get $kind pfet] $small_p]]
+    set ngates [dict create master [list [list $hold_master [dict get $kind nfet] $small_n]] \
+        slave [list [list $input_gate nfet $input_n] [list $input_clock nfet $input_n] \
+                   [list $hold_slave [dict get $kind nfet] $small_n]]]
+    set pgates [dict create master [list [list $hold_master [dict get $kind pfet] $small_p]] \
+        slave [list [list $input_gate pfethvt $input_p] [list $input_clock pfethvt $input_p] \
+                   [list $hold_slave [dict get $kind pfet] $small_p]]]
     dict for {name at} $latches {
         dict with at {
-            lappend nnodes [list $rail contact] [list $middle open] [list $lower contact]
-            lappend ngates [list $inverter [dict get $kind nfet] $nwidth] \
+            dict lappend nnodes $name [list $rail contact] [list $middle open] [list $lower contact]
+            dict lappend ngates $name [list $inverter [dict get $kind nfet] $nwidth] \
                 [list $nand [dict get $kind nfet] $nwidth] [list $reset [dict get $kind nfet] $nwidth]
-            lappend pnodes [list $rail contact] [list $upper contact] [list $reset_rail contact]
-            lappend pgates [list $inverter [dict get $kind pfet] $pwidth] \
+            dict lappend pnodes $name [list $rail contact] [list $upper contact] [list $reset_rail contact]
+            dict lappend pgates $name [list $inverter [dict get $kind pfet] $pwidth] \
                 [list $nand [dict get $kind pfet] $pwidth] [list $reset pfethvt $small_p]
         }
     }
-    foreach list {nnodes pnodes ngates pgates} {
-        set $list [lsort -real -index 0 [set $list]]
+    foreach name [dict keys $latches] {
+        foreach row {n p} {
+            set nodes [lsort -real -index 0 [dict get [set ${row}nodes] $name]]
+            set gates [lsort -real -index 0 [dict get [set ${row}gates] $name]]
+            set ${row}_spans [dict merge [set ${row}_spans] [draw_strip $row $nodes $gates]]
+        }
     }
-    set n_spans [dict merge $n_spans [draw_strip n $nnodes $ngates]]
-    set p_spans [dict merge $p_spans [draw_strip p $pnodes $pgates]]
 
     # threshold layers
     set checked {}
-    foreach gate $ngates {
+    foreach gate [concat {*}[dict values $ngates]] {
         lassign $gate x device width
         lappend checked [list $x n $device $nbottom [expr {$nbottom + $width}]]
     }
-    foreach gate $pgates {
+    foreach gate [concat {*}[dict values $pgates]] {
         lassign $gate x device width
         lappend checked [list $x p $device [expr {$ptop - $width}] $ptop]
     }
@@ -780,15 +816,26 @@ proc draw_sync_stage {x0 flavour names} {
         }
     }
 
-    # transmission gates: master writes on a low clock, slave on a high one
+    # slave's input gate, mb on met1 from the master's inverter
+    set mb_pad [dict get $latches master inverter]
+    gate_line $input_gate [expr {$nbottom + $input_n}] [expr {$ptop - $input_p}]
+    gate_contact $input_gate $high
+    foreach x [list $mb_pad $input_gate] {
+        mcon_at $x $high
+    }
+    metal_track $mb_pad $input_gate $high
+    rail_strap $input_rail [dict get $n_spans $input_rail] 0
+    rail_strap $input_rail [dict get $p_spans $input_rail] [rule row_height]
+
+    # clocked gates: master writes on a low clock, slave on a high one
     set clocks [list \
-        $write       clkn_lower_track clkp_upper_track \
-        $hold_master clkp_lower_track clkn_upper_track \
-        $pass        clkp_lower_track clkn_upper_track \
-        $hold_slave  clkn_lower_track clkp_upper_track]
-    foreach {x ntrack ptrack} $clocks {
-        gate_line $x [expr {$nbottom + $small_n}] $low
-        gate_line $x $high [expr {$ptop - $small_p}]
+        $write       clkn_lower_track clkp_upper_track $small_n $small_p \
+        $hold_master clkp_lower_track clkn_upper_track $small_n $small_p \
+        $input_clock clkp_lower_track clkn_upper_track $input_n $input_p \
+        $hold_slave  clkn_lower_track clkp_upper_track $small_n $small_p]
+    foreach {x ntrack ptrack wn wp} $clocks {
+        gate_line $x [expr {$nbottom + $wn}] $low
+        gate_line $x $high [expr {$ptop - $wp}]
         clock_pad $x $low [rule $ntrack]
         clock_pad $x $high [rule $ptrack]
     }
@@ -813,57 +860,119 @@ proc draw_sync_stage {x0 flavour names} {
         hold $hold_slave reset [dict get $latches slave reset]]
 }
 
-# The clock buffer of a sequential cell: CLK to clkn by one inverter, clkn
-# to clkp by two fingers that share the first inverter's rail and are
-# joined by a poly bar at the first finger's pad. x0 is the clkn contact.
-# Returns the CLK gate and its pad, the clkn and clkp straps and the right
-# contact.
+# The clock buffer of a sequential cell: CLK to clkn by an inverter, and
+# clkn to clkp by a driver twice as wide, each device in the fewest fingers
+# that fit its row. The inverter stands left of the rail column that both
+# share and the driver right of it, and a row with fewer fingers keeps to
+# the columns next to that rail. Each side's gates are joined by a poly bar
+# on the pad track. CLK reaches the inverter's outer gate from the left and
+# clkn the driver's outer gate from the lower clkn track, so both outer
+# gates stand in the pFET row alone. x0 is the leftmost contact.
+# Returns the CLK gate and its pad, the leftmost clkn and clkp contacts, the
+# driver's outer gate and the right contact.
 proc draw_clock_buffer {x0} {
     set half [expr {[rule contact_size] / 2.0}]
     set near [expr {$half + [rule contact_gate_spacing] + [rule gate_length] / 2.0}]
     set wide [rule li_pitch]
-    set wn [rule nfet_min_width]
-    set wp [pfet_width [rule clock_ratio] $wn]
     set nbottom [rule ndiff_bottom]
     set ptop [rule pdiff_top_max]
-    set clock_track [rule reset_track]
     set pad_track [rule storage_track]
-    set route_track [expr {$pad_track + [rule track_pitch]}]
+    set pad_reach [expr {$half + [rule poly_contact_end_enclosure]}]
 
-    set clkn $x0
-    set clock [expr {$clkn + $wide}]
-    set rail [expr {$clock + $near}]
-    set first [expr {$rail + $wide}]
-    set clkp [expr {$first + $wide}]
-    set second [expr {$clkp + $near}]
-    set right [expr {$second + $near}]
-    set nodes [list [list $clkn contact] [list $rail contact] [list $clkp contact] [list $right contact]]
-    set n_spans [draw_strip n $nodes [lmap x [list $clock $first $second] {list $x nfet $wn}]]
-    set p_spans [draw_strip p $nodes [lmap x [list $clock $first $second] {list $x pfethvt $wp}]]
-
-    foreach x [list $rail $right] {
-        rail_strap $x [dict get $n_spans $x] 0
-        rail_strap $x [dict get $p_spans $x] [rule row_height]
+    # fingers
+    set wn [rule clock_nfet_width]
+    set wp [pfet_width [rule clock_ratio] $wn]
+    lassign [fingers n $wn] inverter_n inverter_wn
+    lassign [fingers p $wp] inverter_p inverter_wp
+    lassign [fingers n [expr {2 * $wn}]] driver_n driver_wn
+    lassign [fingers p [expr {2 * $wp}]] driver_p driver_wp
+    set widths [dict create inverter [dict create n $inverter_wn p $inverter_wp] \
+        driver [dict create n $driver_wn p $driver_wp]]
+    foreach width [list $inverter_wn $driver_wn] {
+        if {$nbottom + $width > $pad_track - $pad_reach - [rule poly_diff_spacing] + 1e-9} {
+            layout_error "clock nFET of $width um reaches the pad track"
+        }
     }
-    foreach x [list $clock $first $second] {
-        gate_line $x [expr {$nbottom + $wn}] [expr {$ptop - $wp}]
+    foreach width [list $inverter_wp $driver_wp] {
+        if {$ptop - $width < $pad_track + $pad_reach + [rule poly_diff_spacing] - 1e-9} {
+            layout_error "clock pFET of $width um reaches the pad track"
+        }
     }
-    gate_contact $clock $clock_track
-    gate_contact $first $pad_track
-    wire poly $first [expr {$pad_track - $half}] $second [expr {$pad_track + $half}]
-
-    # clkn over the input gate to the first finger
-    li_line $clkn $route_track $first $route_track
-    li_line $first $route_track $first $pad_track
-
-    foreach {x lower upper} [list $clkn clkn_lower_track clkn_upper_track $clkp clkp_lower_track clkp_upper_track] {
-        drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
-        mcon_at $x [rule $lower]
-        mcon_at $x [rule $upper]
+    # The clkn line drops from the driver's outer pad to its track between
+    # the two contacts beside that gate, so neither may stand in the nFET row.
+    if {$inverter_p <= $inverter_n || $driver_p < $driver_n + 2} {
+        layout_error "clock buffer of $inverter_n and $driver_n nFET and $inverter_p and $driver_p pFET fingers leaves no room for its outer pads"
     }
-    inner_label clkn $clkn [rule upper_pad_track] locali
-    inner_label clkp $clkp [rule upper_pad_track] locali
-    return [dict create clock $clock pad $clock_track clkn $clkn clkp $clkp right $right]
+
+    # columns; the CLK pad keeps li1 spacing from the next contact's strap
+    set rail $inverter_p
+    set last [expr {$rail + $driver_p}]
+    set first_n [expr {$rail - $inverter_n}]
+    set last_n [expr {$rail + $driver_n}]
+    set columns [list $x0 [expr {$x0 + $near + $wide}]]
+    while {[llength $columns] <= $last} {
+        lappend columns [expr {[lindex $columns end] + 2 * $near}]
+    }
+    set gates [lmap x [lrange $columns 0 end-1] {expr {$x + $near}}]
+    set sides {}
+    for {set i 0} {$i < $last} {incr i} {
+        lappend sides [expr {$i < $rail ? "inverter" : "driver"}]
+    }
+
+    # strips
+    foreach row {n p} left [list $first_n 0] right [list $last_n $last] device {nfet pfethvt} {
+        set nodes [lmap x [lrange $columns $left $right] {list $x contact}]
+        set strip {}
+        for {set i $left} {$i < $right} {incr i} {
+            lappend strip [list [lindex $gates $i] $device [dict get $widths [lindex $sides $i] $row]]
+        }
+        set ${row}_spans [draw_strip $row $nodes $strip]
+    }
+
+    # rails and drains
+    set leftmost [dict create]
+    for {set i 0} {$i <= $last} {incr i} {
+        set x [lindex $columns $i]
+        set in_n [expr {$i >= $first_n && $i <= $last_n}]
+        if {($i - $rail) % 2 == 0} {
+            if {$in_n} {
+                rail_strap $x [dict get $n_spans $x] 0
+            }
+            rail_strap $x [dict get $p_spans $x] [rule row_height]
+            continue
+        }
+        set net [expr {$i < $rail ? "clkn" : "clkp"}]
+        if {![dict exists $leftmost $net]} {
+            dict set leftmost $net $x
+        }
+        if {$in_n} {
+            drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
+            mcon_at $x [rule ${net}_lower_track]
+        }
+        mcon_at $x [rule ${net}_upper_track]
+    }
+
+    # gates, those alone in the pFET row from the pad track
+    for {set i 0} {$i < $last} {incr i} {
+        set side [lindex $sides $i]
+        set bottom [expr {$i >= $first_n && $i < $last_n ? $nbottom + [dict get $widths $side n] : $pad_track}]
+        gate_line [lindex $gates $i] $bottom [expr {$ptop - [dict get $widths $side p]}]
+    }
+
+    # poly bars and pads
+    foreach {from to} [list 0 [expr {$rail - 1}] $rail [expr {$last - 1}]] {
+        wire poly [lindex $gates $from] [expr {$pad_track - $half}] [lindex $gates $to] [expr {$pad_track + $half}]
+    }
+    set clock [lindex $gates 0]
+    set feed [lindex $gates end]
+    gate_contact $clock $pad_track
+    clock_pad $feed $pad_track [rule clkn_lower_track]
+
+    # labels on the inner drains, whose straps reach through both rows
+    inner_label clkn [lindex $columns [expr {$rail - 1}]] [rule upper_pad_track] locali
+    inner_label clkp [lindex $columns [expr {$rail + 1}]] [rule upper_pad_track] locali
+    return [dict create clock $clock pad $pad_track clkn [dict get $leftmost clkn] \
+        clkp [dict get $leftmost clkp] feed $feed right [lindex $columns end]]
 }
 
 # An output inverter whose gate is fed at the upper pad track from the left.

@@ -42,9 +42,12 @@ namespace eval ::sitesync {
         loop_pfet_width            1.00 \
         last_nfet_width            0.84 \
         last_pfet_width            1.00 \
+        slave_input_nfet_width     0.84 \
+        slave_input_pfet_width     1.00 \
         output_nfet_width          0.65 \
         data_nfet_width            0.70 \
         data_ratio                 1.9 \
+        clock_nfet_width           0.84 \
         clock_ratio                3.7 \
         \
         ndiff_bottom               0.40 \

@@ -77,6 +77,67 @@ proc run_files {files misses {whole_list 1} {report puts}} {
     return [list $passed $failed $missed]
 }
 
+# Runs pytest over the folder with the interpreter python and returns the
+# passed and failed counts. With -q, pytest's summary is its last line; every
+# error and skip counts as a failure, and so does a run with no summary.
+proc run_pytest {python folder {report puts}} {
+    set status [catch {exec $python -B -m pytest -q -p no:cacheprovider $folder 2>@1} output options]
+    {*}$report $output
+    set code 0
+    if {$status} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            set code none
+        }
+    }
+    return [pytest_counts $output $code $report]
+}
+
+proc pytest_counts {output code {report puts}} {
+    set lines [split [string trimright $output] \n]
+
+    # exec adds this line to the output of a nonzero exit status
+    if {[lindex $lines end] eq "child process exited abnormally"} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set summary [string trim [lindex $lines end]]
+    if {![regexp {^=*\s*(\d+ [a-z]+(?:, \d+ [a-z]+)*) in [0-9.]+s(?: \([0-9:]+\))?\s*=*$} $summary -> counts]} {
+        {*}$report "FAIL pytest: no summary line (exit status $code): $summary"
+        return {0 1}
+    }
+
+    # counts by kind
+    set passed 0
+    set failed 0
+    foreach count [split $counts ,] {
+        lassign $count number kind
+        switch -- $kind {
+            passed {
+                incr passed $number
+            }
+            failed {
+                incr failed $number
+            }
+            error - errors - skipped {
+                {*}$report "FAIL pytest: $number $kind, and no test may be skipped or end in error"
+                incr failed $number
+            }
+            warning - warnings {
+                continue
+            }
+            default {
+                {*}$report "FAIL pytest: unknown count '$count' in '$summary'"
+                incr failed
+            }
+        }
+    }
+    if {$failed == 0 && $code ne "0"} {
+        {*}$report "FAIL pytest: exit status $code with no failed test"
+        incr failed
+    }
+    return [list $passed $failed]
+}
+
 proc main {arguments} {
     set here [file dirname [file normalize [info script]]]
     set pattern [expr {[llength $arguments] ? [lindex $arguments 0] : "test_*.tcl"}]
@@ -86,7 +147,14 @@ proc main {arguments} {
         return 1
     }
     set misses [read_misses [file join $here misses]]
-    lassign [run_files $files $misses [expr {$pattern eq "test_*.tcl"}]] passed failed missed
+    set whole_list [expr {$pattern eq "test_*.tcl"}]
+    lassign [run_files $files $misses $whole_list] passed failed missed
+    if {$whole_list} {
+        set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+        lassign [run_pytest $python $here] python_passed python_failed
+        incr passed $python_passed
+        incr failed $python_failed
+    }
     if {$missed} {
         puts "$missed known misses listed in tests/misses"
     }

@@ -315,11 +315,21 @@ test char-plan-3 {a cell the library lacks fails} -body {
     char::cell nokit_inv_1
 } -returnCodes error -result {char: nokit_inv_1 is not a cell of the library}
 
+test char-metastability-1 {tau and window go into Liberty in ns} -body {
+    char::metastability_lines {metastability_tau 3.3102e-11 metastability_window 6.9376e-11}
+} -result {{        metastability_tau : 0.033102;} {        metastability_window : 0.069376;}}
+
 test char-main-1 {a missing netlist names the cell} -body {
     set folder [file join [temporaryDirectory] char_netlists]
     file mkdir $folder
-    char::main [list $folder [file join $root lef] [file join [temporaryDirectory] char_out] tt_025C_1v80]
+    set figures [makeFile {tt_025C_1v80 {}} char_metastability.tcl]
+    char::main [list $folder [file join $root lef] $figures [file join [temporaryDirectory] char_out] tt_025C_1v80]
 } -returnCodes error -result "char: cell SI_INV_X1: no extracted netlist at [file join [temporaryDirectory] char_netlists SI_INV_X1.spice]"
+
+test char-main-2 {missing metastability figures fail} -body {
+    char::main [list [file join [temporaryDirectory] char_netlists] [file join $root lef] \
+                    [file join [temporaryDirectory] none.tcl] [file join [temporaryDirectory] char_out] tt_025C_1v80]
+} -returnCodes error -result "char: no metastability figures at [file join [temporaryDirectory] none.tcl]"
 
 # sessions
 

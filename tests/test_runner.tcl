@@ -55,4 +55,32 @@ test runner-no-misses-file {a missing misses file lists no miss} -body {
     read_misses [file join $cases absent]
 } -result {}
 
+proc collect {line} {
+    lappend ::reported $line
+}
+
+test runner-pytest-pass {pytest's passed and failed counts are added} -body {
+    list [pytest_counts "..\n12 passed in 0.05s" 0 quiet] \
+        [pytest_counts "F.\n2 failed, 10 passed, 1 warning in 0.31s\nchild process exited abnormally" 1 quiet]
+} -result {{12 0} {10 2}}
+
+test runner-pytest-skip {a skipped or erring pytest test counts as failed} -body {
+    list [pytest_counts "11 passed, 1 skipped in 0.04s" 0 quiet] [pytest_counts "1 error in 0.10s" 2 quiet]
+} -result {{11 1} {0 1}}
+
+test runner-pytest-garbled {a garbled or missing summary fails with a FAIL line} -body {
+    set ::reported {}
+    list [pytest_counts "12 pased, in 0.05s" 0 collect] [pytest_counts "no tests ran in 0.01s" 5 collect] \
+        [pytest_counts "12 passed, 1 xfailed in 0.05s" 0 collect] [llength $::reported] [lindex $::reported 0]
+} -result {{0 1} {0 1} {12 1} 3 {FAIL pytest: no summary line (exit status 0): 12 pased, in 0.05s}}
+
+test runner-pytest-status {a failing exit status with no failed test fails} -body {
+    pytest_counts "12 passed in 0.05s" 1 quiet
+} -result {12 1}
+
+test runner-pytest-missing {a missing interpreter or pytest fails} -body {
+    list [run_pytest [file join $cases absent python3] $cases quiet] \
+        [pytest_counts "python3: No module named pytest\nchild process exited abnormally" 1 quiet]
+} -result {{0 1} {0 1}}
+
 cleanupTests

@@ -19,7 +19,7 @@ proc holding_low {corner} {
     set library [sizing::model_library $::env(PDK_ROOT) sky130A [dict get [char::corner $corner] section]]
     worker::start $folder
     worker::load [dict create corner $corner cell SI_SYNC2R_X1 library $library netlist $::netlist \
-                      ports $ports] $folder
+                      ports $ports]
     set run [char::sequence_run SI_SYNC2R_X1 $corner 0.01 0.0005]
     set slot [dict get $run slot]
     set commands [lsearch -all -inline -not -glob [dict get $run commands] "meas *"]

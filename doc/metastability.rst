@@ -1,0 +1,334 @@
+Metastability
+=============
+
+The metastability bench measures the time constant tau and the window Tw of
+every latch of a synchroniser that the MTBF counts, on the netlist that
+``signoff extract`` writes. ``make metastability`` runs it at both CI
+corners for the Liberty files, ``signoff run`` runs its specification form
+at each CI corner, and ``make corners`` runs it at the three other corners.
+The kit flop sky130_fd_sc_hd__dfrtp_1 is measured the same way on its own
+extracted netlist, and its first master's tau is the reference of the
+specification's ratio.
+
+Bench
+-----
+
+``char/meta.tcl`` holds the bench. Its jobs run in the characteriser's
+workers (Characterisation, Driver), one ngspice session each, on a deck of
+the cell with D and CLK as PWL sources that each run rewrites with
+``alter``, RN held high and 2.5 fF on Q. D and CLK are ramps of 50 ps from
+20 to 80 %.
+
+A run gives one priming edge 0.1 ns after the start, lets CLK fall one
+high phase later, and gives the measured edge one low phase after that, or
+later where the offset needs it. The low phase is long enough for ``q1``
+to climb back from its dip as CLK falls (Characterisation, the holding
+tests listed as misses), since each sweep run checks that the output
+starts at its primed rail. The offset is the time by which D's 50 %
+point leads CLK's on the measured edge. Each side of a data edge is primed
+to the opposite of the value it captures. On the early side D holds the
+old level through the priming edge and moves to the new one at the
+offset. On the late side D holds the new level through the priming edge,
+returns to the old one as CLK falls, and moves to the new one at the
+offset.
+
+.. list-table:: Settings per corner
+   :header-rows: 1
+
+   * - Corner
+     - High phase (ns)
+     - Low phase (ns)
+     - Maximum step (ps)
+     - First window (ns)
+   * - tt_025C_1v80
+     - 0.6
+     - 1.0
+     - 1
+     - 2
+   * - ss_125C_1v60
+     - 0.9
+     - 1.5
+     - 1
+     - 3
+   * - ss_n40C_1v60
+     - 3.0
+     - 5.0
+     - 2
+     - 20
+   * - ff_n40C_1v95 and ff_125C_1v95
+     - 0.5
+     - 0.8
+     - 1
+     - 1.5
+
+Runs use trapezoidal integration with reltol 1e-4 and the fixed maximum
+step above, twice that for the held latches below, which start from a
+clean operating point and resolve over tens of their tau. Every time in a PWL source is written by Tcl with 17
+significant digits, since an ngspice variable keeps about seven.
+
+Outcome
+~~~~~~~
+
+The outcome of a run is read from the master pair at the end of its
+window: resolved to 1 where the pair's difference is at least VDD/2,
+resolved to 0 where it is at most -VDD/2, and unresolved otherwise. The
+pair is ``m1`` and ``m1b`` in a synchroniser and the nets ``a_761_289`` and
+``a_543_47`` in the kit flop, whose first net follows D. An output is
+never read for the outcome.
+
+Balance
+~~~~~~~
+
+Each side has its own balance offset, because the priming sets the slave
+that the master meets at the clock edge. The offset is bisected from a
+bracket of 100 ps, centred at -100 ps for SI_SYNC2R_X1 and at 50 ps for the
+kit flop, near where each balances at the CI corners. The bracket moves by
+its width while both its ends resolve alike, and the bisection goes on
+until the bracket is narrower than 1e-17 s. Below
+1e-16 s the balance's error still bends the sweep's shortest offsets
+enough to fail the residual limit below at ss 125 C. An unresolved run
+ends the bisection at its own offset, which is then the balance, and is
+never taken for a capture. Until some run shows a growth to read, an
+unresolved run doubles the window instead, up to six times.
+
+The window starts at the corner's first window and is widened from the
+growth of each resolved run: to the run's resolution time plus the rough
+tau times ln 2 for each step still to come and eight more. A growth is
+rough when the pair rests on its plateau for at least one tau and its two
+halves grow at rates within 50 %.
+
+Sweep and fit
+~~~~~~~~~~~~~
+
+Clock-to-output is measured at the balance plus the offset delta on the
+early side and minus delta on the late side, for delta from 1e-15 to
+1e-13 s at three points a decade, and once at delta = 1 ns for the normal
+delay. It runs from CLK's 50 % point to the last 50 % crossing of ``q1``
+(Q for the kit flop). Each sweep run must resolve to the side's value, and
+its output must start within 10 % of VDD of the primed rail and end within
+10 % of the captured one.
+
+``char/fit_tau.py`` fits each side's seven points with numpy: the slope of
+the delay against -ln(delta) is that side's tau, the fit's worst residual
+must be below 3 % of it, and the two sides' slopes must lie within 10 % of
+the smaller. The edge's tau is their mean. Each side's line gives
+Tw_side = exp((a - tCQnormal) / tau_side), with a its intercept, and the
+edge's Tw is the sum of its two sides. Liberty carries the larger tau and
+the larger Tw of the two data edges.
+
+Cross-checks
+~~~~~~~~~~~~
+
+Each side's tau is checked against the growth of the master pair's
+difference in one run near balance, read from the pair's plateau at
+departures of 10 and 100 mV. The run is the one nearest the balance, of
+the last eight of the bisection and within 1e-13 s of the balance, whose
+departure is exponential: it rests on its plateau for at least one tau and
+its two halves grow within 15 % of each other. The run nearest the balance
+lingers longest while the clock edge's disturbance settles, and may show
+that instead. The growth must lie within 15 % of the fitted tau.
+
+At tt_025C_1v80 the rising edge is run a second time on a deck in which
+the clock edge moves and D stays, with its own bisection. Each side's
+window is taken from two offsets, 1e-14 and 1e-13 s, and the normal one:
+tau from the two, and Tw_side = delta exp((tCQ - tCQnormal) / tau). The
+fitted Tw must lie within a factor of 1.5 of their sum, which catches a
+factor of 2 in either.
+
+Other latches
+~~~~~~~~~~~~~
+
+Every other latch that the MTBF counts, the first stage's slave and both
+latches of the second stage, is measured in its holding phase, since a
+pulse of CLK short enough to leave the master balanced does not reach the
+internal clock through the cell's buffer. A holding deck sets CLK to the
+latch's holding level, starts its pair at VDD/2 plus and minus half a split
+with ``.ic``, and starts every other latch that holds in that phase at a
+rail. The split is bisected from -VDD/2 to 0.4 VDD, a bracket whose
+midpoints stay clear of equal voltages, down to 1e-7 V. A loop with a reset
+NAND balances tens of millivolts from equal voltages, so a start around
+equal voltages would resolve the same way from both signs.
+
+The latch is then started 1e-5, 1e-4 and 1e-3 V from its balance on each
+side. The delay of the pair to VDD/2, against -ln of the distance, gives
+tau from the outer two starts, and the inner two must agree within 15 %.
+Slow modes that a held latch still settles in shift each start alike and
+drop out, where a reading at two levels of one run takes them in. The loop
+pulls up and down unequally, so the two directions may differ. They must
+agree within 25 %, and the latch is given the slower.
+
+The second stage's master is also cross-checked by its output. Q rests on
+one rail while that latch is balanced, so the starts on the side that
+takes Q to the other rail give Q's delay to VDD/2, whose slope against -ln
+of the distance must lie within 15 % of the pair's tau on the same side.
+
+Liberty
+-------
+
+Each synchroniser carries these attributes in ns, declared by ``define``
+in the library header.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Latch
+   * - ``metastability_tau``
+     - first stage, master, larger of the two data edges
+   * - ``metastability_window``
+     - first stage, master, larger of the two data edges
+   * - ``metastability_tau_slave``
+     - first stage, slave
+   * - ``metastability_tau_stage2``
+     - second stage, master
+   * - ``metastability_tau_stage2_slave``
+     - second stage, slave
+
+OpenSTA reads these attributes without a warning and does not use them.
+
+Specification bench
+-------------------
+
+``char/meta_bench.tcl`` is the bench ``meta_sync2r`` of
+``signoff/sitesync.toml``. signoff runs it once at each CI corner on the
+cell's netlist and model header. It extracts the kit flop with ``signoff
+extract`` in its own run folder, measures the early side of the rising
+data edge of both cells in two workers, and prints these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``tau``
+     - SI_SYNC2R_X1's first-stage tau on that side (ps)
+   * - ``tau_kit``
+     - the same for sky130_fd_sc_hd__dfrtp_1 (ps)
+   * - ``tau_ratio``
+     - ``tau`` over ``tau_kit``
+   * - ``window``
+     - SI_SYNC2R_X1's window on that side (ps)
+
+The locked row ``tau_ratio_sync2r`` holds ``tau_ratio`` to at most 0.80.
+The rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` hold ``tau`` to
+the stated maximum of each corner, about 15 % above the nominal design.
+
+The fault ``loop_min_width`` (``tests/faults/loop_min_width.patch``)
+draws every device of the first stage's storage loops at the minimum
+width of 0.42 um, in the layout and the schematic alike, so that the cell
+stays clean in DRC and LVS. One fault entry for each of the two rows must
+be caught.
+
+Results
+-------
+
+These are the figures of the ``make lib`` run that wrote the committed
+Liberty files. The run fitted every side with a worst residual below
+0.7 % of its tau, and the two sides of each edge lie 2.9 to 6.8 % apart.
+
+.. list-table:: First stage, per data edge and side (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - tau early
+     - tau late
+     - Tw early
+     - Tw late
+     - Normal delay early
+     - Normal delay late
+   * - tt_025C_1v80
+     - rise
+     - 34.43
+     - 36.17
+     - 87.44
+     - 14.88
+     - 255.3
+     - 209.6
+   * - tt_025C_1v80
+     - fall
+     - 36.15
+     - 35.11
+     - 8.11
+     - 12.85
+     - 209.7
+     - 255.3
+   * - ss_125C_1v60
+     - rise
+     - 71.27
+     - 68.64
+     - 73.16
+     - 13.55
+     - 383.1
+     - 324.4
+   * - ss_125C_1v60
+     - fall
+     - 69.26
+     - 73.99
+     - 6.37
+     - 14.85
+     - 324.4
+     - 383.1
+
+.. list-table:: Liberty attributes of SI_SYNC2R_X1 (ps)
+   :header-rows: 1
+
+   * - Attribute
+     - tt_025C_1v80
+     - ss_125C_1v60
+   * - ``metastability_tau``
+     - 35.63
+     - 71.63
+   * - ``metastability_window``
+     - 102.3
+     - 86.72
+   * - ``metastability_tau_slave``
+     - 36.44
+     - 68.48
+   * - ``metastability_tau_stage2``
+     - 77.60
+     - 173.6
+   * - ``metastability_tau_stage2_slave``
+     - 74.64
+     - 168.0
+
+The early side of the rising edge has a window five to twelve times that of
+any other side: at 1e-13 s from the balance its delay still stands 6.8 tau
+above the normal one at tt. On that side ``q1`` rises through the clocked
+inverter's two series hvt pFETs, but the cause has not been separated.
+
+The second stage resolves about 2.2 times more slowly than the first at tt
+and 2.5 times at ss 125 C, as its loops use the default pair.
+
+Other corners
+-------------
+
+``make corners`` runs the bench on SI_SYNC2R_X1 and the kit flop at
+ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95, with the fit, the growth
+checks and the held latches as at the CI corners, and writes the table
+below. The ratio of each latch is its tau over the kit flop's first master
+at the same corner. The MTBF exponent follows the plan's formula with no
+reserved slack: each phase of a 200 MHz clock, less an allowance, is
+divided by the tau of the first-stage latch that regenerates in it, and
+the last stage earns nothing. The allowance stands in for the setup of the
+latch that takes the resolved value and is the longest normal delay of the
+cell's first stage at that corner. The exponent needed is
+ln(1e9 years x Tw x 200 MHz x 16.384 kHz), the toggle rate of the busiest
+bit of a 32.768 kHz Gray counter, with the cell's own Tw at that corner.
+
+.. include:: metastability_corners.rst
+
+Cost
+----
+
+The metastability stage of the ``make lib`` run that wrote the committed
+Liberty files took 542 transients in 16 jobs, 165 s of wall time on eight
+cores and 17.8 core-minutes. The ten jobs of data edges and sides took
+849 s of worker time and the six held latches 235 s, models loading
+included. That is above the 10 core-minutes that the plan sets for this
+stage. The same run took 2.5 times as long as an earlier one over the
+characteriser's unchanged inverter and buffer tables (Characterisation,
+Results), so on that earlier host the stage would take about 7
+core-minutes. Each side needs its own bisection of about 26 runs, since
+the two sides balance at different offsets, where the plan counted about
+40 transients for a whole edge.

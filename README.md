@@ -18,9 +18,11 @@ The reference manual is in `doc/`.
 | Command | What it does |
 |---|---|
 | `make` | draws every cell, writes its GDS and LEF into `build/`, characterises it, and copies the LEF views, the Liberty files and the Verilog models to `lef/`, `lib/` and `verilog/` |
-| `make test` | runs the project's own tests, `make drive-check`, `make liberty`, `make specify`, `make constraints-check` and `make leakage-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
+| `make test` | runs the project's own tests, `make drive-check`, `make metastability`, `make liberty`, `make specify`, `make constraints-check` and `make leakage-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
 | `make extract` | writes the netlists of the cells with devices with `signoff extract` into `build/extracted` |
+| `make metastability` | measures tau and the window of every latch of the synchronisers at tt_025C_1v80 and ss_125C_1v60 into `build/metastability`, for the Liberty files |
 | `make liberty` | characterises the cells at tt_025C_1v80 and ss_125C_1v60 into `build/lib`; `make lib` copies the Liberty files to `lib/` |
+| `make corners` | measures the metastability of SI_SYNC2R_X1 and the kit flop sky130_fd_sc_hd__dfrtp_1 at ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95, and writes `doc/metastability_corners.rst` |
 | `make specify` | writes the Verilog models with the specify numbers of the committed tt Liberty into `build/verilog`; `make verilog` copies them to `verilog/` |
 | `make constraints` | simulates SI_SYNC2R_X1 at one point of each constraint table, at the limit and 30 % short of it, into `build/constraints`; `make constraints-check` compares its table with `doc/constraint_table.rst` |
 | `make leakage` | gives each cell's leakage at ss_125C_1v60 in every static state, split by device type over the rail devices, and each device type's off current per um, into `build/leakage`; `make leakage-check` compares its table with `doc/leakage_table.rst` |
@@ -33,8 +35,9 @@ The reference manual is in `doc/`.
 ## Tools
 
 The project needs the process kit under `$PDK_ROOT` (sky130A), Magic, Netgen,
-ngspice, KLayout, Tcl 8.6 with tcllib, GNU Make and the sign-off command
-`signoff`. `signoff` judges every cell in DRC, abutment, LVS, extraction, LEF,
+ngspice, KLayout, Tcl 8.6 with tcllib, GNU Make, Python 3 with numpy for the
+tau fit and pytest for its tests (the interpreter named by `PYTHON`,
+`python3` by default), and the sign-off command `signoff`. `signoff` judges every cell in DRC, abutment, LVS, extraction, LEF,
 originality and logic, and compares the committed views with rebuilt ones.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
