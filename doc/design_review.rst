@@ -241,7 +241,7 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
      - SI_SYNC2R_X1's first stage holds both loops in the loop pair and its
        last stage in the default pair, which signoff's lvs check compares
        device by device with the schematic. From schematic taus the
-       ``make tau-estimate`` run gives 39.2 nepers at ss -40 C against
+       ``make tau-estimate`` run gives 37.2 nepers at ss -40 C against
        41.48, with 200 ps of each phase kept for setup, so the datasheet is
        to name SI_SYNC3R_X1 there. The ``make corners`` table gives every
        latch's tau of the drawn cell at ss -40 C and the exponent it earns

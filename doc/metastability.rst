@@ -219,6 +219,48 @@ width of 0.42 um, in the layout and the schematic alike, so that the cell
 stays clean in DRC and LVS. One fault entry for each of the two rows must
 be caught.
 
+In the clean-clone ``.ci/run`` of this change, signoff's spec check and
+its fault runs printed these figures.
+
+.. list-table:: Specification bench (ps, ratio)
+   :header-rows: 1
+
+   * - Run
+     - ``tau``
+     - ``tau_kit``
+     - ``tau_ratio``
+     - ``window``
+     - Limit of ``tau``
+   * - tt_025C_1v80
+     - 34.43
+     - 75.68
+     - 0.455
+     - 87.44
+     - 40
+   * - ss_125C_1v60
+     - 71.27
+     - 149.24
+     - 0.478
+     - 73.16
+     - 82
+   * - ``loop_min_width``, tt_025C_1v80
+     - 51.47
+     - 75.68
+     - 0.680
+     - 56.65
+     - 40
+   * - ``loop_min_width_ss``, ss_125C_1v60
+     - 118.46
+     - 149.24
+     - 0.794
+     - 51.90
+     - 82
+
+Both fault entries are caught by their tau_max row. With the loop at its
+minimum width the ratio at ss 125 C is 0.794, still within the 0.80 of
+``tau_ratio_sync2r``, which is why the stated maximum is the row that the
+fault must break. Each corner's bench took 70 or 72 transients.
+
 Results
 -------
 
@@ -318,12 +360,27 @@ bit of a 32.768 kHz Gray counter, with the cell's own Tw at that corner.
 
 .. include:: metastability_corners.rst
 
+At ss -40 C the first stage's taus of 232 and 215 ps give 18.6 nepers at
+200 MHz against the 42.9 that 1e9 years needs, so a two-stage crossing of
+SI_SYNC2R_X1 falls short there by far. The second stage's default pair
+resolves about nine times more slowly than the loop pair at that corner
+and adds nothing worth counting, which is the case for SI_SYNC3R_X1's
+second loop stage. The kit flop's taus of 3.3 and 4.5 ns give under one
+neper.
+
+At both ff corners the fit's two sides of SI_SYNC2R_X1 lie 14 to 26 %
+apart and the growth near balance departs from the fit by up to 29 %, and
+the kit flop's fits miss the 3 % residual limit at ff and at ss -40 C. Those
+figures stand in the table as measured, with the limits they miss listed
+below it. The cause has not been separated, and no Liberty file is made at
+these corners yet.
+
 Cost
 ----
 
 The metastability stage of the ``make lib`` run that wrote the committed
 Liberty files took 542 transients in 16 jobs, 165 s of wall time on eight
-cores and 17.8 core-minutes. The ten jobs of data edges and sides took
+cores and 18.0 core-minutes. The ten jobs of data edges and sides took
 849 s of worker time and the six held latches 235 s, models loading
 included. That is above the 10 core-minutes that the plan sets for this
 stage. The same run took 2.5 times as long as an earlier one over the
@@ -332,3 +389,9 @@ Results), so on that earlier host the stage would take about 7
 core-minutes. Each side needs its own bisection of about 26 runs, since
 the two sides balance at different offsets, where the plan counted about
 40 transients for a whole edge.
+
+In the clean-clone ``.ci/run`` of this change the stage took 19.1
+core-minutes, the ``liberty`` stage 35.3 and signoff 12.5, and the whole
+run 74.6 core-minutes against the plan's 80. That run shared the host with
+a ``make corners`` run, which stretched its wall time to 24 minutes but
+not its core-minutes.

@@ -209,8 +209,11 @@ script prints the figures and the check, writes the table into the output
 folder, and exits with a non-zero status on any failure. ``make
 tau-estimate-check`` runs it and compares that table with the committed
 ``doc/tau_estimate_table.rst``, as ``make sizing-check`` does for the sizing
-study. The run that made the table below took 674 s of wall time and
-2317 s of user and system time, about 39 core-minutes.
+study. The run that made the table below, after SI_SYNC2R_X1's slave
+input became a clocked inverter and its clock buffer twice as wide, took
+2945 s of wall time and 5479 s of user and system time, about 91
+core-minutes, on a host about 2.5 times slower than that of the run before
+it and shared with other runs.
 
 .. list-table:: Outputs in build/tau_estimate
    :header-rows: 1
@@ -249,7 +252,7 @@ Results
 
 .. include:: tau_estimate_table.rst
 
-The master of SI_SYNC2R_X1 balances with D rising 20 to 30 ps after CLK at
+The master of SI_SYNC2R_X1 balances with D rising 5 to 10 ps after CLK at
 every corner, since its write gate closes only after the two clock
 inverters have switched, while the kit flop needs D about 50 to 100 ps
 before CLK.
@@ -259,10 +262,10 @@ near-balance run within the 10 % limit, which a factor of 2 or a growth
 read with the wrong sign would fail.
 
 At ss_n40C_1v60 the two-stage exponent of SI_SYNC2R_X1 falls short of 1e9
-years even with schematic taus, and it would reach it only with no setup
-allowance at all. The taus of the drawn cell will be higher, so a
-two-stage synchroniser is not expected to meet 1e9 years at 200 MHz at
-ss -40 C, and the datasheet is to name SI_SYNC3R_X1 there. A chain of two
+years even with schematic taus, and even with no setup allowance at all.
+The taus of the drawn cell are higher (Metastability, Other corners), so a
+two-stage synchroniser does not meet 1e9 years at 200 MHz at ss -40 C, and
+the datasheet is to name SI_SYNC3R_X1 there. A chain of two
 kit flops is short by far at both slow corners.
 
 What the schematic leaves out
