@@ -135,7 +135,7 @@ Findings of the plan's review
        in a run near balance within 15 %, and the rising edge's window at
        tt against a second deck that moves the clock, with its own
        bisection, within a factor of 1.5 (Metastability, Cross-checks).
-       ``meta-growth-1`` and ``meta-window-1`` to ``meta-window-4`` in
+       ``meta-growth-1`` and ``meta-window-1`` to ``meta-window-3`` in
        ``tests/test_meta.tcl`` test both limits in both directions, and
        ``meta-sources-1`` runs two offsets 1e-16 s apart through ngspice and
        finds D's crossing moved by that time, earlier for the larger one.

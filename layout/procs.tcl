@@ -655,6 +655,22 @@ proc stage_devices {flavour} {
 # names gives the nets m, mb, q and qb.
 # Returns a dict of the input strap, the q strap, the slave's qb wire and
 # the next free diffusion x.
+# Gates reach their pads above the nFETs and below the pFETs, so no
+# diffusion may come within a pad's reach of those tracks.
+proc check_pad_clearance {nwidths pwidths lower upper} {
+    set reach [expr {[rule contact_size] / 2.0 + [rule poly_contact_end_enclosure] + [rule poly_diff_spacing]}]
+    foreach width $nwidths {
+        if {[rule ndiff_bottom] + $width > $lower - $reach + 1e-9} {
+            layout_error "nFET of $width um reaches the pad track at $lower um"
+        }
+    }
+    foreach width $pwidths {
+        if {[rule pdiff_top_max] - $width < $upper + $reach - 1e-9} {
+            layout_error "pFET of $width um reaches the pad track at $upper um"
+        }
+    }
+}
+
 proc draw_sync_stage {x0 flavour names} {
     set kind [stage_devices $flavour]
     lassign $names m_name mb_name q_name qb_name
@@ -674,17 +690,7 @@ proc draw_sync_stage {x0 flavour names} {
     set ptop [rule pdiff_top_max]
     set low [rule storage_track]
     set high [rule upper_pad_track]
-    set pad_reach [expr {$half + [rule poly_contact_end_enclosure]}]
-    foreach width [list $nwidth $input_n] {
-        if {$nbottom + $width > $low - $pad_reach - [rule poly_diff_spacing] + 1e-9} {
-            layout_error "nFET of $width um reaches the lower pad track"
-        }
-    }
-    foreach width [list $pwidth $input_p] {
-        if {$ptop - $width < $high + $pad_reach + [rule poly_diff_spacing] - 1e-9} {
-            layout_error "pFET of $width um reaches the upper pad track"
-        }
-    }
+    check_pad_clearance [list $nwidth $input_n] [list $pwidth $input_p] $low $high
 
     # columns of one latch, counted from its F contact outwards
     set nand [expr {$wide + 2 * $near}]
@@ -877,7 +883,6 @@ proc draw_clock_buffer {x0} {
     set nbottom [rule ndiff_bottom]
     set ptop [rule pdiff_top_max]
     set pad_track [rule storage_track]
-    set pad_reach [expr {$half + [rule poly_contact_end_enclosure]}]
 
     # fingers
     set wn [rule clock_nfet_width]
@@ -888,16 +893,8 @@ proc draw_clock_buffer {x0} {
     lassign [fingers p [expr {2 * $wp}]] driver_p driver_wp
     set widths [dict create inverter [dict create n $inverter_wn p $inverter_wp] \
         driver [dict create n $driver_wn p $driver_wp]]
-    foreach width [list $inverter_wn $driver_wn] {
-        if {$nbottom + $width > $pad_track - $pad_reach - [rule poly_diff_spacing] + 1e-9} {
-            layout_error "clock nFET of $width um reaches the pad track"
-        }
-    }
-    foreach width [list $inverter_wp $driver_wp] {
-        if {$ptop - $width < $pad_track + $pad_reach + [rule poly_diff_spacing] - 1e-9} {
-            layout_error "clock pFET of $width um reaches the pad track"
-        }
-    }
+    check_pad_clearance [list $inverter_wn $driver_wn] [list $inverter_wp $driver_wp] $pad_track $pad_track
+
     # The clkn line drops from the driver's outer pad to its track between
     # the two contacts beside that gate, so neither may stand in the nFET row.
     if {$inverter_p <= $inverter_n || $driver_p < $driver_n + 2} {

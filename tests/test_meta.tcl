@@ -209,6 +209,10 @@ test meta-columns-2 {a missing waveform fails} -body {
     meta::read_columns [file join [temporaryDirectory] missing.txt] 2 $where
 } -returnCodes error -match glob -result {meta: cell TEST, corner tt_025C_1v80: ngspice wrote no waveform *missing.txt}
 
+test meta-crossing-1 {an output that never crosses fails} -body {
+    meta::last_crossing {0 1 2} {0.1 0.2 0.3} 0.9 0.0 $where
+} -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80: the output does not cross 0.9 V after 0 s}
+
 test meta-crossing-2 {a falling output crosses where it falls through the level} -body {
     meta::last_crossing {0.0 1.0 2.0 3.0} {1.8 1.8 0.0 0.0} 0.9 0.0 $where
 } -result 1.5
@@ -216,10 +220,6 @@ test meta-crossing-2 {a falling output crosses where it falls through the level}
 test meta-crossing-3 {a rising output crosses where it rises through the level, the last time} -body {
     meta::last_crossing {0.0 1.0 2.0 3.0 4.0} {0.0 1.8 0.0 0.0 0.6} 0.3 0.0 $where
 } -result 3.5
-
-test meta-crossing-1 {an output that never crosses fails} -body {
-    meta::last_crossing {0 1 2} {0.1 0.2 0.3} 0.9 0.0 $where
-} -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80: the output does not cross 0.9 V after 0 s}
 
 # fit
 
@@ -268,12 +268,12 @@ proc side_points {window} {
     return [dict create points $points]
 }
 
-test meta-window-3 {a fitted window 1.51 times the second deck's fails, and 1.49 times passes} -body {
+test meta-window-2 {a fitted window 1.51 times the second deck's fails, and 1.49 times passes} -body {
     set sides [dict create early [side_points 4e-12] late [side_points 6e-12]]
     list [catch {meta::window_check 15.1e-12 $sides $where}] [format %.6g [meta::window_check 14.9e-12 $sides $where]]
 } -result {1 1e-11}
 
-test meta-window-4 {a fitted window 1.51 times smaller fails, and 1.49 times smaller passes} -body {
+test meta-window-3 {a fitted window 1.51 times smaller fails, and 1.49 times smaller passes} -body {
     set sides [dict create early [side_points 4e-12] late [side_points 6e-12]]
     list [catch {meta::window_check [expr {10e-12 / 1.51}] $sides $where}] \
         [catch {meta::window_check [expr {10e-12 / 1.49}] $sides $where}]
