@@ -231,8 +231,11 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
        but the master regenerates only while CLK is high.
      - Each stage's high phase is divided by its master's tau and its low
        phase by its slave's.
-     - Not built yet. An MTBF test against a hand calculation with unequal
-       master and slave taus, in both orders (``unbuilt:report:mtbf``).
+     - The exponent of the ``make corners`` table divides each phase by the
+       tau of the latch that regenerates in it, and ``corners-earned-1`` and
+       ``corners-earned-2`` in ``tests/test_corners.tcl`` check it against a
+       hand calculation with unequal master and slave taus, in both orders.
+       The MTBF report's own test comes with it (``unbuilt:report:mtbf``).
    * - S2
      - With default devices in the slaves and later stages, a two-stage
        crossing earns about 28 nepers at ss -40 C against about 41.5 needed.
@@ -251,9 +254,10 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
        consume.
      - The last stage is credited only with the routed setup slack at Q, and
        with none in the datasheet unless a slack is reserved.
-     - Not built yet. An MTBF test with zero slack and with a slack longer
-       than half a period (``unbuilt:report:mtbf``,
-       ``unbuilt:view:datasheet``).
+     - The ``make corners`` table credits the last stage with nothing, as
+       with no reserved slack. The MTBF test with zero slack and with a
+       slack longer than half a period comes with the report
+       (``unbuilt:report:mtbf``, ``unbuilt:view:datasheet``).
    * - S4
      - EN falling at the clock gate's setup limit can leave a runt near
        VDD/2 on GCLK that neither a push-out nor the glitch bench sees.

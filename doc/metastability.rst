@@ -161,6 +161,9 @@ The second stage's master is also cross-checked by its output. Q rests on
 one rail while that latch is balanced, so the starts on the side that
 takes Q to the other rail give Q's delay to VDD/2, whose slope against -ln
 of the distance must lie within 15 % of the pair's tau on the same side.
+The plan sets the latch near balance before a normal clock edge, but a
+master follows its input until that edge and would lose an ``.ic`` start,
+so the check starts it with CLK already high, as just after the edge.
 
 Liberty
 -------
@@ -219,7 +222,7 @@ width of 0.42 um, in the layout and the schematic alike, so that the cell
 stays clean in DRC and LVS. One fault entry for each of the two rows must
 be caught.
 
-In the clean-clone ``.ci/run`` of this change, signoff's spec check and
+In a clean-clone ``.ci/run`` of this change, signoff's spec check and
 its fault runs printed these figures.
 
 .. list-table:: Specification bench (ps, ratio)
@@ -390,8 +393,8 @@ core-minutes. Each side needs its own bisection of about 26 runs, since
 the two sides balance at different offsets, where the plan counted about
 40 transients for a whole edge.
 
-In the clean-clone ``.ci/run`` of this change the stage took 19.1
-core-minutes, the ``liberty`` stage 35.3 and signoff 12.5, and the whole
-run 74.6 core-minutes against the plan's 80. That run shared the host with
-a ``make corners`` run, which stretched its wall time to 24 minutes but
+In the last clean-clone ``.ci/run`` of this change the stage took 19.3
+core-minutes, the ``liberty`` stage 39.6 and signoff 11.9, and the whole
+run 77.7 core-minutes against the plan's 80. That run shared the host with
+a second clean-clone run, which stretched its wall time to 23 minutes but
 not its core-minutes.
