@@ -2,6 +2,9 @@ SHELL := /bin/bash
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder of the process kits)
 endif
+ifeq ($(FLOW_HOME),)
+$(error FLOW_HOME must name the flow folder of OpenROAD-flow-scripts)
+endif
 PDK ?= sky130A
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -11,11 +14,12 @@ DEVICE_CELLS := SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
 PYTHON ?= python3
 export PYTHON
+BLOCK_RESULTS := $(BUILD)/block/results/sitesync/cdc_gray/base
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef extract metastability liberty lib corners specify verilog constraints constraints-check leakage leakage-check sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
+.PHONY: all layout kit site lef block block-check extract metastability liberty lib corners specify verilog constraints constraints-check leakage leakage-check sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
 
-all: layout lef lib verilog
+all: layout lef lib verilog block
 
 kit:
 	@test -r $(MAGICRC) || { echo "kit $(PDK): no Magic set-up at $(MAGICRC)"; exit 1; }
@@ -38,6 +42,27 @@ $(BUILD)/lef/unitsync.lef: tech/site.tcl tech/rules.tcl
 # committed LEF views, which signoff's rebuilt check compares with build/lef
 lef: layout
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/unitsync.lef lef/
+
+# cdc_gray placed and routed by the flow on the project's platform, from
+# the committed LEF and tt Liberty and the GDS just drawn
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: $(CELLS:%=$(BUILD)/gds/%.gds) block/config.mk block/constraints.sdc $(wildcard block/rtl/*.v block/platform/*) \
+		$(CELLS:%=lef/%.lef) lef/unitsync.lef lib/sitesync__tt_025C_1v80.lib tech/rules.tcl
+	@rm -rf $(BUILD)/block
+	@mkdir -p $(BUILD)/block
+	@TIMEFORMAT="stage block: wall %R s, user %U s, system %S s"; time $(MAKE) --no-print-directory -C $(BUILD)/block -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk SITESYNC_BLOCK=$(CURDIR)/block SITESYNC_BUILD=$(BUILD) \
+		WORK_HOME=$(BUILD)/block NUM_CORES=$$(nproc) >$(BUILD)/block/flow.txt 2>&1 \
+		|| { tail -n 30 $(BUILD)/block/flow.txt; exit 1; }
+	@echo "block cdc_gray: $@"
+
+# taps and timing of the routed block at both CI corners
+block-check: block
+	@BLOCK_RESULTS=$(BLOCK_RESULTS) BLOCK_LIBRARIES=lib BLOCK_REPORT=$(BUILD)/block/check.txt \
+		openroad -exit -no_init block/check.tcl >$(BUILD)/block/check_openroad.txt 2>&1 \
+		|| { cat $(BUILD)/block/check_openroad.txt; exit 1; }
+	@cat $(BUILD)/block/check.txt
 
 # the netlists that the characteriser and the benches simulate
 extract: layout
@@ -108,7 +133,7 @@ signoff: layout
 	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
 	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
 
-test: layout own-tests drive-check liberty specify constraints-check leakage-check signoff
+test: layout own-tests drive-check liberty specify constraints-check leakage-check block-check signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

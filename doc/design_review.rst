@@ -36,8 +36,8 @@ Findings of the plan's review
      - blocks a named proof
      - A stated maximum tau per corner, about 15 % above the nominal design,
        is a second row, and the fault targets it.
-     - The rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` in
-       ``signoff/sitesync.toml``, and the fault entries ``loop_min_width``
+     - The rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` of the
+       locked limits, and the fault entries ``loop_min_width``
        and ``loop_min_width_ss``, one for each row, both caught in
        ``make test`` (Metastability, Results). The rows of the cells not
        built yet stand in ``unbuilt:spec:tau_max``.
@@ -101,8 +101,11 @@ Findings of the plan's review
      - blocks the block
      - ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold``
        on the same paths.
-     - Not built yet. The first routed block's run
-       (``unbuilt:block:first_cells``).
+     - The first routed block's run in ``make test``. ``make block`` reads
+       ``block/constraints.sdc`` into every step of the flow, and
+       ``make block-check`` finds each ``gray_aon`` bit's path into its
+       synchroniser bound by the max delay and without a hold check, and
+       fails otherwise (Routed block, Checks).
    * - 9
      - A sweep of Wp/Wn from 1 to 4 does not bracket the switching threshold
        or the equal-delay ratio with the hvt pFET.

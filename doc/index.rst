@@ -15,4 +15,5 @@ crossings between slow always-on domains and fast core domains.
    metastability
    leakage
    tau_estimate
+   block
    design_review

@@ -213,8 +213,12 @@ data edge of both cells in two workers, and prints these figures.
      - SI_SYNC2R_X1's window on that side (ps)
 
 The locked row ``tau_ratio_sync2r`` holds ``tau_ratio`` to at most 0.80.
-The rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` hold ``tau`` to
-the stated maximum of each corner, about 15 % above the nominal design.
+The locked rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` hold
+``tau`` to the stated maximum of each corner, about 15 % above the nominal
+design. The row ``window_ratio_sync2r`` of ``signoff/sitesync.toml`` is to
+hold the cell's window on the same side to at most twice the kit flop's. The
+bench does not print that ratio yet, so the row stands open in
+``signoff/pending``.
 
 The fault ``loop_min_width`` (``tests/faults/loop_min_width.patch``)
 draws every device of the first stage's storage loops at the minimum

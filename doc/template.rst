@@ -143,6 +143,9 @@ Taps
 
 No cell but SI_TAP ties a well. SI_TAP ties the nwell to VPWR and the
 substrate to VGND, and a tap must stand within 15 um of every cell of a row.
+The rule ``tap_distance_max`` holds that distance, and ``make block-check``
+measures it in the routed block along the wells under each cell's rails
+(Routed block, Checks).
 
 Building the views
 ------------------

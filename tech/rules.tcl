@@ -24,6 +24,7 @@ namespace eval ::sitesync {
         lvtn_spacing               0.38 \
         implant_end_margin         0.19 \
         tap_implant_edge           1.52 \
+        tap_distance_max           15.0 \
         \
         island_side_margin         0.38 \
         island_end_margin          0.19 \

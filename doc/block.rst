@@ -1,0 +1,161 @@
+Routed block
+============
+
+The block ``cdc_gray`` shows that the cells abut, route and pass the kit's
+rule decks in a real layout. In its present form it is built from the first
+cells alone. The Gray-coded bits of a 32.768 kHz counter in the always-on
+domain arrive on ports and cross into a 200 MHz core domain through one
+SI_SYNC2R_X1 each. The counter itself, the other synchronisers and the clock
+gate join the block once they are drawn (``unbuilt:block:every_cell``).
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk_core``
+     - input
+     - core clock, 200 MHz
+   * - ``rst_core_n``
+     - input
+     - active-low reset of the synchronisers, timed in the core domain
+   * - ``gray_aon[3:0]``
+     - input
+     - Gray-coded count from the always-on domain, asynchronous to
+       ``clk_core``
+   * - ``gray_core[3:0]``
+     - output
+     - the count after two core stages, each bit driven by an SI_BUF_X2
+   * - ``gray_core_top_n``
+     - output
+     - the complement of the top synchronised bit, from an SI_INV_X1
+   * - ``block_id[1:0]``
+     - output
+     - the constant 01, from the HI and LO outputs of one SI_TIEHL
+
+The RTL in ``block/rtl/cdc_gray.v`` instantiates the synchronisers, the
+output buffers and the tie cell. Yosys maps the rest with the committed tt
+Liberty file, which leaves one SI_INV_X1. The flow keeps the instantiated
+cells as written: ``block/config.mk`` turns off the splitting of tie cells,
+the port buffers and the buffer removal of timing-driven placement. Clock
+tree synthesis adds SI_BUF_X2 clock buffers, the tap step adds SI_TAP and
+the last step fills the rows with SI_FILL1, so the block holds every row
+cell of the library.
+
+Platform
+--------
+
+The folder ``block/platform`` is an OpenROAD-flow-scripts platform written
+for the ``unitsync`` row. It reads the committed LEF views, the committed tt
+Liberty file and the GDS that ``make layout`` draws, and refers to the
+kit's own files where they lie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - ``config.mk``
+     - the kit's technology LEF (``sky130_fd_sc_hd__nom.tlef``) with the
+       site LEF ``lef/unitsync.lef`` and the cell LEFs, the tie, buffer,
+       tap and filler cells, the routing layers met1 to met5, and the kit
+       platform's extraction rules and KLayout technology
+   * - ``make_tracks.tcl``
+     - li1 and met2 tracks on the site grid and met1 tracks on the row's
+       0.34 um pitch, all read from ``tech/rules.tcl``, with met3 to met5 at
+       multiples of those pitches
+   * - ``tapcell.tcl``
+     - SI_TAP in a checkerboard 14 um apart, which keeps every cell within
+       15 um of a tap along its wells
+   * - ``pdn.tcl``
+     - met1 rails of the template's width along every row, met4 and met5
+       straps, and block pins on met5
+   * - ``setRC.tcl``
+     - the kit platform's layer and via resistance and capacitance, sourced
+       where they lie, since the row changes no wire
+
+Constraints
+-----------
+
+``block/constraints.sdc`` defines ``clk_core`` at 5 ns on its port and
+``clk_aon`` at 30517.578 ns as a virtual clock for the counter bits. Each
+path from ``gray_aon`` into a synchroniser's D pin is bound by
+``set_max_delay -ignore_clock_latency`` of one core period, so that the
+bits of one count arrive within one core cycle of each other and the word
+read in the core domain is off by at most one count. The same paths carry
+``set_false_path -hold``, since a synchroniser's first stage is built to
+resolve any sampling, however close to the clock edge. OpenSTA does not
+know ``-datapath_only`` (design review, finding 8), so ``-ignore_clock_latency``
+stands in its place.
+
+Checks
+------
+
+signoff's ``routed`` check reads the final database and GDS. It requires
+every row cell with devices to be in the block with the layout just drawn,
+runs Magic's and KLayout's rule decks over the flat GDS and compares Magic's
+extraction with a netlist built from the database and the cells'
+schematics. It judges neither timing nor antennas nor tap distances, so
+``make block-check`` stands in for two of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Method
+   * - Tap distance
+     - 15 um
+     - for every cell but taps and fillers, the farthest point of its lower
+       and upper edge from the nearest tap on the same rail, since rows that
+       meet at a rail share the well under it
+   * - Setup and hold slack
+     - at least 0
+     - OpenSTA on the routed database with the flow's parasitics, with the
+       tt and ss 125 C Liberty files as two corners and the clock tree
+       propagated
+   * - Crossings
+     - one core period
+     - each ``gray_aon`` bit reaches a synchroniser through a path that a
+       max delay binds, no longer than one core period, with no hold check
+
+Antennas, IR drop and the block's power are not judged. The flow's router
+reports no antenna violation, and power comes with the full block
+(``unbuilt:report:power``).
+
+Results
+-------
+
+The figures below come from ``make block`` and ``make block-check`` in the
+``make test`` run of the change that added the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 44.33 by 44.33 um
+   * - Core
+     - 35.88 by 32.64 um, eight rows of 78 sites
+   * - Instances
+     - 4 SI_SYNC2R_X1, 7 SI_BUF_X2 (3 in the clock tree), 1 SI_INV_X1,
+       1 SI_TIEHL, 10 SI_TAP, 385 SI_FILL1
+   * - Cell area without fillers
+     - 449 um2, 38 % of the core
+   * - Routed wire
+     - 253 um on met1 to met3, no detailed-routing violation
+   * - Farthest cell from a tap
+     - 13.800 um
+   * - Worst setup slack
+     - 2.846 ns
+   * - Worst hold slack
+     - 0.568 ns
+   * - Crossing slack
+     - 4.882 ns at the least, against a required time of 4.932 ns
+   * - Flow time
+     - about 70 s of wall time and 1.4 core-minutes on 8 cores

@@ -17,8 +17,10 @@ The reference manual is in `doc/`.
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell, writes its GDS and LEF into `build/`, characterises it, and copies the LEF views, the Liberty files and the Verilog models to `lef/`, `lib/` and `verilog/` |
-| `make test` | runs the project's own tests, `make drive-check`, `make metastability`, `make liberty`, `make specify`, `make constraints-check` and `make leakage-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
+| `make` | draws every cell, writes its GDS and LEF into `build/`, characterises it, copies the LEF views, the Liberty files and the Verilog models to `lef/`, `lib/` and `verilog/`, and routes the block |
+| `make test` | runs the project's own tests, `make drive-check`, `make metastability`, `make liberty`, `make specify`, `make constraints-check`, `make leakage-check` and `make block-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
+| `make block` | places and routes the block `cdc_gray` with OpenROAD-flow-scripts on the project's platform in `block/platform`, into `build/block` |
+| `make block-check` | checks that every cell of the routed block lies within 15 um of a tap along its wells, and that the block meets its constraints at tt_025C_1v80 and ss_125C_1v60 |
 | `make extract` | writes the netlists of the cells with devices with `signoff extract` into `build/extracted` |
 | `make metastability` | measures tau and the window of every latch of the synchronisers at tt_025C_1v80 and ss_125C_1v60 into `build/metastability`, for the Liberty files |
 | `make liberty` | characterises the cells at tt_025C_1v80 and ss_125C_1v60 into `build/lib`; `make lib` copies the Liberty files to `lib/` |
@@ -35,7 +37,8 @@ The reference manual is in `doc/`.
 ## Tools
 
 The project needs the process kit under `$PDK_ROOT` (sky130A), Magic, Netgen,
-ngspice, KLayout, Tcl 8.6 with tcllib, GNU Make, Python 3 with numpy for the
+ngspice, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD
+and Yosys, Tcl 8.6 with tcllib, GNU Make, Python 3 with numpy for the
 tau fit and pytest for its tests (the interpreter named by `PYTHON`,
 `python3` by default), and the sign-off command `signoff`. `signoff` judges every cell in DRC, abutment, LVS, extraction, LEF,
 originality and logic, and compares the committed views with rebuilt ones.
