@@ -69,8 +69,10 @@ kit's own files where they lie.
        0.34 um pitch, all read from ``tech/rules.tcl``, with met3 to met5 at
        multiples of those pitches
    * - ``tapcell.tcl``
-     - SI_TAP in a checkerboard 14 um apart, which keeps every cell within
-       15 um of a tap along its wells
+     - SI_TAP placed by ``tapcell -distance 14``, which puts a tap every
+       27.6 um along a row, with the taps of neighbouring rows half that
+       distance aside, so that every cell lies within 15 um of a tap along
+       its wells
    * - ``pdn.tcl``
      - met1 rails of the template's width along every row, met4 and met5
        straps, and block pins on met5
@@ -131,7 +133,8 @@ Results
 -------
 
 The figures below come from ``make block`` and ``make block-check`` in the
-``make test`` run of the change that added the block.
+clean-clone ``.ci/run`` of the change that added the block, on eight cores.
+A second ``make test`` run on the same machine gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -158,4 +161,4 @@ The figures below come from ``make block`` and ``make block-check`` in the
    * - Crossing slack
      - 4.882 ns at the least, against a required time of 4.932 ns
    * - Flow time
-     - about 70 s of wall time and 1.4 core-minutes on 8 cores
+     - 56 s of wall time and 1.2 core-minutes
