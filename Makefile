@@ -59,6 +59,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(CELLS:%=$(BUILD)/gds/%.gds) block/config.mk bloc
 
 # taps and timing of the routed block at both CI corners
 block-check: block
+	@rm -f $(BUILD)/block/check.txt
 	@BLOCK_RESULTS=$(BLOCK_RESULTS) BLOCK_LIBRARIES=lib BLOCK_REPORT=$(BUILD)/block/check.txt \
 		openroad -exit -no_init block/check.tcl >$(BUILD)/block/check_openroad.txt 2>&1 \
 		|| { cat $(BUILD)/block/check_openroad.txt; exit 1; }
