@@ -8,6 +8,7 @@ endif
 PDK ?= sky130A
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KIT_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib
 BUILD ?= $(CURDIR)/build
 CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
 DEVICE_CELLS := SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
@@ -17,7 +18,7 @@ export PYTHON
 BLOCK_RESULTS := $(BUILD)/block/results/sitesync/cdc_gray/base
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef block block-check extract metastability liberty lib corners specify verilog constraints constraints-check leakage leakage-check sizing sizing-check tau-estimate tau-estimate-check drive drive-check own-tests signoff test clean
+.PHONY: all layout kit site lef block block-check extract metastability liberty lib corners specify verilog constraints constraints-check leakage leakage-check clock-phases clock-phases-check sizing sizing-check tau-estimate tau-estimate-check clock-energy clock-energy-check kit-window window-check drive drive-check own-tests signoff test clean
 
 all: layout lef lib verilog block
 
@@ -101,6 +102,13 @@ leakage: extract
 leakage-check: leakage
 	diff -u doc/leakage_table.rst $(BUILD)/leakage/leakage_table.rst
 
+# SI_SYNC2R_X1's clkn and clkp at both CI corners
+clock-phases: extract
+	@$(STAGE) tclsh benches/clock_phases.tcl $(BUILD)/extracted $(BUILD)/clock_phases
+
+clock-phases-check: clock-phases
+	diff -u doc/clock_phase_table.rst $(BUILD)/clock_phases/clock_phase_table.rst
+
 sizing:
 	@$(STAGE) tclsh benches/sizing.tcl $(BUILD)/sizing
 
@@ -113,10 +121,31 @@ tau-estimate:
 tau-estimate-check: tau-estimate
 	diff -u doc/tau_estimate_table.rst $(BUILD)/tau_estimate/tau_estimate_table.rst
 
+# CLK's internal energy per cycle from the committed Liberty and the kit's
+clock-energy:
+	@tclsh benches/clock_energy.tcl lib $(KIT_LIBERTY) $(BUILD)/clock_energy
+	cp $(BUILD)/clock_energy/clock_energy_table.rst doc/
+
+clock-energy-check:
+	@tclsh benches/clock_energy.tcl lib $(KIT_LIBERTY) $(BUILD)/clock_energy >/dev/null
+	diff -u doc/clock_energy_table.rst $(BUILD)/clock_energy/clock_energy_table.rst
+
 # metastability of SI_SYNC2R_X1 and the kit flop at the three other corners
 corners: extract
 	@$(STAGE) tclsh char/corners.tcl $(BUILD)/extracted $(BUILD)/corners
 	cp $(BUILD)/corners/metastability_corners.rst doc/
+
+# the kit flop's window at both CI corners, committed with its generator
+kit-window:
+	@mkdir -p $(BUILD)/kit_window
+	@signoff extract $(CONFIG) sky130_fd_sc_hd__dfrtp_1 --to $(BUILD)/kit_window/extracted \
+		--out $(BUILD)/kit_window/extract >/dev/null
+	@$(STAGE) tclsh char/kit_window.tcl $(BUILD)/kit_window/extracted $(BUILD)/kit_window
+	cp $(BUILD)/kit_window/kit_window_table.rst doc/
+
+# SI_SYNC2R_X1's window in the committed Liberty against the kit flop's
+window-check:
+	@tclsh char/window_check.tcl doc/kit_window_table.rst lib
 
 drive: layout
 	@mkdir -p $(BUILD)/drive
@@ -134,7 +163,7 @@ signoff: layout
 	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
 	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
 
-test: layout own-tests drive-check liberty specify constraints-check leakage-check block-check signoff
+test: layout own-tests window-check clock-energy-check drive-check liberty specify constraints-check leakage-check clock-phases-check block-check signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

@@ -1,7 +1,9 @@
 .SUBCKT SI_LOOP_STAGE_R D Q M MB QB CLKP CLKN RN VGND VPWR VNB VPB
 *.PININFO D:I Q:O M:B MB:B QB:B CLKP:I CLKN:I RN:I VGND:B VPWR:B VNB:B VPB:B
-MNWRITE M CLKN D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPWRITE M CLKP D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MPWDATA WP D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MPWCLOCK M CLKP WP VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MNWCLOCK M CLKN WN VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+MNWDATA WN D VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 MNMHOLD M CLKP FM VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 MPMHOLD M CLKN FM VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 MNMINV FM MB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
@@ -10,10 +12,10 @@ MNMNAND AM M VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 MNMRESET MB RN AM VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 MPMNAND MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 MPMRESET MB RN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MPSINPUT PS MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-MPSCLOCK Q CLKN PS VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-MNSCLOCK Q CLKP NS VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-MNSINPUT NS MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+MPSINPUT PS MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
+MPSCLOCK Q CLKN PS VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
+MNSCLOCK Q CLKP NS VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+MNSINPUT NS MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 MNSHOLD Q CLKN FS VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 MPSHOLD Q CLKP FS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 MNSINV FS QB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15

@@ -2,12 +2,16 @@
 .INCLUDE SI_LAST_STAGE_R.cdl
 .SUBCKT SI_SYNC2R_X1 CLK D RN Q VGND VPWR VNB VPB
 *.PININFO CLK:I D:I RN:I Q:O VGND:B VPWR:B VNB:B VPB:B
-MNCLKN clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+MNCLKN clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 MPCLKN clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.555 l=0.15 m=2
-MNCLKP clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
-MPCLKP clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.555 l=0.15 m=4
-X1 D q1 m1 m1b q1b clkp clkn RN VGND VPWR VNB VPB SI_LOOP_STAGE_R
-X2 q1 q2 m2 m2b q2b clkp clkn RN VGND VPWR VNB VPB SI_LAST_STAGE_R
+MNCLKQ clkq CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+MPCLKQ clkq CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.555 l=0.15 m=2
+MNCLKP clkp clkq VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+MPCLKP clkp clkq VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.555 l=0.15 m=3
+MNINPUT db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MPINPUT db D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X1 db q1 m1 m1b q1b clkp clkn RN VGND VPWR VNB VPB SI_LOOP_STAGE_R
+X2 q1b q2 m2 m2b q2b clkp clkn RN VGND VPWR VNB VPB SI_LAST_STAGE_R
 MNOUT Q q2b VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MPOUT Q q2b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.235 l=0.15
 .ENDS SI_SYNC2R_X1

@@ -35,6 +35,11 @@ namespace eval meta {
     variable window_factor 1.5
     variable window_check_corner tt_025C_1v80
     variable window_check_deltas {1e-14 1e-13}
+
+    # On the deck that moves the clock, D's ramp starts this long after the
+    # earliest measured clock edge, which leaves the clock edge room to lead
+    # D by the late side's normal offset of about 1.1 ns.
+    variable clock_moved_lead 1.5e-9
     variable options "method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-12"
 
     # The first net of each pair follows D. A latch measured in its holding
@@ -44,7 +49,7 @@ namespace eval meta {
     # near where the cell balances at the CI corners.
     variable cells {
         SI_SYNC2R_X1 {
-            clock CLK data D reset RN output Q probe q1 centre -100e-12
+            clock CLK data D reset RN output Q probe q1 centre 150e-12
             master {m1 m1b}
             latches {
                 slave {pair {q1 q1b} clock 0 held {q2 0 q2b 1}}
@@ -175,15 +180,23 @@ proc meta::timeline {corner} {
 
 # The measured clock edge stands at least one low phase after CLK falls,
 # and D's ramp after its own return on the late side. D's ramp leads the
-# clock's by the offset, and with moves clock the clock edge is the one that
-# moves. Returns the starts of the clock and data ramps.
-proc meta::edges {timeline offset moves} {
+# clock's by the offset. With moves data the clock stays at its earliest
+# where the offset allows and D moves. With moves clock D starts at one time
+# for every offset and the clock edge moves. Returns the starts of the clock
+# and data ramps.
+proc meta::edges {timeline offset moves where} {
+    variable clock_moved_lead
     dict with timeline {}
     set clock_earliest [expr {$fall + $ramp + $low}]
     set data_earliest [expr {$fall + 2.0 * $ramp}]
     if {$moves eq "clock"} {
-        set data [expr {max($data_earliest, $clock_earliest - $offset)}]
-        return [list [expr {$data + $offset}] $data]
+        set data [expr {$clock_earliest + $clock_moved_lead}]
+        set clock [expr {$data + $offset}]
+        if {$clock < $clock_earliest} {
+            error [format "meta: %s: an offset of %s s starts the clock edge at %s s, before its earliest %s s" \
+                       $where [seconds $offset] [seconds $clock] [seconds $clock_earliest]]
+        }
+        return [list $clock $data]
     }
     set clock [expr {max($clock_earliest, $data_earliest + $offset)}]
     return [list $clock [expr {$clock - $offset}]]
@@ -213,7 +226,7 @@ proc meta::pwl {first ramps where} {
 # holds the old level through the priming edge, the late side the new one,
 # which it leaves when CLK falls.
 proc meta::sources {timeline edge side offset moves where} {
-    lassign [edges $timeline $offset $moves] clock_start data_start
+    lassign [edges $timeline $offset $moves $where] clock_start data_start
     dict with timeline {}
     set new [expr {$edge eq "rise" ? $vdd : 0.0}]
     set old [expr {$edge eq "rise" ? 0.0 : $vdd}]
@@ -338,8 +351,12 @@ proc meta::edge_run {job timeline offset window label} {
     set name [dict get $job cell]
     set corner [dict get $job corner]
     set where [where $name $corner "[dict get $job edge] edge, [dict get $job side] side" $label]
-    set start [lindex [edges $timeline $offset [dict get $job moves]] 0]
+    lassign [edges $timeline $offset [dict get $job moves] $where] start data_start
     set stop [expr {$start + $window}]
+    if {$data_start + [dict get $timeline ramp] > $stop} {
+        error [format "meta: %s: D's ramp ends at %s s, after the run stops at %s s" $where \
+                   [seconds [expr {$data_start + [dict get $timeline ramp]}]] [seconds $stop]]
+    }
     set commands [sources $timeline [dict get $job edge] [dict get $job side] $offset [dict get $job moves] $where]
     lassign [simulate $commands $stop [dict get $timeline step_ps] $label.txt \
                  [list [pair_text [dict get [cell $name] master]] "v([probe_net $name])"] $where] \
@@ -378,7 +395,27 @@ proc meta::pair_growth {run vdd kind where} {
 # upper. Until a run shows a growth, an unresolved run doubles the window
 # and is run again; after that it ends the bisection at its own point. The
 # bracket moves by its width while its ends resolve alike.
-proc meta::bisect {run low high upper resolution window vdd where} {
+# ngspice's time step can collapse at one exact offset and not at its
+# neighbours (seen at ss -40 C on a D ramp that starts 325 ps before the
+# clock edge). A bisection may take any point inside its bracket, so such a
+# run is taken once more a thousandth of the bracket further inside.
+proc meta::bisection_run {run state point window label} {
+    if {![catch {{*}$run $point $window $label} result options]} {
+        return [list $point $result]
+    }
+    if {![string match "*Timestep too small*" $result]} {
+        return -options $options $result
+    }
+    set step [expr {1e-3 * ([dict get $state high] - [dict get $state low])}]
+    set point [expr {$label eq "high" ? $point - $step : $point + $step}]
+    return [list $point [{*}$run $point $window $label]]
+}
+
+# An unresolved run ends an edge's bisection at its point, which is then
+# the balance. A held latch needs its balance to the bisection's
+# resolution, so there an unresolved run doubles the window and is run
+# again, as every run is before a growth has been read.
+proc meta::bisect {run low high upper resolution window vdd where {held 0}} {
     variable doublings
     variable bracket_shifts
     variable kept
@@ -390,12 +427,12 @@ proc meta::bisect {run low high upper resolution window vdd where} {
     set latest {}
     set runs {}
     while {![tau::bisection_finished $state]} {
-        set point [tau::bisection_point $state]
+        set expected [tau::bisection_point $state]
         set label [tau::bisection_label $state]
-        set result [{*}$run $point $window $label]
+        lassign [bisection_run $run $state $expected $window $label] point result
         set outcome [dict get $result outcome]
         if {$outcome eq "unresolved"} {
-            if {$rough eq ""} {
+            if {$rough eq "" || $held} {
                 if {[incr doubled] > $doublings} {
                     error "meta: $where: still unresolved after $doublings doublings of the window"
                 }
@@ -403,7 +440,8 @@ proc meta::bisect {run low high upper resolution window vdd where} {
                 continue
             }
             lappend runs [dict create label $label point $point outcome unresolved]
-            set state [tau::bisection_stop $state $point]
+            set state [tau::bisection_stop $state $expected]
+            dict set state balance $point
             break
         }
         lappend runs [dict create label $label point $point outcome $outcome \
@@ -428,7 +466,12 @@ proc meta::bisect {run low high upper resolution window vdd where} {
             set state [tau::bisection_start $low $high $steps]
             continue
         }
-        set state [tau::bisection_record $state $point $outcome]
+        set state [tau::bisection_record $state $expected $outcome]
+        foreach end {low high} {
+            if {[dict get $state $end] == $expected} {
+                dict set state $end $point
+            }
+        }
     }
     return [dict create balance [tau::bisection_balance $state] state $state window $window rough $rough \
                 latest $latest runs $runs]
@@ -564,7 +607,7 @@ proc meta::latch {job {low ""} {high ""}} {
         lassign [list [expr {-0.5 * $vdd}] [expr {0.4 * $vdd}]] low high
     }
     set window [expr {[dict get $settings window_ns] * 1e-9 / 2.0}]
-    set search [bisect [list meta::hold_run $job] $low $high 1 $split_resolution $window $vdd $where]
+    set search [bisect [list meta::hold_run $job] $low $high 1 $split_resolution $window $vdd $where 1]
     set state [dict get $search state]
     set window [dict get $search window]
     if {[dict exists $state balance]} {
@@ -647,27 +690,14 @@ proc meta::decade_slope {delays what where} {
 # jobs
 
 # Each side of each data edge is a bisection and a sweep, each latch a
-# bisection of its split; the window check moves the clock on one corner.
+# bisection of its split.
 proc meta::plan {corner name} {
-    variable window_check_corner
-    variable window_check_deltas
     set base [dict create corner $corner cell $name]
     set jobs {}
-    set sides {}
     foreach edge {rise fall} {
         foreach side {early late} {
-            lappend sides [list $edge $side data [sweep] 12]
+            lappend jobs [side_job $base $edge $side data [sweep] 12]
         }
-    }
-    if {$corner eq $window_check_corner} {
-        foreach side {early late} {
-            lappend sides [list rise $side clock $window_check_deltas 9]
-        }
-    }
-    foreach item $sides {
-        lassign $item edge side moves deltas cost
-        lappend jobs [dict merge $base [dict create run meta_side deck edge edge $edge side $side moves $moves \
-                                            deltas $deltas cost $cost key [list $corner $name meta $edge $side $moves]]]
     }
     set cell [cell $name]
     foreach latch [dict keys [dict get $cell latches]] {
@@ -676,6 +706,38 @@ proc meta::plan {corner name} {
                                             cost [expr {$slope ? 6 : 4}] key [list $corner $name latch $latch]]]
     }
     return $jobs
+}
+
+proc meta::side_job {base edge side moves deltas cost} {
+    return [dict merge $base [dict create run meta_side deck edge edge $edge side $side moves $moves deltas $deltas \
+                                  cost $cost key [list [dict get $base corner] [dict get $base cell] meta $edge $side $moves]]]
+}
+
+# The second deck of the window check, on the edge that the fit has chosen
+# for Liberty. It runs as a second round of jobs after the fit.
+proc meta::window_jobs {corner name edge} {
+    variable window_check_deltas
+    if {$edge ni {rise fall}} {
+        error "meta: cell $name, corner $corner: no data edge '$edge'"
+    }
+    set base [dict create corner $corner cell $name]
+    return [lmap side {early late} {side_job $base $edge $side clock $window_check_deltas 9}]
+}
+
+# Liberty carries the larger window of the two data edges, so that edge is
+# the one the second deck checks. A tie goes to the rising edge, as in the fit.
+proc meta::window_edge {figures where} {
+    foreach name {window_rise window_fall window} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "meta: $where: the fit gave no $name"
+        }
+    }
+    set edge [expr {[dict get $figures window_fall] > [dict get $figures window_rise] ? "fall" : "rise"}]
+    if {[dict get $figures window_$edge] != [dict get $figures window]} {
+        error [format "meta: %s: Liberty's window %.6g s is not the %s edge's %.6g s" $where \
+                   [dict get $figures window] $edge [dict get $figures window_$edge]]
+    }
+    return $edge
 }
 
 # results

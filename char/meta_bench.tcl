@@ -63,13 +63,23 @@ proc bench::main {arguments} {
         meta::growth_check $fit rise early $result "cell $cell, corner $corner, rise edge, early side"
         dict set figures $cell $fit
     }
-    set tau [dict get $figures $name tau]
-    set tau_kit [dict get $figures $kit tau]
-    puts [format "tau = %.6g" [expr {$tau * 1e12}]]
-    puts [format "tau_kit = %.6g" [expr {$tau_kit * 1e12}]]
-    puts [format "tau_ratio = %.6g" [expr {$tau / $tau_kit}]]
-    puts [format "window = %.6g" [expr {[dict get $figures $name window] * 1e12}]]
+    puts [join [figure_lines $name $figures] \n]
     puts "meta: $runs transients"
+}
+
+# Each figure of the cell and the kit flop in ps, and the cell's over the
+# kit flop's as a ratio.
+proc bench::figure_lines {name figures} {
+    variable kit
+    set lines {}
+    foreach figure {tau window} {
+        set value [dict get $figures $name $figure]
+        set reference [dict get $figures $kit $figure]
+        lappend lines [format "%s = %.6g" $figure [expr {$value * 1e12}]] \
+            [format "%s_kit = %.6g" $figure [expr {$reference * 1e12}]] \
+            [format "%s_ratio = %.6g" $figure [expr {$value / $reference}]]
+    }
+    return $lines
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -132,9 +132,9 @@ reports no antenna violation, and power comes with the full block
 Results
 -------
 
-The figures below come from ``make block`` and ``make block-check`` in the
-clean-clone ``.ci/run`` of the change that added the block, on eight cores.
-A second ``make test`` run on the same machine gave the same figures.
+The figures below come from ``make block`` and ``make block-check`` run
+on eight cores with the repaired SI_SYNC2R_X1 of 48 sites (Cells,
+SI_SYNC2R_X1).
 
 .. list-table::
    :header-rows: 1
@@ -142,23 +142,23 @@ A second ``make test`` run on the same machine gave the same figures.
    * - Figure
      - Value
    * - Die
-     - 44.33 by 44.33 um
+     - 45.35 by 45.35 um
    * - Core
-     - 35.88 by 32.64 um, eight rows of 78 sites
+     - 36.80 by 36.72 um, nine rows of 80 sites
    * - Instances
      - 4 SI_SYNC2R_X1, 7 SI_BUF_X2 (3 in the clock tree), 1 SI_INV_X1,
-       1 SI_TIEHL, 10 SI_TAP, 385 SI_FILL1
+       1 SI_TIEHL, 11 SI_TAP, 468 SI_FILL1
    * - Cell area without fillers
-     - 449 um2, 38 % of the core
+     - 473 um2, 35 % of the core
    * - Routed wire
-     - 253 um on met1 to met3, no detailed-routing violation
+     - 240 um on met1 to met3, no detailed-routing violation
    * - Farthest cell from a tap
-     - 13.800 um
+     - 12.880 um
    * - Worst setup slack
-     - 2.846 ns
+     - 2.724 ns
    * - Worst hold slack
-     - 0.568 ns
+     - 0.597 ns
    * - Crossing slack
-     - 4.882 ns at the least, against a required time of 4.932 ns
+     - 4.753 ns at the least, against a required time of 4.773 ns
    * - Flow time
-     - 56 s of wall time and 1.2 core-minutes
+     - 84 s of wall time and 2.2 core-minutes

@@ -50,14 +50,14 @@ Cell list
      - 1.251
    * - SI_SYNC2R_X1
      - Q = D after two rising edges of CLK, cleared while RN is low
-     - 45
-     - 84.456
+     - 48
+     - 90.086
      - two sky130_fd_sc_hd__dfrtp_1
      - 50.048
 
 The areas are the ``area_um2`` figures of signoff's lvs check in
 ``make test``, and the kit's areas come from the SIZE of its LEF views.
-SI_SYNC2R_X1 takes 1.69 times the area of the two kit flops that a plain
+SI_SYNC2R_X1 takes 1.80 times the area of the two kit flops that a plain
 two-flop synchroniser would use. A
 sitesync cell is 1.5 times as high as a kit cell of the same number of
 sites, since its row is 4.08 um high against the kit's 2.72 um. The tie
@@ -161,8 +161,8 @@ rising edge. While RN is low both stages hold 0 and Q is 0 at once,
 whatever CLK does. One clock buffer inside the cell drives both stages, so
 the stages see no skew from the routed clock.
 
-The cell is drawn left to right as the clock buffer, the first stage, the
-second stage and the output inverter. The schematic ``cells/SI_SYNC2R_X1.cdl``
+The cell is drawn left to right as the clock buffer, the input inverter,
+the first stage, the second stage and the output inverter. The schematic ``cells/SI_SYNC2R_X1.cdl``
 uses the two stage subcircuits ``SI_LOOP_STAGE_R`` and ``SI_LAST_STAGE_R``,
 which differ only in their device kinds, and the layout draws both with the
 one procedure ``draw_sync_stage`` in ``layout/procs.tcl``. SI_SYNC3R_X1 and
@@ -175,6 +175,10 @@ SI_DFFHR_X1 are to reuse both.
      - Meaning
    * - clkn, clkp
      - the inverted and the buffered clock
+   * - clkq
+     - the feed inverter's output, which drives the clkp driver
+   * - db
+     - the input inverter's output, which the first stage's writing gate reads
    * - m1, m1b
      - the first stage's master pair; m1 follows D while CLK is low
    * - q1, q1b
@@ -182,11 +186,12 @@ SI_DFFHR_X1 are to reuse both.
        stage's output
    * - m2, m2b, q2, q2b
      - the same pairs of the second stage
-   * - x1_fm, x1_fs, x2_fm, x2_fs
+   * - x1_fm, x1_fs, x2_fm, x2_fs, x1_wp, x1_wn, x2_wp, x2_wn
      - each latch's inverter output, between the inverter and the gate that
-       closes the loop, named after the stage instances of the schematic
+       closes the loop, and the inner nodes of each writing gate, named after
+       the stage instances of the schematic
 
-All but the last row are labelled in the layout's top cell, so that they
+All but db and the last row are labelled in the layout's top cell, so that they
 keep their names in the extracted netlist, also under a layout fault.
 
 Latches
@@ -196,12 +201,15 @@ Every latch of the cell holds the same loop. The storage node drives a
 NAND2 with RN, whose output is the complementary node, and an inverter of
 that node is switched back onto the storage node by a transmission gate
 while the latch holds. A low RN forces the NAND output high, which clears
-the storage node through the inverter. The master is written through a
-transmission gate, from D or from the previous stage's q, on a low clock.
-The slave is written on a high clock by a clocked inverter whose input is
-the master's complementary node, so that the master's storage nodes drive
-only gates. A transmission gate from m to q would hang q and its load on
-a balanced m, and q's old level would be shared into m at the clock edge.
+the storage node through the inverter. Every latch is written by a
+clocked inverter, so that no storage node drives anything but gates. The
+first stage's master takes D through an input inverter and its clocked
+inverter, so that m1 follows D and D's driver never sits on a storage
+node. The second stage's master is written from q1b, so that m2 follows
+q1. Each slave is written on a high clock from its master's complementary
+node. A transmission gate from one latch into the next would hang the
+next latch's load on a balanced node, and the next master's loop would
+pull the holding node while the two clock phases overlap.
 
 .. list-table:: Devices of one stage (width in um, length 0.15 um)
    :header-rows: 1
@@ -211,9 +219,10 @@ a balanced m, and q's old level would be shared into m at the clock edge.
      - SI_LOOP_STAGE_R
      - SI_LAST_STAGE_R
    * - writing gate
-     - D to m, nFET on clkn, pFET on clkp
+     - clocked inverter from the stage's input to m, series pFETs on the
+       input and clkp, series nFETs on clkn and the input
+     - nfet_01v8 0.64, pfet_01v8_hvt 1.00
      - nfet_01v8 0.42, pfet_01v8_hvt 0.42
-     - the same
    * - holding gates
      - inverter output to m or q
      - nfet_01v8_lvt 0.42, pfet_01v8 0.42
@@ -232,7 +241,7 @@ a balanced m, and q's old level would be shared into m at the clock edge.
      - nfet_01v8 0.84, pfet_01v8_hvt 0.42
    * - slave's clocked inverter
      - mb to q, series pFETs on mb and clkn, series nFETs on clkp and mb
-     - nfet_01v8 0.84, pfet_01v8_hvt 1.00
+     - nfet_01v8 0.50, pfet_01v8_hvt 0.60
      - the same
 
 The first stage keeps both of its storage loops in the loop pair, and the
@@ -252,12 +261,50 @@ the reset device adds no source resistance under the gain of the loop. The
 parallel reset pFET is a default device outside the hvtp opening, and its
 drain adds to the complementary node.
 
-The clock buffer is an inverter of 0.84 and 3.11 um for clkn, at the clock
-ratio of the sizing study, and a driver of twice those widths for clkp.
-Each device is drawn in the fewest fingers that fit its row: the pFETs in
-two and four fingers of 1.555 um, and the driver's nFET in two of 0.84 um.
-At half these widths the slower clock edges bent the late side of a
-falling D's metastability sweep at tt past the fit's 3 % residual limit.
+The input inverter, of a 0.42 um nFET and a 0.64 um pFET, keeps D's pin
+small. The first stage's writing gate is wider than the second's, since the
+first master's window depends on how fast m1 is written, while the second
+stage's window does not count towards the MTBF.
+
+The clock buffer drives each phase from CLK through its own path, so that
+clkn and clkp switch together at the rising edge where the master samples.
+clkn comes from one inverter. clkp comes from a feed inverter, whose
+output clkq drives only the clkp driver, and the driver. The two paths
+are sized for their own loads, about 10 fF of wiring on each phase in the
+extracted cell, so that clkp's extra inverter is matched by clkn's heavier
+load. With clkp driven from clkn, as first drawn, clkp rose about 80 ps
+after clkn fell at tt, and while only the pFETs of the writing and holding
+gates conducted the master sampled D over a smeared aperture on the rising
+data edge (Metastability, Results).
+
+.. list-table:: Clock buffer (width in um, length 0.15 um)
+   :header-rows: 1
+
+   * - Inverter
+     - Input, output
+     - nfet_01v8
+     - pfet_01v8_hvt
+   * - clkn inverter
+     - CLK, clkn
+     - 0.64
+     - 2 x 1.555
+   * - feed
+     - CLK, clkq
+     - 0.84
+     - 2 x 1.555
+   * - driver
+     - clkq, clkp
+     - 0.84
+     - 3 x 1.555
+
+The clkn and clkp tracks above the devices are two tracks apart, so that
+the two phases, which now switch in opposite directions at the same time,
+do not couple along the whole cell. Below the devices they stay on
+neighbouring tracks. The 10-90 % times and the gap between the phases'
+50 % points at both CI corners are in the table below.
+
+.. include:: clock_phase_table.rst
+
 The output inverter of 0.65 and 1.235 um, at the data ratio, drives Q from q2b
 and is drawn by the same procedure as SI_INV_X1.
 
@@ -272,20 +319,27 @@ Each stage is drawn as one row of nFET strips and one of pFET strips. The
 master latch is drawn mirrored, so that its holding gate ends at the m
 contact. The slave's strip begins with the clocked inverter's rail
 contact, its mb gate, the uncontacted node of the stack and its clocked
-gate at the q contact, followed by the slave's holding gate. mb reaches the
+gate at the q contact, followed by the slave's holding gate. The master's
+writing gate has the same form and stands left of the master on its own
+diffusion. In the first stage the input inverter shares that gate's rail
+column, and its output reaches the writing gate's input pad on li1 along
+the upper pad track, where q1b also reaches the second stage's. mb reaches the
 clocked inverter's gate on met1 from the master inverter's pad, since the
 F and m straps block li1 there. Each latch's lvt gates lie in
-one lvtn island and its plain pFETs in one opening of the hvtp band. The
-writing gate stands left of the master on its own diffusion, and m and q
-reach the NAND gates that read them along the storage track. The reset
+one lvtn island and its plain pFETs in one opening of the hvtp band. m and
+q reach the NAND gates that read them along the storage track. The reset
 track joins every reset gate to RN, and the two clock phases run below and
 above the devices (Row template, Tracks of sequential cells).
 
-The clock buffer's inverter stands left of the rail column that it shares
-with the driver, and the driver right of it, and each side's gates are
-joined by a poly bar on the storage track. Both outer gates are pFET
-fingers with no nFET below them: CLK reaches the inverter's from the left,
-and the driver's takes clkn from the lower clkn track.
+The clock buffer's three inverters stand in one pFET strip, the clkn
+inverter, the feed and the driver from left to right, and share their rail
+columns. CLK reaches one poly bar, over the gates of the clkn inverter and
+the feed, at a pad on the leftmost rail column, which keeps the nitride
+cut of a flipped neighbour's pad at its spacing. clkq reaches the driver's
+bar at its outer gate, a pFET finger with no nFET below it, on a short
+met1 just above the bar. Every pFET finger of the buffer has one width,
+since a narrower gate beside a shared contact would come within the
+poly-to-diffusion spacing of the wider diffusion.
 
 .. list-table:: Wiring capacitance of the storage nodes (fF)
    :header-rows: 1
@@ -297,19 +351,18 @@ and the driver's takes clkn from the lower clkn track.
      - m2
      - m2b
    * - 2.14
-     - 1.74
-     - 2.21
-     - 1.07
-     - 2.14
-     - 1.74
+     - 1.88
+     - 1.41
+     - 1.60
+     - 2.13
+     - 1.88
 
 These are the sums of the wiring capacitors on each net in the netlist that
 ``signoff extract signoff/sitesync.toml SI_SYNC2R_X1`` writes, whose total
-of 42.37 fF is signoff's ``SI_SYNC2R_X1.wiring_fF``. Of m1's and m2's
-wiring, 1.13 fF is coupling to RN and the two clocks along the storage
-track and the contact straps, and 1.41 fF of q1's, all quiet while a latch
-resolves. The met1 route that takes mb to the slave's clocked inverter
-adds about 0.7 fF to m1b and m2b.
+of 44.52 fF is signoff's ``SI_SYNC2R_X1.wiring_fF``. The met1 route that
+takes mb to the slave's clocked inverter adds about 0.7 fF to m1b and
+m2b, and the li1 wire that takes q1b to the second stage's writing gate
+adds to q1b.
 
 Checks
 ~~~~~~

@@ -154,6 +154,26 @@ The leakage states are every combination of CLK, D, RN and Q that can be
 held, 12 in all. With RN high each is run with ``q1`` at 0 and at 1, which
 the pins do not show, and the larger current stands for the pin state.
 
+Holding tests
+-------------
+
+Every latch of SI_SYNC2R_X1 that holds a rail must keep it within 10 % of
+VDD through both clock edges, at both CI corners and at the fastest clock
+slew of the tables. The masters ``m1`` and ``m2`` hold while CLK is high
+and the slaves ``q1`` and ``q2`` while it is low. One transient per corner
+releases RN, lets D = 1 walk through both stages and D = 0 follow it. Each
+high phase of CLK is one slot and each low phase two, and D moves in the
+second slot of a low phase.
+
+A latch is judged from the slot after the one in which it takes a rail up
+to the slot in which it leaves it, by its lowest value while it holds a one
+and its highest while it holds a zero. Each such window spans a rising and
+a falling clock edge, and its first edge finds the latch that it feeds,
+where there is one, still at the other rail. ``tests/test_sync_holding.tcl``
+runs the sixteen cases, a one and a zero of each latch at each corner, as
+``holding-1`` to ``holding-16``, and a missing or unreadable value fails
+its case.
+
 Second simulation of the constraints
 ------------------------------------
 
@@ -227,34 +247,32 @@ the time each kind of job took, models loading included.
 Results
 -------
 
-The run of ``make lib`` that made the committed files took 1724 transients,
-333 s of wall time on eight cores and 34.1 core-minutes in all for the
-``liberty`` stage. Its constraint searches took 1218 s of worker time, the
-synchroniser's delay sequences 547 s, the leakage states 145 s, the pulse
-widths 95 s and the combinational tables 73 s, each with the loading of
-its circuits. The inverter's and the buffer's tables took 73 s against
-29 s in the run that made these files before SI_SYNC2R_X1 was redrawn,
-on the same netlists, so the host of this run was about 2.5 times slower,
-and core-minutes of runs on different hosts do not compare. The metastability stage that ``make lib``
+The run of ``make lib`` that made the committed files took 1764 transients,
+899 s of wall time on eight cores and 56.5 core-minutes in all for the
+``liberty`` stage. Its constraint searches took 3958 s of worker time, the
+synchroniser's delay sequences 1583 s, the leakage states 321 s, the pulse
+widths 330 s and the combinational tables 195 s, each with the loading of
+its circuits. The constraint searches took 3.2 times the worker time of
+the run that made the files before, for 2 % more transients, and the cause
+has not been separated. Core-minutes of runs on different hosts or loads
+do not compare. The metastability stage that ``make lib``
 runs first is counted in Metastability, Cost.
 
 The figures themselves are in the two Liberty files. SI_SYNC2R_X1's
 ``cell_leakage_power`` at ss_125C_1v60 agrees with the mean leakage of the
 leakage bench (Leakage at ss 125 C, Results) to 0.1 %, which checks the
-characteriser's leakage against a second bench. Three of SI_SYNC2R_X1's
+characteriser's leakage against a second bench. Two of SI_SYNC2R_X1's
 figures stand out against the kit's sky130_fd_sc_hd__dfrtp_1.
 
-* D drives the master's storage node through the writing gate with no
-  input inverter, so D's pin capacitance at tt is 7.8 fF against the kit
-  flop's 2.0 fF.
+* CLK's pin capacitance at tt is 10.1 fF against the kit flop's 1.8 fF, as
+  it drives both the clkn inverter and the feed of the clkp driver, each of
+  0.84 or 0.64 um and 3.11 um (Cells, SI_SYNC2R_X1). D's is 2.1 fF against
+  the kit flop's 2.0 fF, since D drives only the input inverter.
 * RN reaches eight gates of the four reset NANDs along the reset track,
-  and its pin capacitance, 10.2 fF at tt, is the largest of the cell.
-  CLK's is 5.3 fF, as it drives a clock inverter of 0.84 and 3.11 um.
-* The first stage's output ``q1`` dips as CLK falls while it holds a one,
-  to 1.17 V at tt and 1.14 V at ss 125 C, and its loop restores it over
-  about half a nanosecond. ``holding-1`` and ``holding-2`` in
-  ``tests/test_sync_holding.tcl`` show it and stand as listed misses in
-  ``tests/misses``.
+  and its pin capacitance is 10.3 fF at tt.
+
+Every latch keeps its rail within 10 % of VDD as CLK switches, so the
+sixteen holding tests pass at both CI corners.
 
 In the second simulation, a limit 30 % short disturbs the cell in one of
 three ways: ``q1`` is pushed out past 10 % while Q still ends right, as for

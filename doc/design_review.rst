@@ -247,7 +247,7 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
      - SI_SYNC2R_X1's first stage holds both loops in the loop pair and its
        last stage in the default pair, which signoff's lvs check compares
        device by device with the schematic. From schematic taus the
-       ``make tau-estimate`` run gives 37.2 nepers at ss -40 C against
+       ``make tau-estimate`` run gives 35.2 nepers at ss -40 C against
        41.48, with 200 ps of each phase kept for setup, so the datasheet is
        to name SI_SYNC3R_X1 there. The ``make corners`` table gives every
        latch's tau of the drawn cell at ss -40 C and the exponent it earns
@@ -319,3 +319,59 @@ slowly at ss -40 C and leave its crossing short of the exponent that 1e9
 years needs, as case S2 found. SI_SYNC2_X1, SI_SYNC2R_X1 and SI_DFFHR_X1
 follow the rule exactly, since only their first stage counts towards the
 MTBF.
+
+Third review of the plan
+------------------------
+
+A held-out bench on the first drawing of SI_SYNC2R_X1 found a rising-edge
+window about ten times the kit flop's, a D pin of 7.8 fF and a dip in q1
+while it held, and placed the window's cause in the cell's clock phases.
+The plan gained phases that switch together, an input inverter and
+clocked inverters for every write, and a window check. A reading of the
+changed plan gave four more cases and two lesser ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - T1
+     - A tau bar taken from one side of one edge would be judged on the
+       Liberty figure, which carries the larger edge.
+     - The bar is the first drawing's Liberty figure plus about 3 %, 36.5 ps
+       at tt and 73.5 ps at ss 125 C.
+     - The ``make lib`` run of the repaired stage, whose
+       ``metastability_tau`` is 34.87 ps at tt and 71.01 ps at ss 125 C
+       (Metastability, Results).
+   * - T2
+     - The specification bench compares one side of one edge, while Tw sums
+       both sides of the larger edge, so a repair can move the window where
+       the row does not look.
+     - The row names its side, and a check compares the Liberty windows of
+       the cell and the kit flop.
+     - ``make window-check`` in ``make test`` against the table of ``make
+       kit-window`` (Metastability, Window against the kit flop), with
+       ``tests/test_window.tcl``, whose cases pick the larger edge with
+       unequal windows in both orders.
+   * - T3
+     - A shared first-stage measurement checked by a whole-cell bisection
+       per cell saves almost nothing.
+     - The check reuses the whole-cell run that each specification bench
+       makes, and the kit flop is measured once per corner.
+     - The CI budget projection that comes with the next synchronisers
+       (``unbuilt:cell:SI_SYNC2_X1``).
+   * - T4
+     - The window's two-point check ran only on the rising edge.
+     - The second deck runs on the edge that sets the Liberty window.
+     - ``make metastability``, whose second round runs on the larger edge
+       (Metastability, Cross-checks), ``meta-edge-1`` to ``meta-edge-7`` in
+       ``tests/test_meta.tcl``, and ``make kit-window``, whose second deck
+       runs on the kit flop's falling edge.
+
+Of the lesser cases, the ``loop_min_width`` patch edits only the reset
+stage's subcircuit, which is right while SI_SYNC2R_X1 is the only
+synchroniser. It is to edit the stage without reset too when SI_SYNC2_X1
+is drawn (``unbuilt:cell:SI_SYNC2_X1``). The other, a budget bar in the
+work order for the next cells, belongs to that work order.

@@ -14,6 +14,7 @@ crossings between slow always-on domains and fast core domains.
    characterisation
    metastability
    leakage
+   clock_energy
    tau_estimate
    block
    design_review

@@ -225,10 +225,12 @@ of the leakage. A count of channel currents alone would miss it.
 The tie cell's two devices are both on and no DC path joins VPWR to VGND,
 so its leakage is below the floor of the checks.
 
-With CLK low, D high and RN low, D's driver gives the synchroniser's master
-about 0.47 nA, most of it through the pfet_01v8 of the master's feedback
-transmission gate, which is off with the supply across it. That current is
-the driving cell's and is not in the Leakage column.
+With CLK low, D high and RN low, the writing gate holds m1 high while the
+reset holds the master's inverter output low, and about 0.49 nA more flows
+from m1 through the pfet_01v8 of the master's holding transmission gate,
+which is off with the supply across it. The current enters through the
+writing gate's pfet_01v8_hvt devices and is in the Leakage column. D's pin
+drives only the input inverter's gates, so no input current is left.
 
 The off current per um holds at the width given, and a narrower or wider
 device of the same type can differ. ss 125 C is the corner that the leakage

@@ -21,16 +21,14 @@ the cell with D and CLK as PWL sources that each run rewrites with
 
 A run gives one priming edge 0.1 ns after the start, lets CLK fall one
 high phase later, and gives the measured edge one low phase after that, or
-later where the offset needs it. The low phase is long enough for ``q1``
-to climb back from its dip as CLK falls (Characterisation, the holding
-tests listed as misses), since each sweep run checks that the output
+later where the offset needs it. Each sweep run checks that the output
 starts at its primed rail. The offset is the time by which D's 50 %
 point leads CLK's on the measured edge. Each side of a data edge is primed
 to the opposite of the value it captures. On the early side D holds the
 old level through the priming edge and moves to the new one at the
 offset. On the late side D holds the new level through the priming edge,
 returns to the old one as CLK falls, and moves to the new one at the
-offset.
+offset. A run fails where D's ramp would end after the run stops.
 
 .. list-table:: Settings per corner
    :header-rows: 1
@@ -81,7 +79,7 @@ Balance
 
 Each side has its own balance offset, because the priming sets the slave
 that the master meets at the clock edge. The offset is bisected from a
-bracket of 100 ps, centred at -100 ps for SI_SYNC2R_X1 and at 50 ps for the
+bracket of 100 ps, centred at 150 ps for SI_SYNC2R_X1 and at 50 ps for the
 kit flop, near where each balances at the CI corners. The bracket moves by
 its width while both its ends resolve alike, and the bisection goes on
 until the bracket is narrower than 1e-17 s. Below
@@ -89,7 +87,12 @@ until the bracket is narrower than 1e-17 s. Below
 enough to fail the residual limit below at ss 125 C. An unresolved run
 ends the bisection at its own offset, which is then the balance, and is
 never taken for a capture. Until some run shows a growth to read, an
-unresolved run doubles the window instead, up to six times.
+unresolved run doubles the window instead, up to six times. ngspice's time
+step can collapse at one exact offset and not at its neighbours, as it did
+at ss -40 C for a D ramp starting 325 ps before the clock edge. A
+bisection may take any point inside its bracket, so such a run is taken
+once more a thousandth of the bracket further inside, and a second
+collapse fails.
 
 The window starts at the corner's first window and is widened from the
 growth of each resolved run: to the run's resolution time plus the rough
@@ -128,12 +131,23 @@ its two halves grow within 15 % of each other. The run nearest the balance
 lingers longest while the clock edge's disturbance settles, and may show
 that instead. The growth must lie within 15 % of the fitted tau.
 
-At tt_025C_1v80 the rising edge is run a second time on a deck in which
-the clock edge moves and D stays, with its own bisection. Each side's
-window is taken from two offsets, 1e-14 and 1e-13 s, and the normal one:
-tau from the two, and Tw_side = delta exp((tCQ - tCQnormal) / tau). The
-fitted Tw must lie within a factor of 1.5 of their sum, which catches a
-factor of 2 in either.
+At tt_025C_1v80 the data edge that sets the Liberty window, the one whose
+fitted Tw is the larger, is run a second time on a deck in which the clock
+edge moves and D stays, with its own bisection. A tie goes to the rising
+edge, as in the fit. On that deck D's ramp starts at the same time for
+every offset, 1.5 ns after the earliest start of the measured clock edge,
+and the clock edge stands the offset after it. The clock edge thus stays at
+least one low phase after CLK falls for every offset above -1.5 ns, which
+takes in the late side's normal offset, and a run at a lower offset fails.
+Each side's window is taken from two offsets, 1e-14 and 1e-13 s, and the
+normal one: tau from the two, and Tw_side = delta exp((tCQ - tCQnormal) /
+tau). The fitted Tw of that edge must lie within a factor of 1.5 of their
+sum, which catches a factor of 2 in either.
+
+Only the fit can name that edge, so the second deck's two jobs run in the
+same workers as a second round, once the first round's fits are done.
+Waiting for the fit adds no transient and lengthens the stage's wall time
+by about the run time of one of those jobs.
 
 Other latches
 ~~~~~~~~~~~~~
@@ -145,7 +159,10 @@ internal clock through the cell's buffer. A holding deck sets CLK to the
 latch's holding level, starts its pair at VDD/2 plus and minus half a split
 with ``.ic``, and starts every other latch that holds in that phase at a
 rail. The split is bisected from -VDD/2 to 0.4 VDD, a bracket whose
-midpoints stay clear of equal voltages, down to 1e-7 V. A loop with a reset
+midpoints stay clear of equal voltages, down to 1e-7 V. The bisection needs
+the balance to that resolution, so an unresolved run doubles the window
+and is run again, up to six times, where an edge's bisection would stop
+there. A loop with a reset
 NAND balances tens of millivolts from equal voltages, so a start around
 equal voltages would resolve the same way from both signs.
 
@@ -211,14 +228,18 @@ data edge of both cells in two workers, and prints these figures.
      - ``tau`` over ``tau_kit``
    * - ``window``
      - SI_SYNC2R_X1's window on that side (ps)
+   * - ``window_kit``
+     - the same for sky130_fd_sc_hd__dfrtp_1 (ps)
+   * - ``window_ratio``
+     - ``window`` over ``window_kit``
 
 The locked row ``tau_ratio_sync2r`` holds ``tau_ratio`` to at most 0.80.
 The locked rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` hold
 ``tau`` to the stated maximum of each corner, about 15 % above the nominal
-design. The row ``window_ratio_sync2r`` of ``signoff/sitesync.toml`` is to
-hold the cell's window on the same side to at most twice the kit flop's. The
-bench does not print that ratio yet, so the row stands open in
-``signoff/pending``.
+design. The row ``window_ratio_sync2r`` holds ``window_ratio`` to at most
+2.0, and stands open in ``signoff/pending`` until the cell meets it. The
+Liberty window of both sides is held to the same limit by ``make
+window-check`` (Window against the kit flop).
 
 The fault ``loop_min_width`` (``tests/faults/loop_min_width.patch``)
 draws every device of the first stage's storage loops at the minimum
@@ -226,8 +247,8 @@ width of 0.42 um, in the layout and the schematic alike, so that the cell
 stays clean in DRC and LVS. One fault entry for each of the two rows must
 be caught.
 
-In a clean-clone ``.ci/run`` of this change, signoff's spec check and
-its fault runs printed these figures.
+A signoff run of this change printed these figures in its spec check and
+its fault runs.
 
 .. list-table:: Specification bench (ps, ratio)
    :header-rows: 1
@@ -237,43 +258,129 @@ its fault runs printed these figures.
      - ``tau_kit``
      - ``tau_ratio``
      - ``window``
+     - ``window_kit``
+     - ``window_ratio``
      - Limit of ``tau``
    * - tt_025C_1v80
-     - 34.43
+     - 33.11
      - 75.68
-     - 0.455
-     - 87.44
+     - 0.437
+     - 32.32
+     - 6.31
+     - 5.12
      - 40
    * - ss_125C_1v60
-     - 71.27
+     - 69.82
      - 149.24
-     - 0.478
-     - 73.16
+     - 0.468
+     - 41.65
+     - 12.61
+     - 3.30
      - 82
    * - ``loop_min_width``, tt_025C_1v80
-     - 51.47
+     - 48.81
      - 75.68
-     - 0.680
-     - 56.65
+     - 0.645
+     - 29.51
+     - 6.31
+     - 4.68
      - 40
    * - ``loop_min_width_ss``, ss_125C_1v60
-     - 118.46
+     - 113.92
      - 149.24
-     - 0.794
-     - 51.90
+     - 0.763
+     - 37.87
+     - 12.61
+     - 3.00
      - 82
 
 Both fault entries are caught by their tau_max row. With the loop at its
-minimum width the ratio at ss 125 C is 0.794, still within the 0.80 of
+minimum width the ratio at ss 125 C is 0.763, still within the 0.80 of
 ``tau_ratio_sync2r``, which is why the stated maximum is the row that the
-fault must break. Each corner's bench took 70 or 72 transients.
+fault must break. Each corner's bench took 68 or 72 transients. The
+window's ratio misses its row at both corners (Results).
+
+Window against the kit flop
+---------------------------
+
+MTBF falls in proportion to Tw, so SI_SYNC2R_X1's window may be at most
+twice that of the kit flop, which costs ln 2, under 0.7 nepers. The
+specification bench holds one side of the rising edge to that limit on
+every signoff run. ``make window-check``, part of ``make test``, holds the
+window that Liberty carries, both sides of the larger data edge, to the kit
+flop's window taken the same way at each CI corner.
+
+Kit flop's window
+~~~~~~~~~~~~~~~~~
+
+``make kit-window`` extracts the kit flop with ``signoff extract`` into
+``build/kit_window/extracted`` and runs ``char/kit_window.tcl`` on that
+netlist. Its jobs are the bench's jobs for both sides of both data edges at
+each CI corner, in four workers, and their sweeps are fitted as for Liberty
+(Sweep and fit), with the growth check of every side. The window of each
+edge is summed again from its two sides, and the larger must agree with the
+fit's. At tt_025C_1v80 the second deck then runs on that edge
+(Cross-checks).
+
+A fit or growth limit missed on the smaller edge of a corner is listed
+below the table, since the check does not read that edge. A miss on either
+side of the larger edge stops the run and no table is written, and so does
+a sweep that lacks a point, a line that cannot be read, a miss that names
+no corner and edge, or a second deck beyond its factor. The table is copied
+to ``doc/kit_window_table.rst`` and committed, since the kit does not
+change, and ``make test`` does not run the target.
+
+The run that wrote the table took 336 transients, 12.7 core-minutes of
+worker time and 246 s of wall time on four cores, of which the second deck
+took 58 transients and 2.4 core-minutes. It shared the host with other
+simulations, which stretched both times.
+
+.. include:: kit_window_table.rst
+
+The miss at tt_025C_1v80 is a real bend of the kit flop's curve: the slope
+of the rising edge's late side against -ln delta falls from 74.7 ps between
+the two shortest offsets to 69.0 ps between the two longest. The falling
+edge sets the window at both corners, so the check reads none of that
+side's figures. The second deck gives 35.02 ps for the falling edge at
+tt_025C_1v80, and the fitted window is 0.959 times that.
+
+Check
+~~~~~
+
+``make window-check`` reads ``metastability_window`` of SI_SYNC2R_X1 from
+the committed Liberty file of each CI corner, in the library's time unit of
+1 ns, and the kit flop's window of the same corner from the committed
+table. It prints one line for each corner.
+
+.. list-table:: Figures of a line
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - SI_SYNC2R_X1
+     - the cell's ``metastability_window`` (ps)
+   * - sky130_fd_sc_hd__dfrtp_1
+     - the kit flop's window, both sides of its larger data edge (ps)
+   * - ratio
+     - the first over the second
+   * - limit
+     - 2
+
+The check fails where a ratio is above 2.0. It fails too where a corner's
+Liberty file, its cell or the attribute is missing, where the attribute is
+not a positive number or the time unit is not 1 ns, and where the table is
+missing, lacks a corner or one of its figures, holds a line that is not
+part of it, or names an edge or a window that its sums do not give. A table
+that lists a miss on the edge it reads fails, and so does one that neither
+lists the limits missed nor says that none was. ``tests/test_window.tcl``
+holds cases of these and of the generator's list of misses.
 
 Results
 -------
 
 These are the figures of the ``make lib`` run that wrote the committed
 Liberty files. The run fitted every side with a worst residual below
-0.7 % of its tau, and the two sides of each edge lie 2.9 to 6.8 % apart.
+0.8 % of its tau, and the two sides of each edge lie 0.4 to 9.3 % apart.
 
 .. list-table:: First stage, per data edge and side (ps)
    :header-rows: 1
@@ -288,36 +395,36 @@ Liberty files. The run fitted every side with a worst residual below
      - Normal delay late
    * - tt_025C_1v80
      - rise
-     - 34.43
-     - 36.17
-     - 87.44
-     - 14.88
-     - 255.3
-     - 209.6
+     - 33.11
+     - 36.19
+     - 32.32
+     - 23.95
+     - 268.9
+     - 155.4
    * - tt_025C_1v80
      - fall
-     - 36.15
-     - 35.11
-     - 8.11
-     - 12.85
-     - 209.7
-     - 255.3
+     - 35.93
+     - 33.80
+     - 37.18
+     - 13.34
+     - 155.4
+     - 268.9
    * - ss_125C_1v60
      - rise
-     - 71.27
-     - 68.64
-     - 73.16
-     - 13.55
-     - 383.1
-     - 324.4
+     - 69.82
+     - 70.07
+     - 41.65
+     - 22.44
+     - 395.4
+     - 237.8
    * - ss_125C_1v60
      - fall
-     - 69.26
-     - 73.99
-     - 6.37
-     - 14.85
-     - 324.4
-     - 383.1
+     - 70.03
+     - 71.99
+     - 31.94
+     - 21.10
+     - 237.9
+     - 395.4
 
 .. list-table:: Liberty attributes of SI_SYNC2R_X1 (ps)
    :header-rows: 1
@@ -326,28 +433,49 @@ Liberty files. The run fitted every side with a worst residual below
      - tt_025C_1v80
      - ss_125C_1v60
    * - ``metastability_tau``
-     - 35.63
-     - 71.63
+     - 34.87
+     - 71.01
    * - ``metastability_window``
-     - 102.3
-     - 86.72
+     - 56.28
+     - 64.10
    * - ``metastability_tau_slave``
-     - 36.44
-     - 68.48
+     - 32.05
+     - 63.29
    * - ``metastability_tau_stage2``
-     - 77.60
-     - 173.6
-   * - ``metastability_tau_stage2_slave``
      - 74.64
-     - 168.0
+     - 166.9
+   * - ``metastability_tau_stage2_slave``
+     - 72.29
+     - 162.3
 
-The early side of the rising edge has a window five to twelve times that of
-any other side: at 1e-13 s from the balance its delay still stands 6.8 tau
-above the normal one at tt. On that side ``q1`` rises through the clocked
-inverter's two series hvt pFETs, but the cause has not been separated.
+The rising edge sets the window at both corners, at 56.28 ps against the
+falling edge's 50.52 ps at tt and 64.10 against 53.04 ps at ss 125 C. The
+second deck gave 57.09 ps for the rising edge at tt. The window is 1.68
+times the kit flop's at tt and 0.85 times at ss 125 C (Window against the
+kit flop).
 
-The second stage resolves about 2.2 times more slowly than the first at tt
-and 2.5 times at ss 125 C, as its loops use the default pair.
+The ``make lib`` run of the first drawing gave the rising edge's early
+side a window of 87.44 ps at tt, against 8.11 to 14.88 ps on the other
+three sides, and a Liberty window of 102.3 ps. The cause lay in the clock phases. clkp was
+driven from clkn and rose about 80 ps after clkn fell. Between the two
+edges only the pFETs of the writing and holding gates conducted, so the
+master went on taking a rising D while its loop was already closing, and
+only on that edge. With each phase driven from CLK on its own path, clkp
+now crosses 16.6 ps after clkn at tt (Cells, SI_SYNC2R_X1), the early
+side's window is 32.32 ps and the two edges' windows lie within 12 % of
+each other. The falling edge's windows grew from 8.11 and 12.85 ps. In the
+first drawing clkn cut that edge's writing nFET sharply, and the late clkp
+held back the normal falling output, which now comes 54 ps sooner on the
+early side.
+
+The early side of the rising edge is still 5.1 times the kit flop's on the
+same side at tt, so the row ``window_ratio_sync2r`` stays open. The kit
+flop's windows are lopsided the other way: its written node falls on a
+rising D, and its rising edge's windows sum to 8.90 ps against 33.57 ps for
+its falling edge.
+
+The second stage resolves about 2.1 times more slowly than the first at tt
+and 2.35 times at ss 125 C, as its loops use the default pair.
 
 Other corners
 -------------
@@ -367,16 +495,16 @@ bit of a 32.768 kHz Gray counter, with the cell's own Tw at that corner.
 
 .. include:: metastability_corners.rst
 
-At ss -40 C the first stage's taus of 232 and 215 ps give 18.6 nepers at
-200 MHz against the 42.9 that 1e9 years needs, so a two-stage crossing of
+At ss -40 C the first stage's taus of 231 and 202 ps give 18.9 nepers at
+200 MHz against the 43.4 that 1e9 years needs, so a two-stage crossing of
 SI_SYNC2R_X1 falls short there by far. The second stage's default pair
 resolves about nine times more slowly than the loop pair at that corner
 and adds nothing worth counting, which is the case for SI_SYNC3R_X1's
 second loop stage. The kit flop's taus of 3.3 and 4.5 ns give under one
 neper.
 
-At both ff corners the fit's two sides of SI_SYNC2R_X1 lie 14 to 26 %
-apart and the growth near balance departs from the fit by up to 29 %, and
+At both ff corners the fit's two sides of SI_SYNC2R_X1 lie 17 to 25 %
+apart and the growth near balance departs from the fit by up to 27 %, and
 the kit flop's fits miss the 3 % residual limit at ff and at ss -40 C. Those
 figures stand in the table as measured, with the limits they miss listed
 below it. The cause has not been separated, and no Liberty file is made at

@@ -209,11 +209,10 @@ script prints the figures and the check, writes the table into the output
 folder, and exits with a non-zero status on any failure. ``make
 tau-estimate-check`` runs it and compares that table with the committed
 ``doc/tau_estimate_table.rst``, as ``make sizing-check`` does for the sizing
-study. The run that made the table below, after SI_SYNC2R_X1's slave
-input became a clocked inverter and its clock buffer twice as wide, took
-2945 s of wall time and 5479 s of user and system time, about 91
-core-minutes, on a host about 2.5 times slower than that of the run before
-it and shared with other runs.
+study. The run that made the table below, after SI_SYNC2R_X1's writing gates
+became clocked inverters and its clock buffer came to drive each phase from
+CLK, took 2129 s of wall time and 6344 s of user and system time, about
+106 core-minutes, on a host shared with other runs.
 
 .. list-table:: Outputs in build/tau_estimate
    :header-rows: 1
@@ -252,10 +251,10 @@ Results
 
 .. include:: tau_estimate_table.rst
 
-The master of SI_SYNC2R_X1 balances with D rising 5 to 10 ps after CLK at
-every corner, since its write gate closes only after the two clock
-inverters have switched, while the kit flop needs D about 50 to 100 ps
-before CLK.
+The master of SI_SYNC2R_X1 balances with D rising 94 to 183 ps before CLK,
+since D passes an input inverter and the writing gate while each clock
+phase passes one or two inverters, and the kit flop needs D about 50 to
+100 ps before CLK.
 
 At tt_025C_1v80 the held master loop of each cell agrees with its
 near-balance run within the 10 % limit, which a factor of 2 or a growth

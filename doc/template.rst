@@ -108,9 +108,11 @@ Tracks of sequential cells
 --------------------------
 
 The synchronisers share one plan of met1 tracks and pad heights, held in the
-rule table. Transmission gates have split gates, with the nFET's pad at
-y = 1.53 and the pFET's at 2.21, and an li1 line over each device reaches a
-clock track. Both clock phases therefore run below and above the devices.
+rule table. Transmission gates and clocked inverters have split clock
+gates, with the nFET's pad at y = 1.53 and the pFET's at 2.21, and an li1
+line over each device reaches a clock track. Both clock phases therefore
+run below and above the devices. Above the devices one free track stands
+between them, since they switch in opposite directions at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +120,7 @@ clock track. Both clock phases therefore run below and above the devices.
    * - y
      - Layer
      - Use
-   * - 0.51 and 3.23
+   * - 0.51 and 2.89
      - met1
      - clkn, the inverted clock
    * - 0.85 and 3.57
@@ -130,13 +132,14 @@ clock track. Both clock phases therefore run below and above the devices.
    * - 1.53
      - met1 and poly pads
      - storage nodes from their contacts to the NAND gates that read them,
-       nFET gate pads, the clock buffer's gate pads and the CLK pin
+       nFET gate pads, the clock buffer's gate pads and the CLK and D pins
    * - 1.87
      - li1
-     - the D and Q pins
+     - the Q pin
    * - 2.21
      - li1 and poly pads
-     - each latch's NAND output to its inverter's gate, pFET gate pads
+     - each latch's NAND output to its inverter's gate, each stage's input
+       to its writing gate, pFET gate pads
 
 Taps
 ----

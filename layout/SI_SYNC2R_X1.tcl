@@ -7,10 +7,13 @@ set gap [expr {2 * $reach + [rule diff_spacing]}]
 set site [rule site_width]
 
 # devices, left to right; RN and D land on the site grid
-set buffer [draw_clock_buffer [expr {[rule diff_edge_margin] + $reach}]]
-set reset_x [next_pin_x [expr {[dict get $buffer feed] + [rule li_pitch]}]]
-set input_x [next_pin_x [expr {max([dict get $buffer right] + $gap, $reset_x + [rule li_pitch])}]]
-set first [draw_sync_stage $input_x loop {m1 m1b q1 q1b}]
+# The CLK pad stands on the leftmost contact column, so its nitride cut
+# keeps half the cut spacing from the edge that a flipped neighbour mirrors.
+set left [expr {max([rule diff_edge_margin] + $reach, [rule npc_spacing] / 2.0 + [rule npc_contact_enclosure] + $half)}]
+set buffer [draw_clock_buffer $left]
+set reset_x [next_pin_x [dict get $buffer right]]
+set input_x [next_pin_x [expr {max([dict get $buffer right] + $gap, $reset_x + [rule li_pitch]) + [rule li_pitch]}]]
+set first [draw_sync_stage [expr {$input_x - [rule li_pitch]}] loop {m1 m1b q1 q1b} 1]
 set second [draw_sync_stage [dict get $first next] last {m2 m2b q2 q2b}]
 set output [draw_output_inverter [dict get $second next]]
 set output_x [dict get $output output]
@@ -18,9 +21,8 @@ cell_sites [expr {int(ceil(($output_x + $reach + [rule diff_edge_margin]) / $sit
 draw_rails
 draw_wells
 
-# q1 on to the second stage, q2b on to the output inverter
-metal_track [dict get $first q] [dict get $second input] [rule storage_track]
-mcon_at [dict get $second input] [rule storage_track]
+# q1b on to the second stage, q2b on to the output inverter
+li_line [dict get $first qb] [rule upper_pad_track] [dict get $second input] [rule upper_pad_track]
 li_line [dict get $second qb] [rule upper_pad_track] [dict get $output gate] [rule upper_pad_track]
 
 # clocks and reset along the cell
@@ -33,11 +35,11 @@ metal_track $reset_x [dict get $second reset] [rule reset_track]
 mcon_at $reset_x [rule reset_track]
 
 # pins
-set clock_pin [previous_pin_x [dict get $buffer clock]]
-li_line $clock_pin [dict get $buffer pad] [dict get $buffer clock] [dict get $buffer pad]
+set clock_pin [previous_pin_x $left]
+li_line $clock_pin [dict get $buffer pad] $left [dict get $buffer pad]
 pin CLK $clock_pin [dict get $buffer pad] input
 set pin_track [expr {[rule storage_track] + [rule track_pitch]}]
-pin D $input_x $pin_track input
+pin D $input_x [rule storage_track] input
 set reach_li [rule li_contact_enclosure]
 li_line $reset_x [expr {[rule reset_track] - $reach_li}] $reset_x [expr {[rule reset_track] + $reach_li}]
 pin RN $reset_x [rule reset_track] input

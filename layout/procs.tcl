@@ -635,11 +635,13 @@ proc stage_devices {flavour} {
     switch -- $flavour {
         loop {
             return [dict create nfet nfetlvt pfet pfet \
-                nwidth [rule loop_nfet_width] pwidth [rule loop_pfet_width] islands 1]
+                nwidth [rule loop_nfet_width] pwidth [rule loop_pfet_width] islands 1 \
+                write_n [rule write_nfet_width] write_p [rule write_pfet_width]]
         }
         last {
             return [dict create nfet nfet pfet pfethvt \
-                nwidth [rule last_nfet_width] pwidth [rule last_pfet_width] islands 0]
+                nwidth [rule last_nfet_width] pwidth [rule last_pfet_width] islands 0 \
+                write_n [rule nfet_min_width] write_p [rule pfet_min_width]]
         }
         default {
             layout_error "unknown stage kind $flavour"
@@ -647,13 +649,15 @@ proc stage_devices {flavour} {
     }
 }
 
-# One stage of a synchroniser with reset: a writing transmission gate, the
-# master latch drawn mirrored with its holding gate, a clocked inverter from
-# mb that writes the slave, and the slave latch with its holding gate. Each
-# latch is a NAND2 of its storage node and RN and an inverter, closed by a
-# transmission gate. x0 is the left end of the writing gate's diffusion.
-# names gives the nets m, mb, q and qb.
-# Returns a dict of the input strap, the q strap, the slave's qb wire and
+# One stage of a synchroniser with reset: a clocked inverter that writes the
+# master from its input, the master latch drawn mirrored with its holding
+# gate, a clocked inverter from mb that writes the slave, and the slave
+# latch with its holding gate. Each latch is a NAND2 of its storage node and
+# RN and an inverter, closed by a transmission gate. A first stage has an
+# input inverter in front, which shares the writing gate's rail column, so
+# that m follows D. x0 is the leftmost contact, names gives the nets m, mb,
+# q and qb.
+# Returns a dict of the input gate, the q strap, the slave's qb wire and
 # the next free diffusion x.
 # Gates reach their pads above the nFETs and below the pFETs, so no
 # diffusion may come within a pad's reach of those tracks.
@@ -671,7 +675,7 @@ proc check_pad_clearance {nwidths pwidths lower upper} {
     }
 }
 
-proc draw_sync_stage {x0 flavour names} {
+proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
     set kind [stage_devices $flavour]
     lassign $names m_name mb_name q_name qb_name
     set half [expr {[rule contact_size] / 2.0}]
@@ -686,11 +690,15 @@ proc draw_sync_stage {x0 flavour names} {
     set small_p [rule pfet_min_width]
     set input_n [rule slave_input_nfet_width]
     set input_p [rule slave_input_pfet_width]
+    set write_n [dict get $kind write_n]
+    set write_p [dict get $kind write_p]
+    set entry_n [rule input_nfet_width]
+    set entry_p [rule input_pfet_width]
     set nbottom [rule ndiff_bottom]
     set ptop [rule pdiff_top_max]
     set low [rule storage_track]
     set high [rule upper_pad_track]
-    check_pad_clearance [list $nwidth $input_n] [list $pwidth $input_p] $low $high
+    check_pad_clearance [list $nwidth $input_n $write_n $entry_n] [list $pwidth $input_p $write_p] $low $high
 
     # columns of one latch, counted from its F contact outwards
     set nand [expr {$wide + 2 * $near}]
@@ -702,10 +710,21 @@ proc draw_sync_stage {x0 flavour names} {
         upper [snap_grid [expr {($earliest + $latest) / 2.0}]] lower [expr {$reset + $wide}] \
         reset_rail [expr {$reset + $near}]]
 
-    # stage columns
-    set input $x0
-    set write [expr {$input + $wide}]
+    # stage columns; the input gate's pad sits on the lower pad track, clear
+    # of the inverted input's wire to the data gate on the upper one
+    set write_rail $x0
+    if {$input_inverter} {
+        set inverted $x0
+        set input [expr {$inverted + $wide}]
+        set write_rail [expr {$input + $reach + [rule poly_diff_spacing] + [rule gate_length] / 2.0}]
+    }
+    set data [expr {$write_rail + $near}]
+    set write_stack [expr {$data + $pad_pitch / 2.0}]
+    set write [expr {$data + $pad_pitch}]
     set written [expr {$write + $wide}]
+    if {!$input_inverter} {
+        set input $data
+    }
     set master [expr {$written + $gap + [dict get $offsets lower]}]
     set hold_master [expr {$master + $wide}]
     set m [expr {$master + 2 * $wide}]
@@ -727,12 +746,25 @@ proc draw_sync_stage {x0 flavour names} {
         }
     }
 
-    # writing gate
-    set nodes [list [list $input contact] [list $written contact]]
-    set n_spans [draw_strip n $nodes [list [list $write nfet $small_n]]]
-    set p_spans [draw_strip p $nodes [list [list $write pfethvt $small_p]]]
-    foreach x [list $input $written] {
-        drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
+    # writing gate, behind the input inverter where there is one
+    set nodes [list [list $write_rail contact] [list $write_stack open] [list $written contact]]
+    set write_gates [list [list $data $write_n $write_p] [list $write $write_n $write_p]]
+    if {$input_inverter} {
+        set nodes [linsert $nodes 0 [list $inverted contact]]
+        set write_gates [linsert $write_gates 0 [list $input $entry_n $entry_p]]
+    }
+    set n_spans [draw_strip n $nodes [lmap gate $write_gates {list [lindex $gate 0] nfet [lindex $gate 1]}]]
+    set p_spans [draw_strip p $nodes [lmap gate $write_gates {list [lindex $gate 0] pfethvt [lindex $gate 2]}]]
+    drain_strap $written [dict get $n_spans $written] [dict get $p_spans $written]
+    rail_strap $write_rail [dict get $n_spans $write_rail] 0
+    rail_strap $write_rail [dict get $p_spans $write_rail] [rule row_height]
+    gate_line $data [expr {$nbottom + $write_n}] [expr {$ptop - $write_p}]
+    gate_contact $data $high
+    if {$input_inverter} {
+        drain_strap $inverted [dict get $n_spans $inverted] [dict get $p_spans $inverted]
+        gate_line $input [expr {$nbottom + $entry_n}] [expr {$ptop - $entry_p}]
+        gate_contact $input $low
+        li_line $inverted $high $data $high
     }
 
     # each latch and its holding gate in one strip a row, the slave's from
@@ -774,8 +806,11 @@ proc draw_sync_stage {x0 flavour names} {
         lassign $gate x device width
         lappend checked [list $x p $device [expr {$ptop - $width}] $ptop]
     }
-    lappend checked [list $write n nfet $nbottom [expr {$nbottom + $small_n}]] \
-        [list $write p pfethvt [expr {$ptop - $small_p}] $ptop]
+    foreach gate $write_gates {
+        lassign $gate x wn wp
+        lappend checked [list $x n nfet $nbottom [expr {$nbottom + $wn}]] \
+            [list $x p pfethvt [expr {$ptop - $wp}] $ptop]
+    }
     check_threshold_spacing $checked
     if {[dict get $kind islands]} {
         foreach side [list [list [dict get $latches master reset] $hold_master] \
@@ -835,7 +870,7 @@ proc draw_sync_stage {x0 flavour names} {
 
     # clocked gates: master writes on a low clock, slave on a high one
     set clocks [list \
-        $write       clkn_lower_track clkp_upper_track $small_n $small_p \
+        $write       clkn_lower_track clkp_upper_track $write_n $write_p \
         $hold_master clkp_lower_track clkn_upper_track $small_n $small_p \
         $input_clock clkp_lower_track clkn_upper_track $input_n $input_p \
         $hold_slave  clkn_lower_track clkp_upper_track $small_n $small_p]
@@ -866,109 +901,129 @@ proc draw_sync_stage {x0 flavour names} {
         hold $hold_slave reset [dict get $latches slave reset]]
 }
 
-# The clock buffer of a sequential cell: CLK to clkn by an inverter, and
-# clkn to clkp by a driver twice as wide, each device in the fewest fingers
-# that fit its row. The inverter stands left of the rail column that both
-# share and the driver right of it, and a row with fewer fingers keeps to
-# the columns next to that rail. Each side's gates are joined by a poly bar
-# on the pad track. CLK reaches the inverter's outer gate from the left and
-# clkn the driver's outer gate from the lower clkn track, so both outer
-# gates stand in the pFET row alone. x0 is the leftmost contact.
-# Returns the CLK gate and its pad, the leftmost clkn and clkp contacts, the
-# driver's outer gate and the right contact.
+# The clock buffer of a sequential cell. CLK reaches clkn through one
+# inverter, and clkp through a feed inverter onto clkq and a driver, each
+# sized for its own load so that the two phases switch together rather than
+# one after the other. The three stand in one pFET strip, left to right, and
+# share their rail columns; each nFET keeps to the columns next to its
+# drain. The gates of the clkn inverter and the feed share one poly bar on
+# the pad track, fed from CLK on the leftmost rail column. clkq reaches the
+# driver's outer gate, which stands in the pFET row alone, over a short
+# met1 just above the bar. x0 is the leftmost contact.
+# Returns the CLK pad, the leftmost clkn and clkp contacts and the right
+# contact.
 proc draw_clock_buffer {x0} {
     set half [expr {[rule contact_size] / 2.0}]
     set near [expr {$half + [rule contact_gate_spacing] + [rule gate_length] / 2.0}]
-    set wide [rule li_pitch]
     set nbottom [rule ndiff_bottom]
     set ptop [rule pdiff_top_max]
     set pad_track [rule storage_track]
+    # the feed pad sits on the driver's outer gate just above its bar
+    set feed_track [expr {$pad_track + 2 * $half + [rule poly_contact_end_enclosure]}]
+    set pad_reach [expr {$half + [rule poly_contact_end_enclosure] + [rule poly_diff_spacing]}]
+    set nband [expr {$pad_track - $pad_reach - $nbottom}]
 
-    # fingers
-    set wn [rule clock_nfet_width]
-    set wp [pfet_width [rule clock_ratio] $wn]
-    lassign [fingers n $wn] inverter_n inverter_wn
-    lassign [fingers p $wp] inverter_p inverter_wp
-    lassign [fingers n [expr {2 * $wn}]] driver_n driver_wn
-    lassign [fingers p [expr {2 * $wp}]] driver_p driver_wp
-    set widths [dict create inverter [dict create n $inverter_wn p $inverter_wp] \
-        driver [dict create n $driver_wn p $driver_wp]]
-    check_pad_clearance [list $inverter_wn $driver_wn] [list $inverter_wp $driver_wp] $pad_track $pad_track
-
-    # The clkn line drops from the driver's outer pad to its track between
-    # the two contacts beside that gate, so neither may stand in the nFET row.
-    if {$inverter_p <= $inverter_n || $driver_p < $driver_n + 2} {
-        layout_error "clock buffer of $inverter_n and $driver_n nFET and $inverter_p and $driver_p pFET fingers leaves no room for its outer pads"
+    # fingers; nFETs stay clear of the bars, and every pFET finger has the
+    # same width, since a narrower gate beside a shared contact comes within
+    # poly-to-diffusion spacing of the wider diffusion
+    set finger [lindex [fingers p [rule clkq_pfet_width]] 1]
+    check_pad_clearance {} [list $finger] $pad_track $feed_track
+    set counts [dict create]
+    foreach net {clkn clkq clkp} {
+        set wn [rule ${net}_nfet_width]
+        set wp [rule ${net}_pfet_width]
+        set nf [expr {int(ceil($wn / $nband - 1e-9))}]
+        set pf [expr {int(round($wp / $finger))}]
+        if {abs($pf * $finger - $wp) > [rule manufacturing_grid] * $pf + 1e-9} {
+            layout_error "$net pFET of $wp um is no whole number of $finger um fingers"
+        }
+        if {$nf != 1 || ($net ne "clkp" && $pf != 2) || ($net eq "clkp" && $pf < 3)} {
+            layout_error "$net driver of $nf nFET and $pf pFET fingers does not fit the buffer's columns"
+        }
+        dict set counts $net [dict create pf $pf n [snap_grid $wn] p $finger]
     }
 
-    # columns; the CLK pad keeps li1 spacing from the next contact's strap
-    set rail $inverter_p
-    set last [expr {$rail + $driver_p}]
-    set first_n [expr {$rail - $inverter_n}]
-    set last_n [expr {$rail + $driver_n}]
-    set columns [list $x0 [expr {$x0 + $near + $wide}]]
-    while {[llength $columns] <= $last} {
-        lappend columns [expr {[lindex $columns end] + 2 * $near}]
+    # gates: each side's nFET stands next to its first drain, the feed's on
+    # the rail that it shares with the driver
+    set sides {}
+    set n_gates {}
+    foreach net {clkn clkq clkp} {
+        set first [llength $sides]
+        for {set i 0} {$i < [dict get $counts $net pf]} {incr i} {
+            lappend sides $net
+        }
+        lappend n_gates [expr {$net eq "clkq" ? $first + 1 : $first}]
+    }
+    set count [llength $sides]
+    set columns {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend columns [expr {$x0 + 2 * $i * $near}]
     }
     set gates [lmap x [lrange $columns 0 end-1] {expr {$x + $near}}]
-    set sides {}
-    for {set i 0} {$i < $last} {incr i} {
-        lappend sides [expr {$i < $rail ? "inverter" : "driver"}]
-    }
 
     # strips
-    foreach row {n p} left [list $first_n 0] right [list $last_n $last] device {nfet pfethvt} {
-        set nodes [lmap x [lrange $columns $left $right] {list $x contact}]
-        set strip {}
-        for {set i $left} {$i < $right} {incr i} {
-            lappend strip [list [lindex $gates $i] $device [dict get $widths [lindex $sides $i] $row]]
-        }
-        set ${row}_spans [draw_strip $row $nodes $strip]
+    set p_spans [draw_strip p [lmap x $columns {list $x contact}] \
+        [lmap x $gates side $sides {list $x pfethvt [dict get $counts $side p]}]]
+    set n_spans [dict create]
+    foreach run [list [lrange $n_gates 0 0] [lrange $n_gates 1 2]] {
+        set nodes [lmap i [concat $run [expr {[lindex $run end] + 1}]] {list [lindex $columns $i] contact}]
+        set strip [lmap i $run {list [lindex $gates $i] nfet [dict get $counts [lindex $sides $i] n]}]
+        set n_spans [dict merge $n_spans [draw_strip n $nodes $strip]]
     }
 
     # rails and drains
     set leftmost [dict create]
-    for {set i 0} {$i <= $last} {incr i} {
+    for {set i 0} {$i <= $count} {incr i} {
         set x [lindex $columns $i]
-        set in_n [expr {$i >= $first_n && $i <= $last_n}]
-        if {($i - $rail) % 2 == 0} {
+        set in_n [dict exists $n_spans $x]
+        if {$i % 2 == 0} {
             if {$in_n} {
                 rail_strap $x [dict get $n_spans $x] 0
             }
             rail_strap $x [dict get $p_spans $x] [rule row_height]
             continue
         }
-        set net [expr {$i < $rail ? "clkn" : "clkp"}]
+        set net [lindex $sides [expr {$i - 1}]]
         if {![dict exists $leftmost $net]} {
             dict set leftmost $net $x
         }
         if {$in_n} {
             drain_strap $x [dict get $n_spans $x] [dict get $p_spans $x]
+        }
+        if {$net eq "clkq"} {
+            mcon_at $x $feed_track
+            continue
+        }
+        if {$in_n} {
             mcon_at $x [rule ${net}_lower_track]
         }
         mcon_at $x [rule ${net}_upper_track]
     }
 
-    # gates, those alone in the pFET row from the pad track
-    for {set i 0} {$i < $last} {incr i} {
+    # gates, those alone in the pFET row from the bar
+    for {set i 0} {$i < $count} {incr i} {
         set side [lindex $sides $i]
-        set bottom [expr {$i >= $first_n && $i < $last_n ? $nbottom + [dict get $widths $side n] : $pad_track}]
-        gate_line [lindex $gates $i] $bottom [expr {$ptop - [dict get $widths $side p]}]
+        set bottom [expr {$i in $n_gates ? $nbottom + [dict get $counts $side n] : $pad_track - $half}]
+        gate_line [lindex $gates $i] $bottom [expr {$ptop - [dict get $counts $side p]}]
     }
 
-    # poly bars and pads
-    foreach {from to} [list 0 [expr {$rail - 1}] $rail [expr {$last - 1}]] {
-        wire poly [lindex $gates $from] [expr {$pad_track - $half}] [lindex $gates $to] [expr {$pad_track + $half}]
-    }
-    set clock [lindex $gates 0]
+    # poly bars and pads; the CLK pad stands on the leftmost rail column
+    set driver [lsearch $sides clkp]
+    set reach [expr {$half + [rule poly_contact_end_enclosure]}]
+    wire poly $x0 [expr {$pad_track - $half}] [lindex $gates [expr {$driver - 1}]] [expr {$pad_track + $half}]
+    wire poly [lindex $gates $driver] [expr {$pad_track - $half}] [lindex $gates end] [expr {$pad_track + $half}]
+    gate_contact $x0 $pad_track
+    wire poly $x0 [expr {$pad_track - $reach}] [lindex $gates 0] [expr {$pad_track + $reach}]
     set feed [lindex $gates end]
-    gate_contact $clock $pad_track
-    clock_pad $feed $pad_track [rule clkn_lower_track]
+    gate_contact $feed $feed_track
+    mcon_at $feed $feed_track
+    metal_track [dict get $leftmost clkq] $feed $feed_track
 
-    # labels on the inner drains, whose straps reach through both rows
-    inner_label clkn [lindex $columns [expr {$rail - 1}]] [rule upper_pad_track] locali
-    inner_label clkp [lindex $columns [expr {$rail + 1}]] [rule upper_pad_track] locali
-    return [dict create clock $clock pad $pad_track clkn [dict get $leftmost clkn] \
+    # labels on the drains, whose straps reach through both rows
+    foreach net {clkn clkq clkp} {
+        inner_label $net [dict get $leftmost $net] [rule upper_pad_track] locali
+    }
+    return [dict create pad $pad_track clkn [dict get $leftmost clkn] \
         clkp [dict get $leftmost clkp] feed $feed right [lindex $columns end]]
 }
 

@@ -43,13 +43,22 @@ namespace eval ::sitesync {
         loop_pfet_width            1.00 \
         last_nfet_width            0.84 \
         last_pfet_width            1.00 \
-        slave_input_nfet_width     0.84 \
-        slave_input_pfet_width     1.00 \
+        slave_input_nfet_width     0.50 \
+        slave_input_pfet_width     0.60 \
+        input_nfet_width           0.42 \
+        input_pfet_width           0.64 \
+        write_nfet_width           0.64 \
+        write_pfet_width           1.00 \
         output_nfet_width          0.65 \
         data_nfet_width            0.70 \
         data_ratio                 1.9 \
-        clock_nfet_width           0.84 \
         clock_ratio                3.7 \
+        clkn_nfet_width            0.64 \
+        clkn_pfet_width            3.11 \
+        clkq_nfet_width            0.84 \
+        clkq_pfet_width            3.11 \
+        clkp_nfet_width            0.84 \
+        clkp_pfet_width            4.665 \
         \
         ndiff_bottom               0.40 \
         ndiff_top_max              1.56 \
@@ -65,6 +74,8 @@ namespace eval ::sitesync {
         li_contact_enclosure       0.08 \
         poly_contact_enclosure     0.05 \
         poly_contact_end_enclosure 0.08 \
+        npc_contact_enclosure      0.10 \
+        npc_spacing                0.27 \
         poly_endcap                0.13 \
         poly_spacing               0.21 \
         poly_diff_spacing          0.075 \
@@ -80,7 +91,7 @@ namespace eval ::sitesync {
         reset_track                1.19 \
         storage_track              1.53 \
         upper_pad_track            2.21 \
-        clkn_upper_track           3.23 \
+        clkn_upper_track           2.89 \
         clkp_upper_track           3.57 \
     ]
 }

@@ -93,4 +93,9 @@ test bench-usage-1 {the bench takes one cell} -body {
     bench::main {}
 } -returnCodes error -result {usage: tclsh char/meta_bench.tcl CELL}
 
+test bench-ratio-1 {window_ratio is the cell's window over the kit flop's, 87.44 ps over 6.25 ps by hand} -body {
+    set figures [dict create SI_SYNC2R_X1 {tau 34.43e-12 window 87.44e-12} sky130_fd_sc_hd__dfrtp_1 {tau 75.68e-12 window 6.25e-12}]
+    lsearch -inline -all [bench::figure_lines SI_SYNC2R_X1 $figures] window*
+} -result {{window = 87.44} {window_kit = 6.25} {window_ratio = 13.9904}}
+
 cleanupTests

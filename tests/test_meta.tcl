@@ -10,6 +10,7 @@ configure -tmpdir [file join $root build tests meta]
 set argv0 [info script]
 source [file join $root char char.tcl]
 source [file join $root char worker.tcl]
+source [file join $root char metastability.tcl]
 
 set vdd 1.8
 set where "cell TEST, corner tt_025C_1v80"
@@ -97,21 +98,50 @@ test meta-sources-2 {the late side is primed to the new level and leaves it when
     lindex [meta::sources $timeline rise late 0.0 data $where] 1
 } -result {alter @vd[pwl] = [ 0 1.8 7.0000000000000006e-10 1.8 7.8333333333333342e-10 0.0 1.7833333333333336e-09 0.0 1.8666666666666668e-09 1.8 ]}
 
-test meta-sources-3 {moving the clock keeps it one low phase after CLK falls, with D the offset before it} -body {
+# At tt CLK falls at 0.7 ns and its ramp of 83.3 ps ends at 0.783 ns, so
+# the measured clock edge starts one low phase of 1 ns later at the
+# earliest, at 1.783 ns. The clock-moved deck starts D 1.5 ns after that,
+# at 3.283 ns, and ends its ramp at 3.367 ns.
+test meta-sources-3 {moving the clock holds D at 3.283 ns and starts CLK the offset of 10 ps after it} -body {
     set timeline [meta::timeline tt_025C_1v80]
     lassign [meta::sources $timeline fall early 1e-11 clock $where] clock data
     list [lindex $clock end-4] $data
-} -result {1.7833333333333336e-09 {alter @vd[pwl] = [ 0 1.8 1.7733333333333336e-09 1.8 1.8566666666666669e-09 0.0 ]}}
+} -result {3.293333333333334e-09 {alter @vd[pwl] = [ 0 1.8 3.2833333333333338e-09 1.8 3.366666666666667e-09 0.0 ]}}
 
-test meta-sources-4 {the late side's earliest clock edge stays after CLK's fall} -body {
+test meta-sources-4 {on the late side an offset of -1.1 ns starts CLK at 2.183 ns, after its earliest 1.783 ns, with D still at 3.283 ns} -body {
     set timeline [meta::timeline tt_025C_1v80]
     lassign [meta::sources $timeline rise late -1.1e-9 clock $where] clock data
-    expr {[lindex $clock end-4] > [dict get $timeline fall] + [dict get $timeline ramp]}
-} -result 1
+    list [expr {abs([lindex $clock end-4] - 2.1833333333333333e-9) < 1e-21}] \
+        [expr {abs([lindex $data end-4] - 3.2833333333333333e-9) < 1e-21}] [lrange $data 4 9]
+} -result {1 1 {0 1.8 7.0000000000000006e-10 1.8 7.8333333333333342e-10 0.0}}
 
 test meta-sources-5 {ramps that overlap fail with the run named} -body {
     meta::pwl 0 {{1e-9 1e-10 1.8} {1.05e-9 1e-10 0.0}} $where
 } -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80: ramps overlap or run backwards at 1.0500000000000001e-09 s}
+
+test meta-sources-6 {the clock-moved deck starts D at one time for every offset and the data-moved deck at a time for each} -body {
+    set timeline [meta::timeline tt_025C_1v80]
+    set offsets {-1.1e-9 -1e-10 0.0 1e-11 1.05e-9}
+    set counts {}
+    foreach moves {clock data} {
+        set starts [lmap offset $offsets {lindex [meta::edges $timeline $offset $moves $where] 1}]
+        lappend counts [llength [lsort -unique -real $starts]]
+    }
+    set leads [lmap offset $offsets {
+        lassign [meta::edges $timeline $offset clock $where] clock data
+        expr {abs($clock - $data - $offset) < 1e-21}
+    }]
+    list $counts $leads
+} -result {{1 5} {1 1 1 1 1}}
+
+test meta-sources-7 {an offset that would take the clock-moved edge before its earliest time fails} -body {
+    meta::edges [meta::timeline tt_025C_1v80] -1.6e-9 clock $where
+} -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80: an offset of -1.6000000000000001e-09 s starts the clock edge at 1.6833333333333337e-09 s, before its earliest 1.7833333333333336e-09 s}
+
+test meta-sources-8 {a run whose D ramp would end after its window fails before it is simulated} -body {
+    set job {cell sky130_fd_sc_hd__dfrtp_1 corner tt_025C_1v80 edge rise side late moves clock}
+    meta::edge_run $job [meta::timeline tt_025C_1v80] -1.05e-9 1e-9 sweep08
+} -returnCodes error -result {meta: cell sky130_fd_sc_hd__dfrtp_1, corner tt_025C_1v80, rise edge, late side, run sweep08: D's ramp ends at 3.366666666666667e-09 s, after the run stops at 3.2333333333333333e-09 s}
 
 # bisection
 
@@ -133,6 +163,66 @@ test meta-bisect-2 {with no growth read yet, an unresolved run doubles the windo
     catch {meta::bisect never -50e-12 50e-12 1 1e-16 1e-9 $vdd $where} message
     list [lrange $calls 0 2] $message
 } -result {{1e-9 2e-9 4e-9} {meta: cell TEST, corner tt_025C_1v80: still unresolved after 6 doublings of the window}}
+
+# A scripted run: the third run is unresolved in its first window, and
+# every other run is the stand-in pair's.
+proc scripted {point window label} {
+    lappend ::calls [list $point $window]
+    if {[llength $::calls] == 3} {
+        return [dict create outcome unresolved label $label point $point]
+    }
+    return [stand_in 3.3e-12 20e-12 0.0 $point $window $label]
+}
+
+test meta-bisect-6 {after a growth has been read, a held latch's unresolved run doubles the window and runs again} -body {
+    set calls {}
+    set search [meta::bisect scripted -50e-12 50e-12 1 1e-16 1e-9 $vdd $where 1]
+    lassign [lindex $calls 2] point window
+    lassign [lindex $calls 3] again wider
+    list [expr {$again == $point}] [expr {$wider == 2 * $window}] \
+        [expr {abs([dict get $search balance] - 3.3e-12) < 1e-15}] [dict exists [dict get $search state] balance]
+} -result {1 1 1 0}
+
+test meta-bisect-7 {after a growth has been read, an edge's unresolved run ends the bisection} -body {
+    set calls {}
+    set search [meta::bisect scripted -50e-12 50e-12 1 1e-16 1e-9 $vdd $where]
+    list [llength $calls] [expr {[dict get $search balance] == [lindex $calls 2 0]}]
+} -result {3 1}
+
+# A run whose time step collapses at one point, as ngspice's did.
+proc collapsing {bad point window label} {
+    lappend ::calls $point
+    if {$point == $bad} {
+        error "meta: $::where, run $label: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 7.85833e-09"
+    }
+    return [stand_in 3.3e-12 20e-12 0.0 $point $window $label]
+}
+
+test meta-bisect-8 {a run whose time step collapses is taken once more a thousandth of the bracket inside it} -body {
+    set calls {}
+    set search [meta::bisect [list collapsing 0.0] -50e-12 50e-12 1 1e-16 1e-9 $vdd $where]
+    list [lrange $calls 2 3] [expr {abs([dict get $search balance] - 3.3e-12) < 1e-15}]
+} -result {{0.0 1e-13} 1}
+
+test meta-bisect-9 {the bracket's high end moves inside it, downwards} -body {
+    set calls {}
+    meta::bisect [list collapsing 50e-12] -50e-12 50e-12 1 1e-16 1e-9 $vdd $where
+    list [lindex $calls 1] [expr {abs([lindex $calls 2] - 49.9e-12) < 1e-24}]
+} -result {50e-12 1}
+
+test meta-bisect-10 {any other failure of a run stops the bisection} -body {
+    proc failing {point window label} {
+        error "meta: $::where, run $label: ngspice failed: singular matrix"
+    }
+    meta::bisect failing -50e-12 50e-12 1 1e-16 1e-9 $vdd $where
+} -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80, run low: ngspice failed: singular matrix}
+
+test meta-bisect-11 {a second collapse at the moved point stops the bisection} -body {
+    proc collapsing_twice {point window label} {
+        error "meta: $::where, run $label: ngspice failed: doAnalyses: TRAN:  Timestep too small"
+    }
+    meta::bisect collapsing_twice -50e-12 50e-12 1 1e-16 1e-9 $vdd $where
+} -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80, run low: ngspice failed: doAnalyses: TRAN:  Timestep too small}
 
 test meta-bisect-3 {a bracket that misses the balance moves towards it} -body {
     set search [meta::bisect [list stand_in -120e-12 20e-12 0.0] -50e-12 50e-12 1 1e-16 1e-9 $vdd $where]
@@ -278,6 +368,85 @@ test meta-window-3 {a fitted window 1.51 times smaller fails, and 1.49 times sma
     list [catch {meta::window_check [expr {10e-12 / 1.51}] $sides $where}] \
         [catch {meta::window_check [expr {10e-12 / 1.49}] $sides $where}]
 } -result {1 0}
+
+# the edge of the second deck
+
+test meta-edge-1 {a rising edge with the larger window takes the second deck} -body {
+    meta::window_edge {window_rise 102e-12 window_fall 21e-12 window 102e-12} $where
+} -result rise
+
+test meta-edge-2 {a falling edge with the larger window takes the second deck} -body {
+    meta::window_edge {window_rise 21e-12 window_fall 102e-12 window 102e-12} $where
+} -result fall
+
+test meta-edge-3 {a Liberty window that is not the larger edge's fails} -body {
+    meta::window_edge {window_rise 21e-12 window_fall 102e-12 window 21e-12} $where
+} -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80: Liberty's window 2.1e-11 s is not the fall edge's 1.02e-10 s}
+
+test meta-edge-4 {a fit that gives no window of the falling edge fails} -body {
+    meta::window_edge {window_rise 21e-12 window 21e-12} $where
+} -returnCodes error -result {meta: cell TEST, corner tt_025C_1v80: the fit gave no window_fall}
+
+test meta-plan-1 {the first round moves D only, and the second deck moves the clock on the edge asked for} -body {
+    set first [lmap job [meta::plan tt_025C_1v80 SI_SYNC2R_X1] {
+        expr {[dict get $job run] eq "meta_side" ? [lrange [dict get $job key] 3 end] : [continue]}}]
+    set second [lmap job [meta::window_jobs tt_025C_1v80 SI_SYNC2R_X1 fall] {
+        list [lrange [dict get $job key] 3 end] [dict get $job deltas]}]
+    list $first $second
+} -result {{{rise early data} {rise late data} {fall early data} {fall late data}} {{{fall early clock} {1e-14 1e-13}} {{fall late clock} {1e-14 1e-13}}}}
+
+# Stand-in results of one cell at the window check's corner, with the
+# second deck run on the edge given.
+proc checked_results {deck_edge} {
+    set results [dict create]
+    set figures [dict create tau 30e-12 window 10e-12]
+    foreach edge {rise fall} {
+        foreach side {early late} {
+            dict set results [list tt_025C_1v80 SI_SYNC2R_X1 meta $edge $side data] growth 30e-12
+            dict set figures tau_${edge}_$side 30e-12
+            dict set figures residual_${edge}_${side}_percent 0.5
+        }
+    }
+    dict set results [list tt_025C_1v80 SI_SYNC2R_X1 meta $deck_edge early clock] [side_points 4e-12]
+    dict set results [list tt_025C_1v80 SI_SYNC2R_X1 meta $deck_edge late clock] [side_points 6e-12]
+    foreach latch {slave stage2 stage2_slave} {
+        dict set results [list tt_025C_1v80 SI_SYNC2R_X1 latch $latch] tau 70e-12
+    }
+    dict set results [list tt_025C_1v80 SI_SYNC2R_X1 latch stage2] \
+        [dict create tau 70e-12 above 70e-12 below 68e-12 slopes {above 69e-12}]
+    return [list $results $figures]
+}
+
+proc quiet_metastability {results figures} {
+    proc ::char::puts {args} {}
+    try {
+        return [char::metastability $results $figures tt_025C_1v80 SI_SYNC2R_X1]
+    } finally {
+        rename ::char::puts {}
+    }
+}
+
+test meta-edge-5 {the cell's window check reads the second deck of the falling edge where that edge sets the window} -body {
+    lassign [checked_results fall] results figures
+    dict set figures window_rise 3e-12
+    dict set figures window_fall 10e-12
+    format %.4g [dict get [quiet_metastability $results $figures] metastability_window]
+} -result 1e-11
+
+test meta-edge-6 {a second deck run on the other edge fails} -body {
+    lassign [checked_results rise] results figures
+    dict set figures window_rise 3e-12
+    dict set figures window_fall 10e-12
+    quiet_metastability $results $figures
+} -returnCodes error -result {char: cell SI_SYNC2R_X1, corner tt_025C_1v80: no second deck of the fall edge's early side}
+
+test meta-edge-7 {the falling edge's window 1.51 times the second deck's fails the check} -body {
+    lassign [checked_results fall] results figures
+    dict set figures window_rise 3e-12
+    dict set figures window_fall 15.1e-12
+    dict set figures window 15.1e-12
+    quiet_metastability $results $figures
+} -returnCodes error -match glob -result {meta: cell SI_SYNC2R_X1, corner tt_025C_1v80, fall edge: the fitted window 1.51e-11 s is 1.51 times*}
 
 test meta-growth-1 {a growth 16 % from the fitted tau fails, and 14 % passes} -body {
     set figures {tau_rise_early 30e-12}

@@ -21,10 +21,10 @@ module SI_SYNC2R_X1 (CLK, D, RN, Q);
     assign Q = IQ2;
     // written by make verilog from char/specify.tcl and the tt Liberty
     specify
-        (CLK => Q) = (0.421, 0.398);
-        (RN => Q) = 0.298;
-        $setuphold(posedge CLK, D, 0.288, 0.232);
-        $recrem(posedge RN, posedge CLK, -0.036, 0.422);
+        (CLK => Q) = (0.471, 0.361);
+        (RN => Q) = 0.299;
+        $setuphold(posedge CLK, D, 0.458, 0.000);
+        $recrem(posedge RN, posedge CLK, -0.043, 0.274);
         $width(posedge CLK, 1.667);
         $width(negedge CLK, 1.667);
         $width(negedge RN, 1.667);

@@ -1,0 +1,13 @@
+library (window_test) {
+    time_unit : "1ns";
+    define (metastability_tau, cell, float);
+    define (metastability_window, cell, float);
+    cell (SI_INV_X1) {
+        area : 4.692;
+    }
+    cell (SI_SYNC2R_X1) {
+        area : 84.456;
+        metastability_tau : 0.035;
+        metastability_window : 0.08;
+    }
+}
