@@ -104,6 +104,7 @@ leakage-check: leakage
 
 # SI_SYNC2R_X1's clkn and clkp at both CI corners
 clock-phases: extract
+	@rm -f $(BUILD)/clock_phases/clock_phase_table.rst
 	@$(STAGE) tclsh benches/clock_phases.tcl $(BUILD)/extracted $(BUILD)/clock_phases
 
 clock-phases-check: clock-phases
@@ -123,10 +124,12 @@ tau-estimate-check: tau-estimate
 
 # CLK's internal energy per cycle from the committed Liberty and the kit's
 clock-energy:
+	@rm -f $(BUILD)/clock_energy/clock_energy_table.rst
 	@tclsh benches/clock_energy.tcl lib $(KIT_LIBERTY) $(BUILD)/clock_energy
 	cp $(BUILD)/clock_energy/clock_energy_table.rst doc/
 
 clock-energy-check:
+	@rm -f $(BUILD)/clock_energy/clock_energy_table.rst
 	@tclsh benches/clock_energy.tcl lib $(KIT_LIBERTY) $(BUILD)/clock_energy >/dev/null
 	diff -u doc/clock_energy_table.rst $(BUILD)/clock_energy/clock_energy_table.rst
 
@@ -140,6 +143,7 @@ kit-window:
 	@mkdir -p $(BUILD)/kit_window
 	@signoff extract $(CONFIG) sky130_fd_sc_hd__dfrtp_1 --to $(BUILD)/kit_window/extracted \
 		--out $(BUILD)/kit_window/extract >/dev/null
+	@rm -f $(BUILD)/kit_window/kit_window_table.rst
 	@$(STAGE) tclsh char/kit_window.tcl $(BUILD)/kit_window/extracted $(BUILD)/kit_window
 	cp $(BUILD)/kit_window/kit_window_table.rst doc/
 

@@ -247,15 +247,14 @@ the time each kind of job took, models loading included.
 Results
 -------
 
-The run of ``make lib`` that made the committed files took 1764 transients,
-899 s of wall time on eight cores and 56.5 core-minutes in all for the
-``liberty`` stage. Its constraint searches took 3958 s of worker time, the
-synchroniser's delay sequences 1583 s, the leakage states 321 s, the pulse
-widths 330 s and the combinational tables 195 s, each with the loading of
-its circuits. The constraint searches took 3.2 times the worker time of
-the run that made the files before, for 2 % more transients, and the cause
-has not been separated. Core-minutes of runs on different hosts or loads
-do not compare. The metastability stage that ``make lib``
+In the clean-clone ``.ci/run`` of this change, whose Liberty files
+signoff's rebuilt check found within its tolerance of the committed ones,
+the ``liberty``
+stage took 1764 transients, 410 s of wall time on eight cores and 41.6
+core-minutes. Its constraint searches took 1510 s of worker time, the
+synchroniser's delay sequences 652 s, the leakage states 160 s, the pulse
+widths 130 s and the combinational tables 82 s, each with the loading of
+its circuits. The metastability stage that ``make lib``
 runs first is counted in Metastability, Cost.
 
 The figures themselves are in the two Liberty files. SI_SYNC2R_X1's

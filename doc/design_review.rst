@@ -273,9 +273,9 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
      - Characterising each synchroniser's constraints on its own costs about
        29 core-minutes for SI_SYNC2R_X1 alone.
      - Constraints are measured once for each first-stage variant.
-     - The first cells take 14.4 core-minutes for both CI corners, of
-       which the constraint searches of SI_SYNC2R_X1 take 528 s, in the
-       ``make lib`` run of Characterisation, Results, and the driver prints
+     - The first cells take 41.6 core-minutes for both CI corners, of
+       which the constraint searches of SI_SYNC2R_X1 take 1510 s, in the
+       clean-clone run of Characterisation, Results, and the driver prints
        its transient count. Later synchronisers reuse the first stage's
        constraints, as their rows in ``signoff/pending`` say.
    * - S6

@@ -513,20 +513,17 @@ these corners yet.
 Cost
 ----
 
-The metastability stage of the ``make lib`` run that wrote the committed
-Liberty files took 542 transients in 16 jobs, 165 s of wall time on eight
-cores and 18.0 core-minutes. The ten jobs of data edges and sides took
-849 s of worker time and the six held latches 235 s, models loading
-included. That is above the 10 core-minutes that the plan sets for this
-stage. The same run took 2.5 times as long as an earlier one over the
-characteriser's unchanged inverter and buffer tables (Characterisation,
-Results), so on that earlier host the stage would take about 7
-core-minutes. Each side needs its own bisection of about 26 runs, since
-the two sides balance at different offsets, where the plan counted about
-40 transients for a whole edge.
-
-In the last clean-clone ``.ci/run`` of this change the stage took 19.3
-core-minutes, the ``liberty`` stage 39.6 and signoff 11.9, and the whole
-run 77.7 core-minutes against the plan's 80. That run shared the host with
-a second clean-clone run, which stretched its wall time to 23 minutes but
-not its core-minutes.
+In the clean-clone ``.ci/run`` of this change the metastability stage took
+526 transients in 16 jobs, 397 s of wall time on eight cores and 28.8
+core-minutes. The ten jobs of data edges and sides, the second deck's two
+among them, took 1401 s of worker time and the six held latches 340 s,
+models loading included. The ``liberty`` stage took 41.6
+core-minutes, signoff 14.2 and the whole run 91.5 core-minutes, against
+the plan's 80 and the 10 that it sets for this stage. The clean-clone runs
+before the repair took 16.5 to 19.9 core-minutes for this stage and 71.3
+to 84.4 in all, with 542 transients. The cause of the rise has not been
+separated. The repaired cell has 62 devices against 55, the second deck
+now runs after the fit, and each of its runs holds D 1.5 ns after the
+clock edge's earliest start. Each side needs its own bisection of about
+26 runs, since the two sides balance at different offsets, where the plan
+counted about 40 transients for a whole edge.

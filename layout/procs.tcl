@@ -1024,7 +1024,7 @@ proc draw_clock_buffer {x0} {
         inner_label $net [dict get $leftmost $net] [rule upper_pad_track] locali
     }
     return [dict create pad $pad_track clkn [dict get $leftmost clkn] \
-        clkp [dict get $leftmost clkp] feed $feed right [lindex $columns end]]
+        clkp [dict get $leftmost clkp] right [lindex $columns end]]
 }
 
 # An output inverter whose gate is fed at the upper pad track from the left.
