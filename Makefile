@@ -10,15 +10,15 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KIT_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib
 BUILD ?= $(CURDIR)/build
-CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
-DEVICE_CELLS := SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1
+CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_INV_X2 SI_INV_X4 SI_BUF_X2 SI_TIEHL SI_SYNC2_X1 SI_SYNC2R_X1
+DEVICE_CELLS := SI_INV_X1 SI_INV_X2 SI_INV_X4 SI_BUF_X2 SI_TIEHL SI_SYNC2_X1 SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
 PYTHON ?= python3
 export PYTHON
 BLOCK_RESULTS := $(BUILD)/block/results/sitesync/cdc_gray/base
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef block block-check extract metastability liberty lib corners specify verilog constraints constraints-check leakage leakage-check clock-phases clock-phases-check sizing sizing-check tau-estimate tau-estimate-check clock-energy clock-energy-check kit-window window-check drive drive-check own-tests signoff test clean
+.PHONY: all layout kit site lef block block-check extract metastability liberty lib shift-check corners specify verilog constraints constraints-check leakage leakage-check clock-phases clock-phases-check sizing sizing-check tau-estimate tau-estimate-check clock-energy clock-energy-check kit-window window-check drive drive-check own-tests signoff test clean
 
 all: layout lef lib verilog block
 
@@ -72,11 +72,18 @@ extract: layout
 
 # tau and window of every synchroniser latch at both CI corners
 metastability: extract
+	@rm -f $(BUILD)/metastability/metastability.tcl
 	@$(STAGE) tclsh char/metastability.tcl $(BUILD)/extracted $(BUILD)/metastability
 
 # Liberty at both CI corners
 liberty: extract metastability
+	@rm -f $(BUILD)/lib/shared_constraints.tcl
 	@$(STAGE) tclsh char/char.tcl $(BUILD)/extracted $(BUILD)/lef $(BUILD)/metastability/metastability.tcl $(BUILD)/lib
+
+# each synchroniser's constraint tables against its first-stage variant's
+# shifted by the cell's clock insertion
+shift-check: liberty
+	@tclsh char/shift_check.tcl $(BUILD)/lib/shared_constraints.tcl $(BUILD)/lib
 
 # committed Liberty, which signoff's rebuilt check compares with build/lib
 lib: liberty
@@ -133,7 +140,7 @@ clock-energy-check:
 	@tclsh benches/clock_energy.tcl lib $(KIT_LIBERTY) $(BUILD)/clock_energy >/dev/null
 	diff -u doc/clock_energy_table.rst $(BUILD)/clock_energy/clock_energy_table.rst
 
-# metastability of SI_SYNC2R_X1 and the kit flop at the three other corners
+# metastability of the synchronisers and the kit flop at the three other corners
 corners: extract
 	@$(STAGE) tclsh char/corners.tcl $(BUILD)/extracted $(BUILD)/corners
 	cp $(BUILD)/corners/metastability_corners.rst doc/
@@ -147,14 +154,16 @@ kit-window:
 	@$(STAGE) tclsh char/kit_window.tcl $(BUILD)/kit_window/extracted $(BUILD)/kit_window
 	cp $(BUILD)/kit_window/kit_window_table.rst doc/
 
-# SI_SYNC2R_X1's window in the committed Liberty against the kit flop's
+# each synchroniser's window in the committed Liberty against the kit flop's
 window-check:
 	@tclsh char/window_check.tcl doc/kit_window_table.rst lib
 
 drive: layout
 	@mkdir -p $(BUILD)/drive
-	@signoff extract $(CONFIG) SI_INV_X1 sky130_fd_sc_hd__inv_1 --to $(BUILD)/drive/extracted >/dev/null
-	@$(STAGE) tclsh benches/drive.tcl $(BUILD)/drive/extracted $(BUILD)/drive
+	@signoff extract $(CONFIG) SI_INV_X1 SI_INV_X2 SI_INV_X4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 \
+		sky130_fd_sc_hd__inv_4 --to $(BUILD)/drive/extracted >/dev/null
+	@rm -f $(BUILD)/drive/drive_table.rst
+	@$(STAGE) tclsh benches/drive.tcl $(BUILD)/drive/extracted $(BUILD)/lef $(BUILD)/drive
 
 drive-check: drive
 	diff -u doc/drive_table.rst $(BUILD)/drive/drive_table.rst
@@ -163,11 +172,12 @@ own-tests: extract
 	@$(STAGE) tclsh tests/run.tcl
 
 signoff: layout
+	@rm -rf $(BUILD)/bench_costs
 	@$(STAGE) signoff run $(CONFIG) | tee $(BUILD)/signoff.txt
 	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
 	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
 
-test: layout own-tests window-check clock-energy-check drive-check liberty specify constraints-check leakage-check clock-phases-check block-check signoff
+test: layout own-tests window-check clock-energy-check drive-check liberty shift-check specify constraints-check leakage-check clock-phases-check block-check signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

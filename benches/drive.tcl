@@ -3,33 +3,94 @@ source [file join $here sizing_pick.tcl]
 source [file join $here netlist.tcl]
 
 namespace eval drive {
-    variable cells {SI_INV_X1 sky130_fd_sc_hd__inv_1}
+    variable pairs {
+        SI_INV_X1 {kit sky130_fd_sc_hd__inv_1 loads_ff {5 20} second_ff 20}
+        SI_INV_X2 {kit sky130_fd_sc_hd__inv_2 loads_ff {5 20 50} second_ff 20}
+        SI_INV_X4 {kit sky130_fd_sc_hd__inv_4 loads_ff {10 40 100} second_ff 40}
+    }
     variable corner {name tt_025C_1v80 section tt temperature 25 vdd 1.80}
-    variable loads_ff {5 20}
+    variable kit_lef {sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef}
     variable ramp_ps 62.5
     variable edges_ps {200 1200}
     variable stop_ps 2200
     variable energy_from_ps 100
     variable reference_ff 2
-    variable second_load_ff 20
     variable second_limit_percent 1
     variable energy_limit_percent 3
     variable reference_limit_percent 0.5
 }
 
+proc drive::edge_name {edge} {
+    return [expr {$edge eq "fall" ? "falling" : "rising"}]
+}
+
 proc drive::where {cell load {edge ""}} {
     set text "cell $cell, load $load fF"
     if {$edge ne ""} {
-        append text ", [expr {$edge eq "fall" ? "falling" : "rising"}] output"
+        append text ", [edge_name $edge] output"
     }
     return $text
+}
+
+# pairs
+
+# each of our cells followed by its kit cell
+proc drive::cells {} {
+    variable pairs
+    set cells {}
+    dict for {ours pair} $pairs {
+        lappend cells $ours [dict get $pair kit]
+    }
+    return $cells
+}
+
+# our cell of the pair that a cell belongs to
+proc drive::pair_of {cell} {
+    variable pairs
+    dict for {ours pair} $pairs {
+        if {$cell in [list $ours [dict get $pair kit]]} {
+            return $ours
+        }
+    }
+    error "drive: $cell is not a cell of the comparison"
+}
+
+# the loads of a cell's pair, least first
+proc drive::loads {cell} {
+    variable pairs
+    set loads [dict get $pairs [pair_of $cell] loads_ff]
+    foreach load $loads {
+        if {![string is integer -strict $load] || $load <= 0} {
+            error "drive: cell $cell: a load of '$load' fF is no whole number of femtofarads"
+        }
+    }
+    if {[llength [lsort -unique -integer $loads]] < 2} {
+        error "drive: cell $cell: the energy step needs two different loads, not '$loads'"
+    }
+    return [lsort -integer $loads]
+}
+
+proc drive::kit_of {ours} {
+    variable pairs
+    if {![dict exists $pairs $ours]} {
+        error "drive: $ours is none of our cells in the comparison"
+    }
+    return [dict get $pairs $ours kit]
+}
+
+proc drive::second_load {ours} {
+    variable pairs
+    set load [dict get $pairs [pair_of $ours] second_ff]
+    if {$load ni [loads $ours]} {
+        error "drive: cell $ours: the second simulation's load '$load' fF is none of its loads"
+    }
+    return $load
 }
 
 # decks
 
 proc drive::tag {cell load} {
-    variable cells
-    set index [lsearch -exact $cells $cell]
+    set index [lsearch -exact [cells] $cell]
     if {$index < 0} {
         error "drive: $cell is not a cell of the comparison"
     }
@@ -79,17 +140,15 @@ proc drive::deck_head {title library includes} {
 # point's input charge and supply energy are read apart. A plain capacitor
 # on a source of its own checks the input-charge reading.
 proc drive::main_deck {library netlists ports} {
-    variable cells
-    variable loads_ff
     variable corner
     variable reference_ff
     variable edges_ps
     variable energy_from_ps
     variable stop_ps
     set vdd [dict get $corner vdd]
-    set lines [deck_head "drive comparison" $library [lmap cell $cells {dict get $netlists $cell}]]
-    foreach cell $cells {
-        foreach load $loads_ff {
+    set lines [deck_head "drive comparison" $library [lmap cell [cells] {dict get $netlists $cell}]]
+    foreach cell [cells] {
+        foreach load [loads $cell] {
             lappend lines {*}[point_lines [tag $cell $load] [dict get $ports $cell] $cell $load $vdd]
         }
     }
@@ -223,6 +282,50 @@ proc drive::second_delays {samples vdd cell load} {
     return $delays
 }
 
+# a macro's area from its SIZE, in a LEF file of one or many macros
+proc drive::lef_area {text cell where} {
+    set inside 0
+    set sizes {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)\s*$} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {$inside && [regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $cell} {
+            set inside 0
+        } elseif {$inside && [regexp {^\s*SIZE\s+(.*)$} $line -> size]} {
+            lappend sizes [string trim $size]
+        }
+    }
+    if {[llength $sizes] != 1} {
+        error "drive: cell $cell: $where gives [llength $sizes] sizes, not one"
+    }
+    set size [lindex $sizes 0]
+    if {![regexp {^([0-9]+\.[0-9]+)\s+BY\s+([0-9]+\.[0-9]+)\s*;$} $size -> width height]
+            || $width <= 0.0 || $height <= 0.0} {
+        error "drive: cell $cell: cannot read the size '$size' in $where"
+    }
+    return [expr {$width * $height}]
+}
+
+# our cells from their own LEF views, the kit's from its library LEF
+proc drive::areas {lef_folder kit_path} {
+    variable pairs
+    if {![file readable $kit_path]} {
+        error "drive: the kit has no LEF library at $kit_path"
+    }
+    set kit_text [netlist::read_text $kit_path]
+    set areas [dict create]
+    dict for {ours pair} $pairs {
+        set path [file join $lef_folder $ours.lef]
+        if {![file readable $path]} {
+            error "drive: cell $ours: no LEF view at $path"
+        }
+        dict set areas $ours [lef_area [netlist::read_text $path] $ours $path]
+        set kit [dict get $pair kit]
+        dict set areas $kit [lef_area $kit_text $kit $kit_path]
+    }
+    return $areas
+}
+
 # figures
 
 proc drive::no_slower {ours kit} {
@@ -234,12 +337,60 @@ proc drive::no_slower {ours kit} {
     return [expr {$ours <= $kit ? "yes" : "no"}]
 }
 
+proc drive::difference {ours kit} {
+    return [expr {($ours - $kit) / $kit * 100.0}]
+}
+
+# The point where our cell is furthest behind its kit cell, or least ahead
+# of it, as its load, its edge, the difference in percent and our delay
+# less the kit's.
+proc drive::closest {results ours} {
+    set kit [kit_of $ours]
+    set found {}
+    foreach load [loads $ours] {
+        foreach edge {fall rise} {
+            set mine [dict get $results $ours $load $edge]
+            set theirs [dict get $results $kit $load $edge]
+            no_slower $mine $theirs
+            set difference [difference $mine $theirs]
+            if {![llength $found] || $difference > [lindex $found 2]} {
+                set found [list $load $edge $difference [expr {$mine - $theirs}]]
+            }
+        }
+    }
+    return $found
+}
+
+# a sentence under each pair's delays
+proc drive::verdict {results ours} {
+    set kit [kit_of $ours]
+    set slower 0
+    set count 0
+    foreach load [loads $ours] {
+        foreach edge {fall rise} {
+            incr count
+            if {[no_slower [dict get $results $ours $load $edge] [dict get $results $kit $load $edge]] eq "no"} {
+                incr slower
+            }
+        }
+    }
+    lassign [closest $results $ours] load edge difference delay
+    set point "$load fF, [edge_name $edge] output"
+    if {!$slower} {
+        return [format "%s is no slower than %s at any point. It comes closest at %s, %.2f %% (%.2f ps) ahead." \
+                    $ours [short_name $kit] $point [expr {abs($difference)}] [expr {abs($delay) * 1e12}]]
+    }
+    return [format "%s is slower than %s at %d of %d points, by up to %.2f %% (%.2f ps) at %s." \
+                $ours [short_name $kit] $slower $count $difference [expr {$delay * 1e12}] $point]
+}
+
 # The load's share of the supply energy per cycle is C VDD^2, so the step
 # between two loads is the hand calculation of the energy reading.
 proc drive::energy_check {results cell vdd} {
-    variable loads_ff
     variable energy_limit_percent
-    lassign $loads_ff small large
+    set loads [loads $cell]
+    set small [lindex $loads 0]
+    set large [lindex $loads end]
     set step [expr {[dict get $results $cell $large energy] - [dict get $results $cell $small energy]}]
     set hand [expr {($large - $small) * 1e-15 * $vdd * $vdd}]
     return [sizing::agreement "the supply energy from $small to $large fF" $step $hand \
@@ -271,42 +422,53 @@ proc drive::short_name {cell} {
     return [regsub {^sky130_fd_sc_hd__} $cell ""]
 }
 
-proc drive::table_lines {command results checks} {
-    variable cells
-    variable loads_ff
+proc drive::table_lines {command results areas checks} {
+    variable pairs
     variable corner
     variable ramp_ps
-    lassign $cells ours kit
+    set vdd [dict get $corner vdd]
     set lines [list ".. Generated by make drive from benches/drive.tcl. Do not edit." ""]
-    set rows {}
-    foreach load $loads_ff {
-        foreach edge {fall rise} {
-            set mine [dict get $results $ours $load $edge]
-            set theirs [dict get $results $kit $load $edge]
-            lappend rows [list $load [expr {$edge eq "fall" ? "falling" : "rising"}] \
-                [format %.1f [expr {$mine * 1e12}]] [format %.1f [expr {$theirs * 1e12}]] \
-                [format %+.1f [expr {($mine - $theirs) / $theirs * 100.0}]] [no_slower $mine $theirs]]
+    dict for {ours pair} $pairs {
+        set kit [dict get $pair kit]
+        set loads [loads $ours]
+
+        # delays
+        set rows {}
+        foreach load $loads {
+            foreach edge {fall rise} {
+                set mine [dict get $results $ours $load $edge]
+                set theirs [dict get $results $kit $load $edge]
+                lappend rows [list $load [edge_name $edge] \
+                    [format %.1f [expr {$mine * 1e12}]] [format %.1f [expr {$theirs * 1e12}]] \
+                    [format %+.1f [difference $mine $theirs]] [no_slower $mine $theirs]]
+            }
         }
-    }
-    lappend lines ".. table:: Delays at [dict get $corner name], input ramp $ramp_ps ps from 0 to VDD" "" \
-        {*}[indent [sizing::simple_table [list "Load (fF)" "Output" "$ours (ps)" "[short_name $kit] (ps)" \
-                                              "Difference (%)" "No slower"] $rows]] ""
-    set rows {}
-    foreach cell $cells {
-        set row [list [short_name $cell] [format %.2f [expr {[dict get $results $cell [lindex $loads_ff 0] input] * 1e15}]]]
-        foreach load $loads_ff {
-            set energy [dict get $results $cell $load energy]
-            lappend row [format %.1f [expr {$energy * 1e15}]] \
-                [format %.1f [expr {($energy - $load * 1e-15 * [dict get $corner vdd] ** 2) * 1e15}]]
+        lappend lines ".. table:: Delays of $ours and [short_name $kit] at [dict get $corner name], input ramp $ramp_ps ps from 0 to VDD" "" \
+            {*}[indent [sizing::simple_table [list "Load (fF)" "Output" "$ours (ps)" "[short_name $kit] (ps)" \
+                                                  "Difference (%)" "No slower"] $rows]] "" \
+            [verdict $results $ours] ""
+
+        # input, area and energy
+        set rows {}
+        foreach cell [list $ours $kit] {
+            set row [list [short_name $cell] [format %.2f [expr {[dict get $results $cell [lindex $loads 0] input] * 1e15}]] \
+                [format %.2f [dict get $areas $cell]]]
+            foreach load $loads {
+                set energy [dict get $results $cell $load energy]
+                lappend row [format %.1f [expr {$energy * 1e15}]] \
+                    [format %.1f [expr {($energy - $load * 1e-15 * $vdd ** 2) * 1e15}]]
+            }
+            lappend rows $row
         }
-        lappend rows $row
+        set header [list "Cell" "Input capacitance (fF)" "Area (um2)"]
+        foreach load $loads {
+            lappend header "Energy at $load fF (fJ)" "Beyond the load at $load fF (fJ)"
+        }
+        lappend lines ".. table:: Input capacitance at [lindex $loads 0] fF, area and supply energy per cycle of $ours and [short_name $kit]" "" \
+            {*}[indent [sizing::simple_table $header $rows]] ""
     }
-    set header [list "Cell" "Input capacitance (fF)"]
-    foreach load $loads_ff {
-        lappend header "Energy at $load fF (fJ)" "Beyond the load at $load fF (fJ)"
-    }
-    lappend lines ".. table:: Input capacitance and supply energy per cycle" "" \
-        {*}[indent [sizing::simple_table $header $rows]] ""
+
+    # checks
     set rows {}
     foreach {name value reference difference} $checks {
         if {abs($difference) < 0.005} {
@@ -349,20 +511,17 @@ proc drive::finish {channel folder} {
 }
 
 proc drive::main {arguments} {
-    variable cells
-    variable loads_ff
+    variable pairs
     variable corner
-    variable second_load_ff
     variable reference_ff
-    if {[llength $arguments] != 2} {
-        error "usage: tclsh benches/drive.tcl NETLISTS OUTDIR"
+    variable kit_lef
+    if {[llength $arguments] != 3} {
+        error "usage: tclsh benches/drive.tcl NETLISTS LEF OUTDIR"
     }
-    lassign $arguments netlist_folder folder
-    set netlist_folder [file normalize $netlist_folder]
-    set folder [file normalize $folder]
+    lassign [lmap argument $arguments {file normalize $argument}] netlist_folder lef_folder folder
     set netlists [dict create]
     set ports [dict create]
-    foreach cell $cells {
+    foreach cell [cells] {
         set path [file join $netlist_folder $cell.spice]
         if {![file readable $path]} {
             error "drive: cell $cell: no extracted netlist at $path"
@@ -374,44 +533,57 @@ proc drive::main {arguments} {
         error "drive: PDK_ROOT is not set"
     }
     set library [sizing::model_library $::env(PDK_ROOT) sky130A [dict get $corner section]]
+    set areas [areas $lef_folder [file join $::env(PDK_ROOT) {*}$kit_lef]]
     set points [dict create]
-    foreach cell $cells {
-        foreach load $loads_ff {
+    foreach cell [cells] {
+        foreach load [loads $cell] {
             dict set points [tag $cell $load] [list $cell $load]
         }
     }
-    set ours [lindex $cells 0]
+    set seconds [dict map {ours pair} $pairs {second_load $ours}]
 
-    # both decks at once, one thread each
+    # every deck at once, one thread each
     set ::env(NGSPICE_MEAS_PRECISION) 15
     set main_folder [file join $folder main]
-    set second_folder [file join $folder second]
     set main [start $main_folder [main_deck $library $netlists $ports]]
-    set second [start $second_folder [second_deck $library $netlists $ports $ours $second_load_ff]]
+    set runs [dict create]
+    dict for {ours load} $seconds {
+        set second_folder [file join $folder second $ours]
+        file delete [file join $second_folder second.txt]
+        dict set runs $ours [list $second_folder \
+            [start $second_folder [second_deck $library $netlists $ports $ours $load]]]
+    }
     lassign [finish $main $main_folder] main_text main_status
-    lassign [finish $second $second_folder] second_text second_status
+    set logs [dict map {ours run} $runs {finish [lindex $run 1] [lindex $run 0]}]
 
     # read back
     set vdd [dict get $corner vdd]
     set results [read_main $main_text $main_status $points $vdd]
-    set where "[where $ours $second_load_ff], second simulation"
-    netlist::check_log drive $second_text $second_status $where
-    set waveform [file join $second_folder second.txt]
-    if {![file readable $waveform]} {
-        error "drive: $where: ngspice wrote no waveform"
+    set delays [dict create]
+    dict for {ours load} $seconds {
+        set where "[where $ours $load], second simulation"
+        netlist::check_log drive {*}[dict get $logs $ours] $where
+        set waveform [file join [lindex [dict get $runs $ours] 0] second.txt]
+        if {![file readable $waveform]} {
+            error "drive: $where: ngspice wrote no waveform"
+        }
+        dict set delays $ours [second_delays [read_waveform [netlist::read_text $waveform] $where] $vdd \
+                                   $ours $load]
     }
-    set delays [second_delays [read_waveform [netlist::read_text $waveform] $where] $vdd \
-                    $ours $second_load_ff]
 
     # checks
     set checks {}
-    foreach {edge difference} [second_check $results $delays $ours $second_load_ff] {
-        lappend checks "[short_name $ours] $second_load_ff fF, [expr {$edge eq "fall" ? "falling" : "rising"}] output, second simulation" \
-            [format "%.2f ps" [expr {[dict get $results $ours $second_load_ff $edge] * 1e12}]] \
-            [format "%.2f ps" [expr {[dict get $delays $edge] * 1e12}]] $difference
+    dict for {ours load} $seconds {
+        foreach {edge difference} [second_check $results [dict get $delays $ours] $ours $load] {
+            lappend checks "[short_name $ours] $load fF, [edge_name $edge] output, second simulation" \
+                [format "%.2f ps" [expr {[dict get $results $ours $load $edge] * 1e12}]] \
+                [format "%.2f ps" [expr {[dict get $delays $ours $edge] * 1e12}]] $difference
+        }
     }
-    lassign $loads_ff small large
-    foreach cell $cells {
+    foreach cell [cells] {
+        set loads [loads $cell]
+        set small [lindex $loads 0]
+        set large [lindex $loads end]
         set difference [energy_check $results $cell $vdd]
         lappend checks "[short_name $cell] energy step from $small to $large fF, by hand" \
             [format "%.2f fJ" [expr {([dict get $results $cell $large energy]
@@ -424,15 +596,18 @@ proc drive::main {arguments} {
 
     file mkdir $folder
     netlist::write_lines [file join $folder drive_table.rst] \
-        [table_lines "make drive" $results $checks]
-    foreach cell $cells {
-        foreach load $loads_ff {
-            puts [format "%-24s %2d fF  fall %7.2f ps  rise %7.2f ps  energy %6.2f fJ  input %5.3f fF" \
+        [table_lines "make drive" $results $areas $checks]
+    foreach cell [cells] {
+        foreach load [loads $cell] {
+            puts [format "%-24s %3d fF  fall %7.2f ps  rise %7.2f ps  energy %6.2f fJ  input %5.3f fF" \
                       $cell $load [expr {[dict get $results $cell $load fall] * 1e12}] \
                       [expr {[dict get $results $cell $load rise] * 1e12}] \
                       [expr {[dict get $results $cell $load energy] * 1e15}] \
                       [expr {[dict get $results $cell $load input] * 1e15}]]
         }
+    }
+    dict for {ours pair} $pairs {
+        puts [verdict $results $ours]
     }
 }
 

@@ -7,12 +7,15 @@ source [file join [file dirname $here] char pool.tcl]
 # 1.6 pA to each reverse-biased one, as much as a device's leakage here. At
 # the default vntol an on device that holds a node with no other DC path,
 # as in the tie cell, passes tens of fA of solver noise. Trapezoidal steps
-# of a microsecond ring on the held nodes, hence gear.
+# of a microsecond ring on the held nodes, hence gear. KLU stalls on the
+# low output of SI_INV_X2 and SI_INV_X4, at some fifty iterations a step
+# and steps of about 100 ps, so the decks keep ngspice's default sparse
+# solver.
 namespace eval leakage {
-    variable cells {SI_INV_X1 SI_BUF_X2 SI_TIEHL SI_SYNC2R_X1}
+    variable cells {SI_INV_X1 SI_INV_X2 SI_INV_X4 SI_BUF_X2 SI_TIEHL SI_SYNC2_X1 SI_SYNC2R_X1}
     variable corner {name ss_125C_1v60 section ss temperature 125 vdd 1.60}
     variable rails {VPWR VGND}
-    variable options "abstol=1e-15 vntol=1e-12 gmin=1e-15 reltol=1e-3 method=gear klu"
+    variable options "abstol=1e-15 vntol=1e-12 gmin=1e-15 reltol=1e-3 method=gear"
     variable ramp_ps 100
     variable stop_us 100
     variable window_us 20
@@ -30,6 +33,10 @@ namespace eval leakage {
     variable hand_points {
         {SI_INV_X1 A=0 VGND sky130_fd_pr__nfet_01v8}
         {SI_INV_X1 A=1 VPWR sky130_fd_pr__pfet_01v8_hvt}
+        {SI_INV_X2 A=0 VGND sky130_fd_pr__nfet_01v8}
+        {SI_INV_X2 A=1 VPWR sky130_fd_pr__pfet_01v8_hvt}
+        {SI_INV_X4 A=0 VGND sky130_fd_pr__nfet_01v8}
+        {SI_INV_X4 A=1 VPWR sky130_fd_pr__pfet_01v8_hvt}
     }
 }
 
@@ -58,76 +65,123 @@ proc leakage::label {levels} {
     return [join $words " "]
 }
 
-proc leakage::states {cell} {
-    set states {}
+proc leakage::level_names {cell} {
     switch -- $cell {
-        SI_INV_X1 - SI_BUF_X2 {
-            foreach a {0 1} {
-                lappend states [dict create A $a]
-            }
+        SI_INV_X1 - SI_INV_X2 - SI_INV_X4 - SI_BUF_X2 {
+            return {A}
         }
         SI_TIEHL {
-            lappend states [dict create HI 1 LO 0]
+            return {HI LO}
+        }
+        SI_SYNC2_X1 {
+            return {CLK D q1 Q}
         }
         SI_SYNC2R_X1 {
-            foreach clock {0 1} {
-                foreach data {0 1} {
-                    foreach reset {0 1} {
-                        foreach first {0 1} {
-                            foreach output {0 1} {
-                                if {!$reset && ($first || $output)} {
-                                    continue
-                                }
-                                lappend states [dict create CLK $clock D $data RN $reset q1 $first Q $output]
-                            }
-                        }
-                    }
-                }
+            return {CLK D RN q1 Q}
+        }
+    }
+    error "leakage: cell $cell: no states are known for it"
+}
+
+proc leakage::combinations {names} {
+    set states [list [dict create]]
+    foreach name $names {
+        set longer {}
+        foreach levels $states {
+            foreach level {0 1} {
+                lappend longer [dict merge $levels [dict create $name $level]]
             }
         }
-        default {
-            error "leakage: cell $cell: no states are known for it"
-        }
+        set states $longer
     }
     return $states
 }
 
-# Each input is a list of {time_ns level} steps, the first at time 0. The
-# synchroniser is reset, released and clocked twice, the first edge taking
-# Q's value and the second q1's. RN falls last where the state holds it low,
-# so that the reset clears stages that hold ones. The tie cell has no input,
-# and its supply rises instead.
+proc leakage::states {cell} {
+    set names [level_names $cell]
+    switch -- $cell {
+        SI_TIEHL {
+            return [list [dict create HI 1 LO 0]]
+        }
+        SI_SYNC2R_X1 {
+            # reset clears both stages
+            return [lmap levels [combinations $names] {
+                if {![dict get $levels RN] && ([dict get $levels q1] || [dict get $levels Q])} {
+                    continue
+                }
+                set levels
+            }]
+        }
+    }
+    return [combinations $names]
+}
+
+proc leakage::check_state_levels {cell levels} {
+    if {[catch {dict size $levels}]} {
+        error "leakage: [where $cell]: cannot read the state '$levels'"
+    }
+    set state [label $levels]
+    set names [level_names $cell]
+    foreach name [dict keys $levels] {
+        if {$name ni $names} {
+            error "leakage: [where $cell $state]: the cell has no pin or node $name"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $levels $name]} {
+            error "leakage: [where $cell $state]: no level is given for $name"
+        }
+        if {[dict get $levels $name] ni {0 1}} {
+            error "leakage: [where $cell $state]: $name is '[dict get $levels $name]', not 0 or 1"
+        }
+    }
+}
+
+# Each input is a list of {time_ns level} steps, the first at time 0. Both
+# synchronisers are clocked twice, the first edge taking Q's value and the
+# second q1's, and so leave whatever state the operating point at time 0
+# found, mid-rail latches included. SI_SYNC2R_X1 is reset and released
+# first. Its RN falls last where the state holds it low, so that the reset
+# clears stages that hold ones. The tie cell has no input, and its supply
+# rises instead.
 proc leakage::stimulus {cell levels} {
+    check_state_levels $cell $levels
     set inputs [dict create]
     set expect [dict create]
     set supply_ramp 0
     switch -- $cell {
-        SI_INV_X1 - SI_BUF_X2 {
+        SI_INV_X1 - SI_INV_X2 - SI_INV_X4 - SI_BUF_X2 {
             set a [dict get $levels A]
             dict set inputs A [list [list 0 [expr {!$a}]] [list 5 $a]]
-            if {$cell eq "SI_INV_X1"} {
-                set expect [dict create Y [expr {!$a}]]
-            } else {
+            if {$cell eq "SI_BUF_X2"} {
                 set expect [dict create X $a]
+            } else {
+                set expect [dict create Y [expr {!$a}]]
             }
         }
         SI_TIEHL {
+            if {[dict get $levels HI] != 1 || [dict get $levels LO] != 0} {
+                error "leakage: [where $cell [label $levels]]: the tie cell holds HI=1 LO=0 only"
+            }
             set supply_ramp 1
             set expect [dict create HI 1 LO 0]
         }
-        SI_SYNC2R_X1 {
+        SI_SYNC2_X1 - SI_SYNC2R_X1 {
             dict with levels {}
-            set captured [expr {$RN ? $Q : 1}]
-            set second [expr {$RN ? $q1 : 1}]
-            set reset {{0 0} {2 1}}
-            if {!$RN} {
-                lappend reset {30 0}
+            set cleared [expr {[dict exists $levels RN] && !$RN}]
+            set captured [expr {$cleared ? 1 : $Q}]
+            set second [expr {$cleared ? 1 : $q1}]
+            if {[dict exists $levels RN]} {
+                set reset {{0 0} {2 1}}
+                if {$cleared} {
+                    lappend reset {30 0}
+                }
+                dict set inputs RN $reset
             }
             set clock {{0 0} {5 1} {10 0} {15 1}}
             if {!$CLK} {
                 lappend clock {20 0}
             }
-            dict set inputs RN $reset
             dict set inputs CLK $clock
             dict set inputs D [list [list 0 $captured] [list 12 $second] [list 25 $D]]
             set expect [dict create q1 $q1 Q $Q]

@@ -3,7 +3,7 @@ source [file join [file dirname $here] tech rules.tcl]
 
 namespace eval check {
     variable corners {tt_025C_1v80 ss_125C_1v60}
-    variable crossing_ports {gray_aon[*]}
+    variable crossing_ports {gray_aon[*] ready_aon}
 }
 
 proc check::number {value what} {

@@ -1,7 +1,9 @@
+source [file join [file dirname [file normalize [info script]]] stage.tcl]
+
 namespace eval char {
     variable corners {
-        tt_025C_1v80 {section tt temperature 25 vdd 1.80 settle_ns 1.5 settle_ns_per_pf 60 process 1}
-        ss_125C_1v60 {section ss temperature 125 vdd 1.60 settle_ns 2.5 settle_ns_per_pf 120 process 1}
+        tt_025C_1v80 {section tt temperature 25 vdd 1.80 settle_ns 1.5 settle_ns_per_pf 20 process 1}
+        ss_125C_1v60 {section ss temperature 125 vdd 1.60 settle_ns 2.5 settle_ns_per_pf 40 process 1}
         ss_n40C_1v60 {section ss temperature -40 vdd 1.60 process 1}
         ff_n40C_1v95 {section ff temperature -40 vdd 1.95 process 1}
         ff_125C_1v95 {section ff temperature 125 vdd 1.95 process 1}
@@ -20,6 +22,7 @@ namespace eval char {
     variable capacitance_load 0.0005
 
     variable push_out 0.10
+    variable shared_margin_ns 0.003
     variable settled_fraction 0.02
     variable judged_fraction 0.10
     variable resolution_ns 0.00025
@@ -37,6 +40,12 @@ namespace eval char {
         SI_INV_X1 {
             kind combinational input A output Y function "!A" sense negative_unate
         }
+        SI_INV_X2 {
+            kind combinational input A output Y function "!A" sense negative_unate
+        }
+        SI_INV_X4 {
+            kind combinational input A output Y function "!A" sense negative_unate
+        }
         SI_BUF_X2 {
             kind combinational input A output X function "A" sense positive_unate
         }
@@ -49,18 +58,27 @@ namespace eval char {
         SI_FILL1 {
             kind physical
         }
+        SI_SYNC2_X1 {
+            kind synchroniser clock CLK data D reset "" output Q first q1 stages 2 variant SI_STAGE
+        }
         SI_SYNC2R_X1 {
-            kind synchroniser clock CLK data D reset RN output Q first q1 stages 2
+            kind synchroniser clock CLK data D reset RN output Q first q1 stages 2 variant SI_STAGE_R
         }
     }
 }
 
+# A first-stage variant is characterised like a one-stage cell, though it
+# is no cell of the library.
 proc char::cell {name} {
     variable cells
-    if {![dict exists $cells $name]} {
-        error "char: $name is not a cell of the library"
+    if {[dict exists $cells $name]} {
+        return [dict get $cells $name]
     }
-    return [dict get $cells $name]
+    if {[dict exists $stage::variants $name]} {
+        return [dict create kind synchroniser clock CLK data D reset [dict get $stage::variants $name reset] \
+                    output Q first q1 stages 1]
+    }
+    error "char: $name is not a cell of the library"
 }
 
 proc char::corner {name} {
@@ -75,9 +93,17 @@ proc char::inputs {name} {
     set cell [cell $name]
     switch -- [dict get $cell kind] {
         combinational { return [list [dict get $cell input]] }
-        synchroniser { return [list [dict get $cell clock] [dict get $cell data] [dict get $cell reset]] }
+        synchroniser {
+            return [lsearch -all -inline -not -exact \
+                        [list [dict get $cell clock] [dict get $cell data] [dict get $cell reset]] ""]
+        }
         default { return {} }
     }
+}
+
+proc char::has_reset {name} {
+    set cell [cell $name]
+    return [expr {[dict exists $cell reset] && [dict get $cell reset] ne ""}]
 }
 
 proc char::outputs {name} {

@@ -43,16 +43,29 @@ proc char::plan {corner name} {
                                                 key [list $corner $name table]]]
         }
         synchroniser {
+            lappend jobs [dict merge $base [dict create run insertion points $constraint_slews cost 0.5 \
+                                                key [list $corner $name insertion]]]
+            if {[dict exists $stage::variants $name]} {
+                set constraints {setup_rise setup_fall hold_rise hold_fall}
+                if {[has_reset $name]} {
+                    lappend constraints recovery removal
+                }
+                foreach kind $constraints {
+                    lappend jobs [dict merge $base [dict create run constraint kind $kind \
+                        points [constraint_points] cost 10 key [list $corner $name constraint $kind]]]
+                }
+                return $jobs
+            }
             foreach slew $slews {
                 set points [lmap load $loads {list $slew $load}]
                 lappend jobs [dict merge $base [dict create run sequence points $points cost 4 \
                                                     key [list $corner $name sequence $slew]]]
             }
-            foreach kind {setup_rise setup_fall hold_rise hold_fall recovery removal} {
-                lappend jobs [dict merge $base [dict create run constraint kind $kind \
-                    points [constraint_points] cost 10 key [list $corner $name constraint $kind]]]
+            set widths {clock_high clock_low}
+            if {[has_reset $name]} {
+                lappend widths reset_low
             }
-            foreach kind {clock_high clock_low reset_low} {
+            foreach kind $widths {
                 lappend jobs [dict merge $base [dict create run width kind $kind points $constraint_slews \
                                                     cost 1.5 key [list $corner $name width $kind]]]
             }
@@ -131,6 +144,7 @@ proc char::run_workers {lists folder} {
     set results [dict create]
     set runs 0
     set times [dict create]
+    set costs {}
     foreach worker [dict keys $tasks] {
         set written [netlist::read_text [file join $folder $worker results.tcl]]
         incr runs [dict get $written runs]
@@ -140,8 +154,9 @@ proc char::run_workers {lists folder} {
         foreach pair [dict get $written times] {
             dict incr times {*}$pair
         }
+        lappend costs {*}[dict get $written costs]
     }
-    return [list $results $runs $times]
+    return [list $results $runs $times $costs]
 }
 
 # cell groups
@@ -236,6 +251,51 @@ proc char::metastability_lines {metastability} {
     return $lines
 }
 
+# The variant's table of one constraint kind in ns, rows by clock slew,
+# each entry moved by the cell's clock insertion less the variant's at that
+# clock slew (both in seconds).
+proc char::shifted_constraints {results corner name kind} {
+    variable constraint_slews
+    set variant [dict get [cell $name] variant]
+    set table [dict get $results [list $corner $variant constraint $kind]]
+    set own [dict get $results [list $corner $name insertion]]
+    set shared [dict get $results [list $corner $variant insertion]]
+    set rows {}
+    foreach clock_slew $constraint_slews {
+        set delta [expr {([dict get $own $clock_slew] - [dict get $shared $clock_slew]) * 1e9}]
+        set row {}
+        foreach data_slew $constraint_slews {
+            lappend row [shift $kind [dict get $table [list $data_slew $clock_slew] limit] $delta]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# What each synchroniser's constraint tables were shifted from, for the
+# shift check of make test: the variant's limits and both insertions.
+proc char::shared_record {results chosen} {
+    variable cells
+    set record [dict create]
+    foreach corner $chosen {
+        dict for {name cell} $cells {
+            if {[dict get $cell kind] ne "synchroniser"} {
+                continue
+            }
+            set variant [dict get $cell variant]
+            set tables [dict create]
+            foreach key [dict keys $results [list $corner $variant constraint *]] {
+                dict set tables [lindex $key 3] [dict map {point result} [dict get $results $key] {
+                    dict get $result limit}]
+            }
+            dict set record $corner $name [dict create variant $variant tables $tables \
+                own [dict get $results [list $corner $name insertion]] \
+                shared [dict get $results [list $corner $variant insertion]]]
+        }
+    }
+    return $record
+}
+
 proc char::synchroniser_lines {results corner name ports area metastability} {
     variable slews
     variable loads
@@ -258,7 +318,11 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
     set previous $data
     for {set stage 1} {$stage <= [dict get $cell stages]} {incr stage} {
         lappend lines "        ff (IQ$stage, IQN$stage) \{" "            clocked_on : \"$clock\";" \
-            "            next_state : \"$previous\";" "            clear : \"!$reset\";" "        \}"
+            "            next_state : \"$previous\";"
+        if {$reset ne ""} {
+            lappend lines "            clear : \"!$reset\";"
+        }
+        lappend lines "        \}"
         set previous IQ$stage
     }
     set capacitance_point [dict get $sequence [list $capacitance_slew $capacitance_load]]
@@ -266,21 +330,15 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
         set figures [dict get $sequence [list $slew [lindex $loads 0]]]
         expr {[char::internal_energy [dict get $figures $measurement] 0.0 $leakage \
                    [expr {[dict get $figures slot] * 1e-9}] $vdd] * 1e12}}} $sequence $loads $leakage $vdd]
-    set constraints [list apply {{results key} {
-        set rows {}
-        foreach clock_slew $char::constraint_slews {
-            set row {}
-            foreach data_slew $char::constraint_slews {
-                lappend row [dict get $results $key [list $data_slew $clock_slew] limit]
-            }
-            lappend rows $row
-        }
-        return $rows}} $results]
+    set constraints [list char::shifted_constraints $results $corner $name]
     set widths [list apply {{results key} {
         list [lmap slew $char::constraint_slews {dict get $results $key $slew}]}} $results]
 
     # inputs
     foreach pin [list $clock $data $reset] tag {clock data reset} {
+        if {$pin eq ""} {
+            continue
+        }
         lappend lines {*}[signal_pin_head $pin input]
         if {$pin eq $clock} {
             lappend lines "            clock : true;"
@@ -309,9 +367,9 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
                     lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
                         "                timing_type : $type;" \
                         {*}[table 16 rise_constraint constraint_template [list $constraint_slews $constraint_slews] \
-                                [{*}$constraints [list $corner $name constraint $rise]]] \
+                                [{*}$constraints $rise]] \
                         {*}[table 16 fall_constraint constraint_template [list $constraint_slews $constraint_slews] \
-                                [{*}$constraints [list $corner $name constraint $fall]]] \
+                                [{*}$constraints $fall]] \
                         "            \}"
                 }
             }
@@ -320,7 +378,7 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
                     lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
                         "                timing_type : $type;" \
                         {*}[table 16 rise_constraint constraint_template [list $constraint_slews $constraint_slews] \
-                                [{*}$constraints [list $corner $name constraint $kind]]] \
+                                [{*}$constraints $kind]] \
                         "            \}"
                 }
                 lappend lines "            timing () \{" "                related_pin : \"$reset\";" \
@@ -350,17 +408,25 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
                                  cell_fall clock_fall fall_transition clock_fall_slew} {
         lappend lines {*}[table 16 $group delay_template [grid_indices] [grid [concat $figure $measurement]]]
     }
-    lappend lines "            \}" "            timing () \{" "                related_pin : \"$reset\";" \
-        "                timing_type : clear;" "                timing_sense : positive_unate;"
-    foreach {group measurement} {cell_fall clear_fall fall_transition clear_fall_slew} {
-        lappend lines {*}[table 16 $group delay_template [grid_indices] [grid [concat $figure $measurement]]]
+    lappend lines "            \}"
+    if {$reset ne ""} {
+        lappend lines "            timing () \{" "                related_pin : \"$reset\";" \
+            "                timing_type : clear;" "                timing_sense : positive_unate;"
+        foreach {group measurement} {cell_fall clear_fall fall_transition clear_fall_slew} {
+            lappend lines {*}[table 16 $group delay_template [grid_indices] [grid [concat $figure $measurement]]]
+        }
+        lappend lines "            \}"
     }
-    lappend lines "            \}" "            internal_power () \{" "                related_pin : \"$clock\";" \
+    lappend lines "            internal_power () \{" "                related_pin : \"$clock\";" \
         {*}[table 16 rise_power energy_template [grid_indices] [grid [concat $energy clock_rise_supply 1]]] \
         {*}[table 16 fall_power energy_template [grid_indices] [grid [concat $energy clock_fall_supply 0]]] \
-        "            \}" "            internal_power () \{" "                related_pin : \"$reset\";" \
-        {*}[table 16 fall_power energy_template [grid_indices] [grid [concat $energy clear_fall_supply 0]]] \
-        "            \}" "        \}" "    \}"
+        "            \}"
+    if {$reset ne ""} {
+        lappend lines "            internal_power () \{" "                related_pin : \"$reset\";" \
+            {*}[table 16 fall_power energy_template [grid_indices] [grid [concat $energy clear_fall_supply 0]]] \
+            "            \}"
+    }
+    lappend lines "        \}" "    \}"
     return $lines
 }
 
@@ -417,6 +483,19 @@ proc char::main {arguments} {
         dict set ports $name [netlist::ports char [split [netlist::read_text $path] \n] $name]
     }
 
+    # first-stage variants
+    foreach name [dict keys $netlists] {
+        if {[dict get $cells $name kind] ne "synchroniser"} {
+            continue
+        }
+        set variant [dict get $cells $name variant]
+        if {![dict exists $netlists $variant]} {
+            set path [stage::write $variant $netlist_folder [file join $folder stages] [dict get $cells $name output]]
+            dict set netlists $variant $path
+            dict set ports $variant [netlist::ports char [split [netlist::read_text $path] \n] $variant]
+        }
+    }
+
     # jobs
     set jobs {}
     foreach corner $chosen {
@@ -428,7 +507,8 @@ proc char::main {arguments} {
             }
         }
     }
-    lassign [run_workers [assign $jobs $workers] [file join $folder runs]] results runs times
+    lassign [run_workers [assign $jobs $workers] [file join $folder runs]] results runs times costs
+    netlist::write_lines [file join $folder costs.tcl] [list $costs]
 
     # liberty
     foreach corner $chosen {
@@ -454,6 +534,7 @@ proc char::main {arguments} {
         netlist::write_lines [file join $folder $library_name.lib] $lines
         puts "liberty $corner: [file join $folder $library_name.lib]"
     }
+    netlist::write_lines [file join $folder shared_constraints.tcl] [list [shared_record $results $chosen]]
     puts "char: $runs transients in [llength $jobs] jobs"
     dict for {kind milliseconds} $times {
         puts [format "char: %-10s jobs took %6.1f s in all, loading the circuits included" $kind \

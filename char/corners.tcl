@@ -5,7 +5,7 @@ source [file join $here meta.tcl]
 
 namespace eval corners {
     variable chosen {ss_n40C_1v60 ff_n40C_1v95 ff_125C_1v95}
-    variable cell SI_SYNC2R_X1
+    variable cells {SI_SYNC2_X1 SI_SYNC2R_X1}
     variable kit sky130_fd_sc_hd__dfrtp_1
     variable ratio_limit 0.80
     variable clock_hz 200e6
@@ -56,7 +56,6 @@ proc corners::picoseconds {seconds} {
 }
 
 proc corners::table_lines {measured} {
-    variable cell
     variable kit
     variable ratio_limit
     variable latch_names
@@ -65,14 +64,15 @@ proc corners::table_lines {measured} {
     set misses {}
     dict for {corner cells} $measured {
         set kit_tau [dict get $cells $kit taus master]
-        foreach name [list $cell $kit] {
+        set ours [lsearch -all -inline -not -exact [dict keys $cells] $kit]
+        foreach name [concat $ours [list $kit]] {
             set figures [dict get $cells $name]
             dict for {latch tau} [dict get $figures taus] {
                 set ratio [expr {$tau / $kit_tau}]
                 set window [expr {$latch eq "master" ? [picoseconds [dict get $figures figures window]] : ""}]
                 lappend rows [list $corner $name [dict get $latch_names $latch] [picoseconds $tau] $window \
                                   [format %.2f $ratio]]
-                if {$ratio > $ratio_limit && $name eq $cell} {
+                if {$ratio > $ratio_limit && $name ne $kit} {
                     lappend misses [format "%s, %s at %s: %.2f" $name [dict get $latch_names $latch] $corner $ratio]
                 }
             }
@@ -80,7 +80,8 @@ proc corners::table_lines {measured} {
     }
     set exponents {}
     dict for {corner cells} $measured {
-        foreach name [list $cell $kit] {
+        set ours [lsearch -all -inline -not -exact [dict keys $cells] $kit]
+        foreach name [concat $ours [list $kit]] {
             set exponent [dict get $cells $name exponent]
             lappend exponents [list $corner $name [picoseconds [dict get $exponent allowance]] \
                                    [format %.1f [dict get $exponent earned]] [format %.1f [dict get $exponent needed]] \
@@ -91,12 +92,12 @@ proc corners::table_lines {measured} {
     lappend lines {*}[sizing::table_block "Every latch's tau, the first master's window and the ratio to the kit flop's first master" \
                           {Corner Cell Latch {tau (ps)} {Tw (ps)} Ratio} $rows]
     if {[llength $misses]} {
-        lappend lines "Ratios of SI_SYNC2R_X1 above $ratio_limit:" ""
+        lappend lines "Ratios of the synchronisers' latches above $ratio_limit:" ""
         foreach miss $misses {
             lappend lines "- $miss"
         }
     } else {
-        lappend lines "No latch of SI_SYNC2R_X1 is above $ratio_limit times the kit flop's first master."
+        lappend lines "No latch of a synchroniser is above $ratio_limit times the kit flop's first master."
     }
     lappend lines "" {*}[sizing::table_block "MTBF exponent at 200 MHz with no reserved slack" \
                              {Corner Cell {Allowance (ps)} {Earned (nepers)} {Needed (nepers)} Met} $exponents]
@@ -118,7 +119,7 @@ proc corners::table_lines {measured} {
 
 proc corners::main {arguments} {
     variable chosen
-    variable cell
+    variable cells
     variable kit
     if {[llength $arguments] < 2} {
         error "usage: tclsh char/corners.tcl NETLISTS OUTDIR ?CORNER ...?"
@@ -144,8 +145,11 @@ proc corners::main {arguments} {
     if {$status} {
         error "corners: signoff extract of $kit failed: $message"
     }
-    set netlists [dict create $cell [file normalize [file join $netlist_folder $cell.spice]] \
-                      $kit [file join $kit_folder $kit.spice]]
+    set netlists [dict create]
+    foreach cell $cells {
+        dict set netlists $cell [file normalize [file join $netlist_folder $cell.spice]]
+    }
+    dict set netlists $kit [file join $kit_folder $kit.spice]
 
     # jobs
     set jobs {}

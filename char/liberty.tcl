@@ -28,11 +28,16 @@ proc char::leakage_states {name} {
             set states {}
             foreach clock_level {0 1} {
                 foreach data_level {0 1} {
-                    lappend states [dict create $clock $clock_level $data $data_level $reset 0 $output 0 first 0]
+                    if {$reset ne ""} {
+                        lappend states [dict create $clock $clock_level $data $data_level $reset 0 $output 0 first 0]
+                    }
                     foreach output_level {0 1} {
                         foreach first {0 1} {
-                            lappend states [dict create $clock $clock_level $data $data_level $reset 1 \
-                                                $output $output_level first $first]
+                            set state [dict create $clock $clock_level $data $data_level]
+                            if {$reset ne ""} {
+                                dict set state $reset 1
+                            }
+                            lappend states [dict merge $state [dict create $output $output_level first $first]]
                         }
                     }
                 }

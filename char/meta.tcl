@@ -48,6 +48,16 @@ namespace eval meta {
     # inputs from the operating point. The offset's first bracket is centred
     # near where the cell balances at the CI corners.
     variable cells {
+        SI_SYNC2_X1 {
+            clock CLK data D output Q probe q1 centre 150e-12
+            master {m1 m1b}
+            latches {
+                slave {pair {q1 q1b} clock 0 held {q2 0 q2b 1}}
+                stage2 {pair {m2 m2b} clock 1 held {m1 0 m1b 1}}
+                stage2_slave {pair {q2 q2b} clock 0 held {q1 0 q1b 1}}
+            }
+            slope stage2
+        }
         SI_SYNC2R_X1 {
             clock CLK data D reset RN output Q probe q1 centre 150e-12
             master {m1 m1b}
@@ -122,7 +132,7 @@ proc meta::net {name port} {
         VGND - VNB { return 0 }
     }
     foreach {key net} {clock clk data d reset rn output q} {
-        if {$port eq [dict get $cell $key]} {
+        if {[dict exists $cell $key] && $port eq [dict get $cell $key]} {
             return $net
         }
     }
@@ -141,11 +151,18 @@ proc meta::deck_head {title corner models netlist name ports} {
                 "Cload q 0 [format %g [expr {$load_pf * 1e-12}]]"]
 }
 
+proc meta::reset_source {name vdd} {
+    if {![dict exists [cell $name] reset]} {
+        return {}
+    }
+    return [list "Vrn rn 0 $vdd"]
+}
+
 # Data and clock are rewritten by alter in every run; reset stays high.
 proc meta::edge_deck {name corner models netlist ports} {
     set vdd [dict get [corner $corner] vdd]
     set lines [deck_head "metastability $name $corner" $corner $models $netlist $name $ports]
-    lappend lines "Vclk clk 0 pwl(0 0 1 0)" "Vd d 0 pwl(0 0 1 0)" "Vrn rn 0 $vdd" ".end"
+    lappend lines "Vclk clk 0 pwl(0 0 1 0)" "Vd d 0 pwl(0 0 1 0)" {*}[reset_source $name $vdd] ".end"
     return $lines
 }
 
@@ -155,8 +172,8 @@ proc meta::hold_deck {name corner latch models netlist ports} {
     set description [dict get [cell $name] latches $latch]
     lassign [dict get $description pair] follower other
     set lines [deck_head "metastability $name $corner $latch" $corner $models $netlist $name $ports]
-    lappend lines "Vclk clk 0 [expr {[dict get $description clock] * $vdd}]" "Vd d 0 0" "Vrn rn 0 $vdd" \
-        ".param split=0"
+    lappend lines "Vclk clk 0 [expr {[dict get $description clock] * $vdd}]" "Vd d 0 0" \
+        {*}[reset_source $name $vdd] ".param split=0"
     set ic [format ".ic v(xcell.%s)={%s/2+split/2} v(xcell.%s)={%s/2-split/2}" $follower $vdd $other $vdd]
     dict for {node fraction} [dict get $description held] {
         append ic [format " v(xcell.%s)=%.6g" $node [expr {$fraction * $vdd}]]
@@ -690,11 +707,11 @@ proc meta::decade_slope {delays what where} {
 # jobs
 
 # Each side of each data edge is a bisection and a sweep, each latch a
-# bisection of its split.
-proc meta::plan {corner name} {
+# bisection of its split. Without sides, only the latches.
+proc meta::plan {corner name {sides 1}} {
     set base [dict create corner $corner cell $name]
     set jobs {}
-    foreach edge {rise fall} {
+    foreach edge [expr {$sides ? {rise fall} : {}}] {
         foreach side {early late} {
             lappend jobs [side_job $base $edge $side data [sweep] 12]
         }

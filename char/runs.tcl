@@ -200,12 +200,25 @@ proc char::read_combinational {lines run name corner slew load} {
 # rising edge (slot 3), a rising edge with nothing to change (slot 5), D
 # falls and reaches Q (slot 10), D rises and reaches Q again (slot 15), RN
 # clears Q (slot 17), and RN rises and falls with Q low (slots 18 and 19).
-proc char::sequence_slots {} {
+# A cell without reset is cleared instead by two rising edges with D low,
+# which move every slot after them four places on, and has no slots 17 to
+# 19.
+proc char::sequence_slots {{reset 1}} {
+    if {$reset} {
+        return {
+            rn {0 {0 1} {17 0} {18 1} {19 0}}
+            clk {0 {1 1} {2 0} {3 1} {4 0} {5 1} {6 0} {8 1} {9 0} {10 1} {11 0} {13 1} {14 0} {15 1} {16 0}}
+            d {1 {7 0} {12 1}}
+            last 20
+            shift 0
+        }
+    }
     return {
-        rn {0 {0 1} {17 0} {18 1} {19 0}}
-        clk {0 {1 1} {2 0} {3 1} {4 0} {5 1} {6 0} {8 1} {9 0} {10 1} {11 0} {13 1} {14 0} {15 1} {16 0}}
-        d {1 {7 0} {12 1}}
-        last 20
+        clk {0 {0 1} {1 0} {2 1} {3 0} {5 1} {6 0} {7 1} {8 0} {9 1} {10 0} {12 1} {13 0} {14 1} {15 0}
+             {17 1} {18 0} {19 1} {20 0}}
+        d {0 {4 1} {11 0} {16 1}}
+        last 21
+        shift 4
     }
 }
 
@@ -224,25 +237,31 @@ proc char::sequence_run {name corner slew load} {
     set vdd [dict get [corner $corner] vdd]
     set ramp [ramp $slew]
     set slot [expr {$ramp + [settle $corner $load]}]
-    set slots [sequence_slots]
+    set reset [has_reset $name]
+    set slots [sequence_slots $reset]
+    set shift [dict get $slots shift]
     set stop [expr {0.1 + [dict get $slots last] * $slot}]
     set output [dict get $cell output]
     set q [net $output]
     set first [dict get $cell first]
     set commands [list [alter_load $output $load]]
-    foreach pin [list [dict get $cell reset] [dict get $cell clock] [dict get $cell data]] key {rn clk d} {
+    foreach key {rn clk d} pin [list [dict get $cell reset] [dict get $cell clock] [dict get $cell data]] {
+        if {![dict exists $slots $key]} {
+            continue
+        }
         set description [dict get $slots $key]
         lappend commands [alter_source $pin [expr {[lindex $description 0] * $vdd}] \
                               [slot_ramps $description $slot $ramp $vdd]]
     }
     lappend commands {*}[timing_options $stop]
     set clk [net [dict get $cell clock]]
-    set rn [net [dict get $cell reset]]
-    set d [net [dict get $cell data]]
-    foreach {measurement from to direction index} [list \
-            clock_rise $clk $q rise 3 clock_fall $clk $q fall 10 clear_fall $rn $q fall 17] {
-        set start [expr {0.1 + $index * $slot}]
-        set from_direction [expr {$from eq $rn ? "fall" : "rise"}]
+    set measurements [list clock_rise $clk $q rise 3 clock_fall $clk $q fall 10]
+    if {$reset} {
+        lappend measurements clear_fall [net [dict get $cell reset]] $q fall 17
+    }
+    foreach {measurement from to direction index} $measurements {
+        set start [expr {0.1 + ($index + $shift) * $slot}]
+        set from_direction [expr {$measurement eq "clear_fall" ? "fall" : "rise"}]
         lappend commands \
             {*}[measure $measurement [delay_text $from $from_direction $to $direction $vdd $start]] \
             {*}[measure ${measurement}_slew [slew_text $to $direction $vdd $start]]
@@ -250,40 +269,45 @@ proc char::sequence_run {name corner slew load} {
     set windows {
         clock_rise_supply {i(vvpwr) 3}
         clock_fall_supply {i(vvpwr) 10}
-        clear_fall_supply {i(vvpwr) 17}
         clock_pin_rise {i(vvpwr) 5} clock_pin_fall {i(vvpwr) 6}
         data_pin_fall {i(vvpwr) 7} data_pin_rise {i(vvpwr) 12}
-        reset_pin_rise {i(vvpwr) 18} reset_pin_fall {i(vvpwr) 19}
         clock_charge_rise {CLK 5} clock_charge_fall {CLK 6}
         data_charge_fall {D 7} data_charge_rise {D 12}
-        reset_charge_rise {RN 18} reset_charge_fall {RN 19}
+    }
+    set levels {
+        q_before_second {3 0} first_before_second {3 1} q_after_second {5 1}
+        q_after_fifth {12 0} first_after_fourth {10 0}
+    }
+    if {$reset} {
+        lappend windows clear_fall_supply {i(vvpwr) 17} reset_pin_rise {i(vvpwr) 18} \
+            reset_pin_fall {i(vvpwr) 19} reset_charge_rise {RN 18} reset_charge_fall {RN 19}
+        lappend levels q_before_clear {17 1} q_after_clear {18 0} first_after_clear {18 0} q_end {20 0}
+    } else {
+        lappend levels q_end {17 1}
     }
     dict for {measurement window} $windows {
         lassign $window quantity index
         if {![string match i(* $quantity]} {
             set quantity i(v[net $quantity])
         }
-        set from [expr {0.1 + $index * $slot}]
+        set from [expr {0.1 + ($index + $shift) * $slot}]
         lappend commands {*}[measure $measurement [window_text $quantity $from [expr {$from + $slot}]]]
-    }
-    set levels {
-        q_before_second {3 0} first_before_second {3 1} q_after_second {5 1}
-        q_after_fifth {12 0} first_after_fourth {10 0} q_before_clear {17 1}
-        q_after_clear {18 0} first_after_clear {18 0} q_end {20 0}
     }
     dict for {measurement level} $levels {
         lassign $level index expected
         set node [expr {[string match first_* $measurement] ? "xdut.$first" : $q}]
-        lappend commands {*}[measure $measurement [level_text $node [expr {0.1 + $index * $slot}]]]
+        lappend commands {*}[measure $measurement [level_text $node [expr {0.1 + ($index + $shift) * $slot}]]]
     }
-    return [dict create commands $commands stop $stop slot $slot levels $levels windows [dict keys $windows]]
+    set measured [lmap {measurement from to direction index} $measurements {
+        list $measurement ${measurement}_slew}]
+    return [dict create commands $commands stop $stop slot $slot levels $levels windows [dict keys $windows] \
+                measured [concat {*}$measured]]
 }
 
 proc char::read_sequence {lines run name corner slew load} {
     set vdd [dict get [corner $corner] vdd]
     set where [format "cell %s, corner %s, sequence, slew %g ns, load %g pF" $name $corner $slew $load]
-    set names [list clock_rise clock_rise_slew clock_fall clock_fall_slew clear_fall clear_fall_slew \
-                   {*}[dict get $run windows] {*}[dict keys [dict get $run levels]]]
+    set names [list {*}[dict get $run measured] {*}[dict get $run windows] {*}[dict keys [dict get $run levels]]]
     set values [read_values $lines $names $where]
     dict for {measurement level} [dict get $run levels] {
         check_level [dict get $values $measurement] [lindex $level 1] $vdd $measurement $where
@@ -351,10 +375,14 @@ proc char::constraint_run {name corner kind data_slew clock_slew tau {follow 0}}
         lappend clock [list $stop $clock_ramp 0] [list [expr {$stop + $slot}] $clock_ramp $vdd]
         set end [expr {$stop + 2.0 * $slot}]
     }
-    set commands [list [alter_load [dict get $cell output] $capacitance_load] \
-                      [alter_source [dict get $cell reset] 0 $reset] \
-                      [alter_source [dict get $cell data] {*}$data] \
-                      [alter_source [dict get $cell clock] 0 $clock]]
+    set commands [list [alter_load [dict get $cell output] $capacitance_load]]
+    if {[has_reset $name]} {
+        lappend commands [alter_source [dict get $cell reset] 0 $reset]
+    } elseif {$kind in {recovery removal}} {
+        error "char: cell $name has no reset for $kind"
+    }
+    lappend commands [alter_source [dict get $cell data] {*}$data] \
+        [alter_source [dict get $cell clock] 0 $clock]
     lappend commands {*}[timing_options $end $search_step_ps]
     set first xdut.[dict get $cell first]
     set clk [net [dict get $cell clock]]
@@ -366,6 +394,56 @@ proc char::constraint_run {name corner kind data_slew clock_slew tau {follow 0}}
         lappend commands {*}[measure output_end [level_text [net [dict get $cell output]] $end]]
     }
     return [dict create commands $commands expected $expected stop $stop slot $slot]
+}
+
+# clock insertion
+
+# The delay from CLK to the internal clkp at 50 % on a rising edge that
+# follows a whole clock cycle, with D and any reset held still.
+proc char::insertion_run {name corner slew} {
+    variable capacitance_load
+    variable search_step_ps
+    set cell [cell $name]
+    set vdd [dict get [corner $corner] vdd]
+    set ramp [ramp $slew]
+    set slot [expr {$ramp + [settle $corner $capacitance_load]}]
+    lassign [list [expr {0.1 + $ramp}] [expr {0.1 + $ramp + $slot}] [expr {0.1 + $ramp + 2.0 * $slot}]] \
+        first fall measured
+    set stop [expr {$measured + $slot}]
+    set commands [list [alter_load [dict get $cell output] $capacitance_load]]
+    if {[has_reset $name]} {
+        lappend commands [alter_source [dict get $cell reset] $vdd [list [list 0.05 $ramp $vdd]]]
+    }
+    lappend commands [alter_source [dict get $cell data] 0 [list [list 0.05 $ramp 0]]] \
+        [alter_source [dict get $cell clock] 0 [list [list $first $ramp $vdd] [list $fall $ramp 0] \
+                                                   [list $measured $ramp $vdd]]]
+    lappend commands {*}[timing_options $stop $search_step_ps] \
+        {*}[measure insertion [delay_text [net [dict get $cell clock]] rise xdut.clkp rise $vdd $measured]]
+    return [dict create commands $commands]
+}
+
+proc char::read_insertion {lines where} {
+    set delay [dict get [read_values $lines insertion $where] insertion]
+    if {$delay <= 0.0} {
+        error "char: $where: clkp rises [expr {-$delay}] ns before CLK"
+    }
+    return $delay
+}
+
+# A cell's first stage is characterised once per variant, on a netlist
+# whose later stages are only their input load. A cell whose clock reaches
+# clkp later than the variant's by delta lets D arrive delta later: setup
+# and recovery fall by delta, hold and removal grow by it. Every limit then
+# grows by the margin, since the cut stage's limits lay up to 1.2 ps on the
+# optimistic side of the whole cell's, and at its limit the cell must
+# capture within a push-out that 0.25 ps already moves.
+proc char::shift {kind limit delta} {
+    variable shared_margin_ns
+    switch -- $kind {
+        setup_rise - setup_fall - recovery { return [expr {$limit - $delta + $shared_margin_ns}] }
+        hold_rise - hold_fall - removal { return [expr {$limit + $delta + $shared_margin_ns}] }
+    }
+    error "char: no constraint kind $kind to shift"
 }
 
 # A run passes when the first stage's output makes its transition within
@@ -475,9 +553,21 @@ proc char::width_run {name corner kind slew width} {
     set vdd [dict get [corner $corner] vdd]
     set ramp [ramp $slew]
     set slot [expr {$ramp + [settle $corner $capacitance_load]}]
+
+    # A cell without reset is cleared first by two rising edges with D low,
+    # since a Q that starts high from the operating point would pass a
+    # pulse that moved nothing.
+    set priming {}
+    set lead 0
+    if {![has_reset $name]} {
+        set lead 4
+        foreach index {0 1 2 3} level {1 0 1 0} {
+            lappend priming [list [expr {0.1 + $index * $slot}] $ramp [expr {$level * $vdd}]]
+        }
+    }
     set starts {}
     foreach index {0 1 2 3 4 5} {
-        lappend starts [expr {0.1 + $index * $slot}]
+        lappend starts [expr {0.1 + ($index + $lead) * $slot}]
     }
     lassign $starts release first_edge first_fall second_edge second_fall pulse
     if {$kind eq "clock_high"} {
@@ -489,16 +579,22 @@ proc char::width_run {name corner kind slew width} {
     set stop [expr {$pulse_end + $ramp + $slot}]
     set reset [list [list $release $ramp $vdd]]
     set data [list $vdd {}]
+    set one [list $vdd {}]
+    if {$lead} {
+        set one [list 0 [list [list $release $ramp $vdd]]]
+    }
     switch -- $kind {
         clock_high {
-            set clock [list 0 [list [list $first_edge $ramp $vdd] [list $first_fall $ramp 0] \
-                                   [list $pulse $ramp $vdd] [list $pulse_end $ramp 0]]]
-            set data [list $vdd [list [list [expr {$first_edge + $slot / 2.0}] $ramp 0]]]
+            set clock [list 0 [concat $priming [list [list $first_edge $ramp $vdd] [list $first_fall $ramp 0] \
+                                   [list $pulse $ramp $vdd] [list $pulse_end $ramp 0]]]]
+            set data [list [lindex $one 0] [concat [lindex $one 1] \
+                                                [list [list [expr {$first_edge + $slot / 2.0}] $ramp 0]]]]
         }
         clock_low {
-            set clock [list 0 [list [list $first_edge $ramp $vdd] [list $pulse $ramp 0] \
-                                   [list $pulse_end $ramp $vdd]]]
-            set data [list $vdd [list [list [expr {$first_edge + $slot / 2.0}] $ramp 0]]]
+            set clock [list 0 [concat $priming [list [list $first_edge $ramp $vdd] [list $pulse $ramp 0] \
+                                   [list $pulse_end $ramp $vdd]]]]
+            set data [list [lindex $one 0] [concat [lindex $one 1] \
+                                                [list [list [expr {$first_edge + $slot / 2.0}] $ramp 0]]]]
         }
         reset_low {
             set clock [list 0 [list [list $first_edge $ramp $vdd] [list $first_fall $ramp 0] \
@@ -508,10 +604,14 @@ proc char::width_run {name corner kind slew width} {
         default { error "char: no pulse kind $kind" }
     }
     set checks [expr {$kind eq "reset_low" ? {first 0 output 0} : {first 0 output 1}}]
-    set commands [list [alter_load [dict get $cell output] $capacitance_load] \
-                      [alter_source [dict get $cell reset] 0 $reset] \
-                      [alter_source [dict get $cell data] {*}$data] \
-                      [alter_source [dict get $cell clock] {*}$clock]]
+    set commands [list [alter_load [dict get $cell output] $capacitance_load]]
+    if {[has_reset $name]} {
+        lappend commands [alter_source [dict get $cell reset] 0 $reset]
+    } elseif {$kind eq "reset_low"} {
+        error "char: cell $name has no reset for $kind"
+    }
+    lappend commands [alter_source [dict get $cell data] {*}$data] \
+        [alter_source [dict get $cell clock] {*}$clock]
     lappend commands {*}[timing_options $stop $search_step_ps]
     set nodes [dict create first xdut.[dict get $cell first] output [net [dict get $cell output]]]
     dict for {which expected} $checks {
@@ -583,12 +683,14 @@ proc char::leakage_run {name corner state} {
             }
             set data_ramps [list [list 4.5 $ramp [expr {$first * $vdd}]] \
                                 [list 10.0 $ramp [expr {[dict get $state $data] * $vdd}]]]
-            set reset_ramps [list [list 1.0 $ramp $vdd]]
-            if {![dict get $state $reset]} {
-                lappend reset_ramps [list 11.0 $ramp 0]
+            if {$reset ne ""} {
+                set reset_ramps [list [list 1.0 $ramp $vdd]]
+                if {![dict get $state $reset]} {
+                    lappend reset_ramps [list 11.0 $ramp 0]
+                }
+                lappend commands [alter_source $reset 0 $reset_ramps]
             }
-            lappend commands [alter_source $reset 0 $reset_ramps] \
-                [alter_source $clock 0 $clock_ramps] \
+            lappend commands [alter_source $clock 0 $clock_ramps] \
                 [alter_source $data [expr {$q * $vdd}] $data_ramps]
             lappend checks [net $output] $q xdut.[dict get $cell first] $first
         }

@@ -31,8 +31,13 @@ proc specify::table {timing name where} {
     return [libread::values [lindex $found 0] "$where, $name"]
 }
 
+# A value that rounds to zero is written without a sign.
 proc specify::time {value} {
-    return [format %.3f $value]
+    set text [format %.3f $value]
+    if {$text eq "-0.000"} {
+        return 0.000
+    }
+    return $text
 }
 
 # One line for each arc and limit of a cell, from its pins' timing groups.

@@ -3,7 +3,7 @@ source [file join $here kit_window.tcl]
 source [file join $here liberty_read.tcl]
 
 namespace eval windowcheck {
-    variable cell SI_SYNC2R_X1
+    variable cells {SI_SYNC2_X1 SI_SYNC2R_X1}
     variable limit 2.0
 }
 
@@ -28,8 +28,7 @@ proc windowcheck::liberty_window {path cell} {
 }
 
 # one row for each CI corner, with over set where the ratio passes the limit
-proc windowcheck::compare {table folder} {
-    variable cell
+proc windowcheck::compare {table folder cell} {
     variable limit
     set kit [kitwindow::read_table $table]
     set rows {}
@@ -40,30 +39,35 @@ proc windowcheck::compare {table folder} {
         set window [liberty_window [file join $folder sitesync__$corner.lib] $cell]
         set reference [dict get $kit $corner window]
         set ratio [expr {$window / $reference}]
-        lappend rows [dict create corner $corner window $window kit $reference ratio $ratio \
+        lappend rows [dict create cell $cell corner $corner window $window kit $reference ratio $ratio \
                           over [expr {$ratio > $limit}]]
     }
     return $rows
 }
 
 proc windowcheck::main {arguments} {
-    variable cell
+    variable cells
     variable limit
-    if {[llength $arguments] != 2} {
-        error "usage: tclsh char/window_check.tcl KIT_TABLE LIBERTY_FOLDER"
+    if {[llength $arguments] < 2} {
+        error "usage: tclsh char/window_check.tcl KIT_TABLE LIBERTY_FOLDER ?CELL ...?"
     }
-    lassign $arguments table folder
+    set chosen [lassign $arguments table folder]
+    if {![llength $chosen]} {
+        set chosen $cells
+    }
     set failed {}
-    foreach row [compare $table $folder] {
-        dict with row {}
-        puts [format "window-check %s: %s %.2f ps, %s %.2f ps, ratio %.3f, limit %g" $corner $cell $window \
-                  $kitwindow::kit $kit $ratio $limit]
-        if {$over} {
-            lappend failed $corner
+    foreach cell $chosen {
+        foreach row [compare $table $folder $cell] {
+            dict with row {}
+            puts [format "window-check %s: %s %.2f ps, %s %.2f ps, ratio %.3f, limit %g" $corner $cell $window \
+                      $kitwindow::kit $kit $ratio $limit]
+            if {$over} {
+                lappend failed "$cell at $corner"
+            }
         }
     }
     if {[llength $failed]} {
-        error "window-check: the window of $cell is more than $limit times the kit flop's at [join $failed {, }]"
+        error "window-check: the window is more than $limit times the kit flop's for [join $failed {, }]"
     }
 }
 

@@ -151,6 +151,18 @@ proc worker::constraint {job} {
     return $results
 }
 
+proc worker::insertion {job} {
+    set name [dict get $job cell]
+    set corner [dict get $job corner]
+    set results [dict create]
+    foreach slew [dict get $job points] {
+        set where [format "cell %s, corner %s, clock insertion, slew %g ns" $name $corner $slew]
+        set run [char::insertion_run $name $corner $slew]
+        dict set results $slew [char::read_insertion [simulate [dict get $run commands] $where] $where]
+    }
+    return $results
+}
+
 proc worker::width_probe {job slew where width} {
     set run [char::width_run [dict get $job cell] [dict get $job corner] [dict get $job kind] $slew $width]
     set lines [simulate [dict get $run commands] "$where, width $width ns"]
@@ -209,15 +221,19 @@ proc worker::main {arguments} {
     start $folder
     set results {}
     set times {}
+    set costs {}
     foreach job $jobs {
         set start [clock milliseconds]
+        set before $runs
         load $job
         set kind [dict get $job run]
         lappend results [list [dict get $job key] [$kind $job]]
-        lappend times [list $kind [expr {[clock milliseconds] - $start}]]
+        set milliseconds [expr {[clock milliseconds] - $start}]
+        lappend times [list $kind $milliseconds]
+        lappend costs [list [dict get $job cell] $kind [expr {$runs - $before}] $milliseconds]
     }
     session::close $channel
-    netlist::write_lines $results_file [list [list runs $runs results $results times $times]]
+    netlist::write_lines $results_file [list [list runs $runs results $results times $times costs $costs]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

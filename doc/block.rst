@@ -2,11 +2,13 @@ Routed block
 ============
 
 The block ``cdc_gray`` shows that the cells abut, route and pass the kit's
-rule decks in a real layout. In its present form it is built from the first
-cells alone. The Gray-coded bits of a 32.768 kHz counter in the always-on
+rule decks in a real layout. In its present form it holds the nine cells
+drawn so far. The Gray-coded bits of a 32.768 kHz counter in the always-on
 domain arrive on ports and cross into a 200 MHz core domain through one
-SI_SYNC2R_X1 each. The counter itself, the other synchronisers and the clock
-gate join the block once they are drawn (``unbuilt:block:every_cell``).
+SI_SYNC2R_X1 each, and a ready level of the always-on domain crosses
+through an SI_SYNC2_X1. The counter itself, the other synchronisers and the
+clock gate join the block once they are drawn
+(``unbuilt:block:every_cell``).
 
 Design
 ------
@@ -27,20 +29,33 @@ Design
      - input
      - Gray-coded count from the always-on domain, asynchronous to
        ``clk_core``
+   * - ``ready_aon``
+     - input
+     - ready level from the always-on domain, asynchronous to ``clk_core``
    * - ``gray_core[3:0]``
      - output
      - the count after two core stages, each bit driven by an SI_BUF_X2
    * - ``gray_core_top_n``
      - output
      - the complement of the top synchronised bit, from an SI_INV_X1
+   * - ``ready_core_n``
+     - output
+     - the complement of the synchronised ready level, from an SI_INV_X2
+   * - ``ready_core``
+     - output
+     - the synchronised ready level, driven again by an SI_INV_X4 from
+       ``ready_core_n``
    * - ``block_id[1:0]``
      - output
      - the constant 01, from the HI and LO outputs of one SI_TIEHL
 
-The RTL in ``block/rtl/cdc_gray.v`` instantiates the synchronisers, the
-output buffers and the tie cell. Yosys maps the rest with the committed tt
-Liberty file, which leaves one SI_INV_X1. The flow keeps the instantiated
-cells as written: ``block/config.mk`` turns off the splitting of tie cells,
+The RTL in ``block/rtl/cdc_gray.v`` instantiates every cell it uses: the
+synchronisers, the output buffers, the three inverters and the tie cell.
+The ready level needs no reset, since every core edge samples it and it is
+valid two edges after power-up, so it crosses through SI_SYNC2_X1. The
+inverters drive outputs, the X1 and X2 a port each and the X4 the second
+port of the ready pair, whose load the block's user sets. The flow keeps the
+instantiated cells as written: ``block/config.mk`` turns off the splitting of tie cells,
 the port buffers and the buffer removal of timing-driven placement. Clock
 tree synthesis adds SI_BUF_X2 clock buffers, the tap step adds SI_TAP and
 the last step fills the rows with SI_FILL1, so the block holds every row
@@ -84,11 +99,14 @@ Constraints
 -----------
 
 ``block/constraints.sdc`` defines ``clk_core`` at 5 ns on its port and
-``clk_aon`` at 30517.578 ns as a virtual clock for the counter bits. Each
-path from ``gray_aon`` into a synchroniser's D pin is bound by
+``clk_aon`` at 30517.578 ns as a virtual clock for the counter bits and
+the ready level. Each path from ``gray_aon`` into a synchroniser's D pin is
+bound by
 ``set_max_delay -ignore_clock_latency`` of one core period, so that the
 bits of one count arrive within one core cycle of each other and the word
-read in the core domain is off by at most one count. The same paths carry
+read in the core domain is off by at most one count. The path from
+``ready_aon`` into SI_SYNC2_X1's D pin takes the same bound of its own. The
+same paths carry
 ``set_false_path -hold``, since a synchroniser's first stage is built to
 resolve any sampling, however close to the clock edge. OpenSTA does not
 know ``-datapath_only`` (design review, finding 8), so ``-ignore_clock_latency``
@@ -122,8 +140,9 @@ schematics. It judges neither timing nor antennas nor tap distances, so
        propagated
    * - Crossings
      - one core period
-     - each ``gray_aon`` bit reaches a synchroniser through a path that a
-       max delay binds, no longer than one core period, with no hold check
+     - each ``gray_aon`` bit and ``ready_aon`` reaches a synchroniser
+       through a path that a max delay binds, no longer than one core
+       period, with no hold check
 
 Antennas, IR drop and the block's power are not judged. The flow's router
 reports no antenna violation, and power comes with the full block
@@ -133,8 +152,7 @@ Results
 -------
 
 The figures below come from ``make block`` and ``make block-check`` run
-on eight cores with the repaired SI_SYNC2R_X1 of 48 sites (Cells,
-SI_SYNC2R_X1).
+on eight cores with the nine cells of this change.
 
 .. list-table::
    :header-rows: 1
@@ -142,23 +160,25 @@ SI_SYNC2R_X1).
    * - Figure
      - Value
    * - Die
-     - 45.35 by 45.35 um
+     - 49.40 by 49.40 um
    * - Core
-     - 36.80 by 36.72 um, nine rows of 80 sites
+     - 40.94 by 40.80 um, ten rows of 89 sites
    * - Instances
-     - 4 SI_SYNC2R_X1, 7 SI_BUF_X2 (3 in the clock tree), 1 SI_INV_X1,
-       1 SI_TIEHL, 11 SI_TAP, 468 SI_FILL1
+     - 4 SI_SYNC2R_X1, 1 SI_SYNC2_X1, 7 SI_BUF_X2 (3 in the clock tree),
+       1 SI_INV_X1, 1 SI_INV_X2, 2 SI_INV_X4 (one a load that clock tree
+       synthesis adds to balance the tree), 1 SI_TIEHL, 12 SI_TAP,
+       581 SI_FILL1
    * - Cell area without fillers
-     - 473 um2, 35 % of the core
+     - 580 um2, 35 % of the core
    * - Routed wire
-     - 240 um on met1 to met3, no detailed-routing violation
+     - 364 um on met1 to met3, no antenna violation
    * - Farthest cell from a tap
-     - 12.880 um
+     - 13.340 um
    * - Worst setup slack
-     - 2.724 ns
+     - 2.652 ns
    * - Worst hold slack
-     - 0.597 ns
+     - 0.528 ns
    * - Crossing slack
-     - 4.753 ns at the least, against a required time of 4.773 ns
+     - 4.747 ns at the least, against a required time of 4.779 ns
    * - Flow time
-     - 84 s of wall time and 2.2 core-minutes
+     - 104 s of wall time and 3.5 core-minutes

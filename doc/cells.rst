@@ -24,6 +24,18 @@ Cell list
      - 5.630
      - sky130_fd_sc_hd__inv_1
      - 3.754
+   * - SI_INV_X2
+     - Y = !A
+     - 3
+     - 5.630
+     - sky130_fd_sc_hd__inv_2
+     - 3.754
+   * - SI_INV_X4
+     - Y = !A
+     - 5
+     - 9.384
+     - sky130_fd_sc_hd__inv_4
+     - 6.256
    * - SI_BUF_X2
      - X = A, for data and clock trees
      - 6
@@ -48,6 +60,12 @@ Cell list
      - 1.877
      - sky130_fd_sc_hd__fill_1
      - 1.251
+   * - SI_SYNC2_X1
+     - Q = D after two rising edges of CLK
+     - 43
+     - 80.702
+     - two sky130_fd_sc_hd__dfxtp_1
+     - 40.038
    * - SI_SYNC2R_X1
      - Q = D after two rising edges of CLK, cleared while RN is low
      - 48
@@ -60,16 +78,23 @@ The areas are the ``area_um2`` figures of signoff's lvs check in
 SI_SYNC2R_X1 takes 1.80 times the area of the two kit flops that a plain
 two-flop synchroniser would use. A
 sitesync cell is 1.5 times as high as a kit cell of the same number of
-sites, since its row is 4.08 um high against the kit's 2.72 um. The tie
-cell and the buffer need one and two more sites than the kit's. The tie cell
-holds two transistors whose gates cross over, where the kit's conb_1 uses
+sites, since its row is 4.08 um high against the kit's 2.72 um. The three
+inverters take as many sites as the kit's inverters of the same drive, and
+the tie cell and the buffer one and two more sites than the kit's. The tie
+cell holds two transistors whose gates cross over, where the kit's conb_1 uses
 two poly resistors, and the buffer's output stage takes the clock ratio of
 the sizing study.
 
-SI_INV_X1's delay, input capacitance and energy against inv_1 are in
-SI_INV_X1 against the kit inverter. Every cell's delays, constraints, pin
-capacitances, energies and leakage at both CI corners are in the Liberty
-files, described in Characterisation.
+SI_INV_X1's, SI_INV_X2's and SI_INV_X4's delay, input capacitance and
+energy against inv_1, inv_2 and inv_4 are in Inverters against the kit's.
+Every cell's delays, constraints, pin capacitances, energies and leakage at
+both CI corners are in the Liberty files, described in Characterisation.
+The constraints and the first master's tau and window are measured once
+for each first-stage variant, SI_STAGE_R for the cells with reset and
+SI_STAGE for those without (Characterisation, First-stage variants). Each
+synchroniser's constraint tables are its variant's, shifted by the
+difference between the cell's clock insertion delay, from CLK to clkp at
+50 % on a rising edge, and the variant's.
 
 Ports
 -----
@@ -83,23 +108,27 @@ Ports
      - Layer
    * - A
      - input
-     - SI_INV_X1, SI_BUF_X2
+     - SI_INV_X1, SI_INV_X2, SI_INV_X4, SI_BUF_X2
      - li1 pin on the site and track grid
    * - Y, X
      - output
-     - SI_INV_X1 (Y), SI_BUF_X2 (X)
+     - SI_INV_X1, SI_INV_X2, SI_INV_X4 (Y), SI_BUF_X2 (X)
      - li1 pin on the site and track grid
    * - HI, LO
      - output
      - SI_TIEHL
      - li1 pin on the site and track grid
-   * - CLK, D, RN
+   * - CLK, D
+     - input
+     - SI_SYNC2_X1, SI_SYNC2R_X1
+     - li1 pin on the site and track grid
+   * - RN
      - input
      - SI_SYNC2R_X1
-     - li1 pin on the site and track grid, RN joined to its met1 track
+     - li1 pin on the site and track grid, joined to its met1 track
    * - Q
      - output
-     - SI_SYNC2R_X1
+     - SI_SYNC2_X1, SI_SYNC2R_X1
      - li1 pin on the site and track grid
    * - VPWR, VGND
      - inout
@@ -120,7 +149,8 @@ Devices
 Every device is 0.15 um long. The pFET widths follow the ratios of the
 sizing study, a data ratio of 1.9 and a clock ratio of 3.7, rounded to the
 5 nm grid. SI_INV_X1's nFET is the data cells' X1 unit, the rule
-``data_nfet_width``, sized so that the cell is no slower than inv_1. The
+``data_nfet_width``, sized so that the cell is no slower than inv_1.
+SI_INV_X2 and SI_INV_X4 are two and four fingers of that pair. The
 clock and tie cells keep the minimum nFET width.
 
 .. list-table::
@@ -132,6 +162,12 @@ clock and tie cells keep the minimum nFET width.
    * - SI_INV_X1
      - 0.70
      - 1.33
+   * - SI_INV_X2
+     - 2 x 0.70
+     - 2 x 1.33
+   * - SI_INV_X4
+     - 4 x 0.70
+     - 4 x 1.33
    * - SI_BUF_X2, input stage
      - 0.42
      - 1.555
@@ -150,6 +186,20 @@ tied straight to a rail.
 SI_BUF_X2 joins the gates of its output stage by a poly bar between the
 nFET and pFET rows. The input stage's drains reach the bar through an li1
 strap and one poly contact.
+
+SI_INV_X2 and SI_INV_X4 are drawn by the inverter procedure
+``draw_inverter`` in ``layout/procs.tcl`` with a finger count, and their
+schematics give the pair with m=2 and m=4. The fingers stand in one strip
+whose columns alternate source and drain and end in a source at both
+sides, so that each drain serves two fingers. The strip starts at the
+diffusion's edge margin, which keeps the cells to the fewest sites and
+puts the first drain on the site grid under Y. Each drain is strapped in
+li1 from its nFET to its pFET contacts, and in SI_INV_X4 an li1 line at
+y = 2.085 um joins the two drains. The gates meet in a poly bar on the
+track at y = 1.53 um. Its pad sits one li1 pitch right of the first drain,
+since a pad over the next source would bring its nitride cut within
+0.27 um of a flipped neighbour's. A lies at (1.15, 1.53) and Y at
+(0.69, 1.87), so the two pins change places against SI_INV_X1's.
 
 SI_SYNC2R_X1
 ------------
@@ -372,3 +422,39 @@ the cell in ``make test``. The logic check drives the cell through the
 sequences it takes from the Verilog model, so the cell needs no vectors. The fault ``sync2r_reset_cut`` cuts the reset track
 between the two stages. signoff's lvs check and its logic check, which
 sees Q stay high while RN is low, both catch it.
+
+SI_SYNC2_X1
+-----------
+
+SI_SYNC2_X1 is the two-stage synchroniser without reset, with the pins CLK,
+D and Q. It has the clock buffer, the input inverter, the output inverter,
+the nets and the labels m1, m1b, q1, q1b, m2, m2b, q2 and q2b of
+SI_SYNC2R_X1, and this section gives only what differs. The schematic
+``cells/SI_SYNC2_X1.cdl`` uses the stage subcircuits ``SI_LOOP_STAGE`` and
+``SI_LAST_STAGE``, and the layout draws both with ``draw_sync_stage`` with
+its reset off.
+
+Each latch's NAND2 becomes an inverter from the storage node to the
+complementary node, so that the loop is two inverters closed by the
+transmission gate. The reset series nFET, the parallel reset pFET and
+their contacts to the reset track go. The inverter in the NAND's place
+keeps the widths and device kinds of the NAND2 storage inputs in the table
+of SI_SYNC2R_X1, and its devices keep the names MNMNAND, MPMNAND, MNSNAND
+and MPSNAND, so that the fault ``loop_min_width`` patches the same names in
+the stages with and without reset. The loop stage keeps pfet_01v8 and
+nfet_01v8_lvt in the storage loops of both its master and slave latches,
+and the last stage keeps the default pair, as the plan's device rule
+asks.
+
+Layout
+~~~~~~
+
+Each latch is 0.51 um narrower than in SI_SYNC2R_X1. The output contact
+of the inverter in the NAND's place stands 0.34 um from its gate, in one
+column for both rows, which is the least that keeps its li1 at spacing from
+that gate's pad on the storage track. With no reset gates, the cell draws
+no met1 on the reset track. The first stage follows the clock
+buffer at the diffusion spacing, since no RN pin stands between them. D's
+pin sits on the site grid at the end of a short li1 line to the right of
+the input gate's pad. A pin on the pad itself would push both stages onto
+the site grid and cost a 44th site.

@@ -68,8 +68,10 @@ Tables
      - Method
    * - Delay and slew, 5 x 5
      - One transient for each slew and load gives both output edges. Each
-       window lasts the ramp and a settling time of 1.5 ns plus 60 ns per pF
-       of load at tt, 2.5 ns plus 120 ns per pF at ss 125 C.
+       window lasts the ramp and a settling time of 1.5 ns plus 20 ns per pF
+       of load at tt, 2.5 ns plus 40 ns per pF at ss 125 C. Every window
+       ends with its levels checked within 2 % of VDD, so a window too
+       short for its load stops the run.
    * - Setup, hold, recovery and removal, 3 x 3
      - A search on the push-out of the first stage's output ``q1`` (below)
    * - Minimum pulse width
@@ -101,25 +103,28 @@ node between two off devices of a reset NAND's stack settles over tens of
 microseconds. A current within abstol of zero in either direction is read
 as none, which is the tie cell's case.
 
-Synchroniser
-------------
+Synchronisers
+-------------
 
-Liberty describes SI_SYNC2R_X1 by one ``ff`` group per stage, IQ1 from D
-and IQ2 from IQ1, each cleared while RN is low, and Q is IQ2. Its arcs are
-CLK to Q on the rising edge, RN to Q as a clear, setup and hold of D,
-recovery and removal of RN, and the minimum pulse widths of CLK high, CLK
-low and RN low.
+Liberty describes each synchroniser by one ``ff`` group per stage, IQ1 from
+D and IQ2 from IQ1, and Q is IQ2. In SI_SYNC2R_X1 each group is cleared
+while RN is low. The arcs are CLK to Q on the rising edge, setup and hold
+of D, and the minimum pulse widths of CLK high and CLK low. SI_SYNC2R_X1
+adds RN to Q as a clear, recovery and removal of RN, and the minimum pulse
+width of RN low.
 
-Each delay point is one transient of 20 slots. RN is released, D = 1
-reaches Q at the second rising edge, a third edge changes nothing, D falls
-and reaches Q two edges later, D rises and reaches Q again, RN clears Q,
-and RN rises and falls once more with Q low. All edges of the run take the
-slew of the point. The delay tables, the output arcs' energy, the input
-pins' energy and the pin capacitances come from the slots where the
-edge in question is the only change.
+Each delay point is one transient. In SI_SYNC2R_X1 it has 20 slots. RN is
+released, D = 1 reaches Q at the second rising edge, a third edge changes
+nothing, D falls and reaches Q two edges later, D rises and reaches Q
+again, RN clears Q, and RN rises and falls once more with Q low.
+SI_SYNC2_X1 has no reset, so two rising edges with D low clear it first,
+and the same sequence follows four slots later without its last three
+slots. All edges of the run take the slew of the point. The delay tables,
+the output arcs' energy, the input pins' energy and the pin capacitances
+come from the slots where the edge in question is the only change.
 
 Q does not move at the edge that captures D, so the constraints are
-defined by the first stage's output ``q1``. A run releases RN, gives a
+defined by the first stage's output ``q1``. A run releases any RN, gives a
 priming edge where the kind needs the first stage to hold a one, and then
 the measured edge. The constrained edge has its 50 % point at Tc - tau for
 setup and recovery and at Tc + tau for hold and removal, where Tc is the
@@ -138,11 +143,6 @@ two runs. It returns the passing end. A search that finds no change within
 ten steps, or passes or fails at the bounds of half a slot either way,
 stops the run.
 
-The constraints are measured on SI_SYNC2R_X1 itself, so its own clock
-buffer and insertion delay are in them. Later synchronisers take the
-constraints of the first stage they share, shifted by the difference of
-the clock insertion delays, as their rows in ``signoff/pending`` say.
-
 A clock pulse is judged on both stages. A first edge loads a one into the
 first stage and D then falls, so that a correct pulse leaves ``q1`` at 0
 and Q at 1. A high pulse must let both slaves pass on their masters'
@@ -150,9 +150,60 @@ values, and a low pulse both masters sample. A reset pulse must clear both
 stages after two edges have loaded ones. A pulse cannot be narrower than
 its own ramp, and where the cell passes at the ramp the ramp is the limit.
 
-The leakage states are every combination of CLK, D, RN and Q that can be
-held, 12 in all. With RN high each is run with ``q1`` at 0 and at 1, which
-the pins do not show, and the larger current stands for the pin state.
+The leakage states are every combination of the pins that can be held,
+12 in SI_SYNC2R_X1 and 8 in SI_SYNC2_X1. Each state in which Q is free is
+run with ``q1`` at 0 and at 1, which the pins do not show, and the larger
+current stands for the pin state. SI_SYNC2_X1 reaches each state by clock
+edges alone.
+
+First-stage variants
+--------------------
+
+Every synchroniser of the library shares one first stage, drawn by one
+procedure, in two variants: with the reset gates (SI_STAGE_R) and without
+(SI_STAGE). Each variant is characterised once, and each cell of the
+variant takes its figures.
+
+The constraints are measured on a netlist of the stage alone, which
+``char/stage.tcl`` cuts from the extracted netlist of one cell of the
+variant, SI_SYNC2R_X1 for SI_STAGE_R and SI_SYNC2_X1 for SI_STAGE. Every
+device whose gate is a net of a later stage goes. A device of a later
+stage whose gate is a first-stage net, a clock phase or RN stays as the
+later stage's input load, its source and drain tied to its own rail. A
+wiring capacitor to a later net goes to ground, and Q stays a port, tied
+to VGND through 1 MOhm so that the operating point is defined. The cut
+keeps the later stages' load on the clock buffer, so the stage sees the
+internal clock edges of the cell it was cut from.
+
+One buffer drives one, two or three stages, so each cell's clock reaches
+its first stage with its own insertion delay. A separate run of each cell
+and each variant at each clock slew of the constraint tables measures it,
+from CLK at 50 % to ``clkp`` at 50 % on a rising edge that follows a whole
+clock cycle. A cell whose clock reaches ``clkp`` later than the variant's
+by delta lets D arrive later by as much, so its setup and recovery limits
+are the variant's less delta and its hold and removal limits the
+variant's plus delta, at each clock slew. ``make shift-check`` reads the
+variant's limits and both insertion delays that the characteriser records
+in ``build/lib/shared_constraints.tcl`` and holds every entry of each
+cell's constraint tables to its shifted value within 0.1 ps.
+
+Every shifted limit also grows by a margin of 3 ps. On the first run of
+this method the cut stage's limits, once shifted, lay up to 1.2 ps on the
+optimistic side of the whole cell's. The second simulation found
+SI_SYNC2R_X1 pushed out by 10.3 to 11.9 % at eight of its twelve limits,
+where at most 10 % is allowed, and Q not held low at the removal limit at
+tt, and SI_SYNC2_X1 pushed out by 10.2 to 11.0 % at all eight of its
+limits (Second simulation of the constraints). At a limit the push-out
+moves by about 0.1 % for each 0.2 ps, so a limit a few tenths of a
+picosecond optimistic already fails.
+``tests/test_shift.tcl`` checks one shift by hand and fails a shift of the
+wrong sign, one of twice the size, one left out and one without its
+margin.
+
+The first master's tau and window are measured once for each variant too,
+on the whole cell that the variant is cut from (Metastability, Shared first
+stage). Each cell's pulse widths, delay tables, energy and leakage are its
+own.
 
 Holding tests
 -------------
@@ -179,7 +230,8 @@ Second simulation of the constraints
 
 signoff does not simulate the constraints of a cell with two ``ff``
 groups, as its ``arcs`` check notes. ``char/second.tcl`` checks them
-instead at one point of each of the six kinds at both CI corners, the point
+instead on every synchroniser, at one point of each of its constraint
+kinds (six in SI_SYNC2R_X1, four in SI_SYNC2_X1) at both CI corners, the point
 of each table with the largest magnitude, so that 30 % of it lies well
 above the search's resolution. The run is the search's own with a second
 rising edge added, and Q is read after that edge.
@@ -215,8 +267,8 @@ Running
    * - Command
      - What it does
    * - ``make extract``
-     - writes the netlists of SI_INV_X1, SI_BUF_X2, SI_TIEHL and
-       SI_SYNC2R_X1 with ``signoff extract`` into ``build/extracted``
+     - writes the netlists of every cell with devices with ``signoff
+       extract`` into ``build/extracted``
    * - ``make metastability``
      - runs ``tclsh char/metastability.tcl build/extracted
        build/metastability``, the metastability bench of both CI corners
@@ -225,6 +277,9 @@ Running
      - runs ``tclsh char/char.tcl build/extracted build/lef
        build/metastability/metastability.tcl build/lib``, which takes the
        metastability figures into the synchronisers' cells
+   * - ``make shift-check``
+     - holds each synchroniser's constraint tables to its variant's shifted
+       by the cell's clock insertion (First-stage variants)
    * - ``make lib``
      - copies the two Liberty files to ``lib/``
    * - ``make specify``, ``make verilog``
@@ -234,15 +289,69 @@ Running
      - runs the second simulation of the constraints into
        ``build/constraints``
 
-``make test`` runs ``make liberty``, ``make specify`` and ``make
-constraints-check``, and signoff's ``rebuilt`` check then compares the
+``make test`` runs ``make liberty``, ``make shift-check``, ``make specify``
+and ``make constraints-check``, and signoff's ``rebuilt`` check then compares the
 Liberty files and the models just made with the committed ones. The first
 cells' share of the characterisation is printed in the ``stage liberty``
 line of ``.ci/run``.
 
 Each worker writes its jobs, its results and a deck for each circuit into
 ``build/lib/runs/workerN``. The driver prints the number of transients and
-the time each kind of job took, models loading included.
+the time each kind of job took, models loading included, and writes each
+job's cell, kind, transients and time to ``build/lib/costs.tcl`` for the
+budget projection (Cost).
+
+Cost
+----
+
+The plan gives characterisation 30 and metastability 10 of CI's 80
+core-minutes, for the whole library. Every worker records, for each job,
+its cell, its kind, its transients and its time, which is core time since
+a worker is one ngspice process of one thread. ``make liberty`` writes
+these records to ``build/lib/costs.tcl`` and ``make metastability`` to
+``build/metastability/costs.tcl``, with the first master's fit counted
+under its variant. Each specification bench writes its cell's and the kit
+flop's to ``build/bench_costs``. ``char/budget.tcl`` adds them up per cell
+and projects them for the twelve cells of the library, each from a cell
+measured in the same run.
+
+.. list-table:: Projection of the cells not drawn yet
+   :header-rows: 1
+
+   * - Cell
+     - Measured as
+     - Transients
+     - Cost per transient
+     - Reason
+   * - SI_SYNC3R_X1
+     - SI_SYNC2R_X1
+     - 1.67 times
+     - 1.5 times
+     - five latches measured by growth against three, and three stages in
+       each transient against two
+   * - SI_DFFHR_X1
+     - SI_SYNC2R_X1
+     - 0.67 times
+     - 0.6 times
+     - one stage, with one latch measured by growth
+   * - SI_ICG_X1
+     - SI_SYNC2_X1
+     - 1 time
+     - 0.5 times
+     - one latch and a gate, with delay, pulse, leakage and glitch runs in
+       place of the synchroniser's
+   * - SI_TAP, SI_FILL1
+     - none
+     - 0
+     - 0
+     - no devices
+
+The two first-stage variants and the kit flop are measured once for all
+cells and stand as their own rows. ``tests/test_budget.tcl`` checks the
+sums by hand and that one cell more or less in the list changes the
+projection by exactly that cell's share. At its end ``.ci/run`` reads its
+own core time from the shell's ``times`` and prints it beside the
+projection, with the run's other stages taken as they were.
 
 Results
 -------

@@ -244,9 +244,10 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
        crossing earns about 28 nepers at ss -40 C against about 41.5 needed.
      - The loop devices stand in both latches of the first stage and of every
        later stage but the last.
-     - SI_SYNC2R_X1's first stage holds both loops in the loop pair and its
-       last stage in the default pair, which signoff's lvs check compares
-       device by device with the schematic. From schematic taus the
+     - SI_SYNC2R_X1's and SI_SYNC2_X1's first stages hold both loops in the
+       loop pair and their last stages in the default pair, which signoff's
+       lvs check compares device by device with the schematics. From
+       schematic taus the
        ``make tau-estimate`` run gives 35.2 nepers at ss -40 C against
        41.48, with 200 ps of each phase kept for setup, so the datasheet is
        to name SI_SYNC3R_X1 there. The ``make corners`` table gives every
@@ -273,11 +274,12 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
      - Characterising each synchroniser's constraints on its own costs about
        29 core-minutes for SI_SYNC2R_X1 alone.
      - Constraints are measured once for each first-stage variant.
-     - The first cells take 41.6 core-minutes for both CI corners, of
-       which the constraint searches of SI_SYNC2R_X1 take 1510 s, in the
-       clean-clone run of Characterisation, Results, and the driver prints
-       its transient count. Later synchronisers reuse the first stage's
-       constraints, as their rows in ``signoff/pending`` say.
+     - The constraints are searched once for each first-stage variant,
+       SI_STAGE_R and SI_STAGE, on the stage cut from one cell of the
+       variant (Characterisation, First-stage variants). The driver writes
+       each job's transients and time to ``build/lib/costs.tcl``, and
+       ``char/budget.tcl`` projects them for all twelve cells
+       (Characterisation, Cost).
    * - S6
      - A growth rate started symmetrically around equal voltages misses the
        balance point of a loop with a reset NAND.
@@ -301,10 +303,14 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
    * - S8
      - Shared constraints ignore each cell's clock insertion delay.
      - Each cell's tables are shifted by its own measured insertion delay.
-     - SI_SYNC2R_X1's constraints are measured on the cell itself, so its
-       own insertion delay is in them, and ``make constraints-check`` checks
-       one point of each kind on it. The shift for later cells comes with
-       them (``unbuilt:cell:SI_SYNC2_X1``, ``unbuilt:cell:SI_SYNC3R_X1``).
+     - Each synchroniser's tables are its variant's shifted by its own
+       CLK-to-clkp insertion delay less the variant's, at each clock slew.
+       ``make shift-check`` holds every entry to that shift, and
+       ``tests/test_shift.tcl`` checks one shift by hand and fails a shift
+       of the wrong sign and one of twice the size. ``make
+       constraints-check`` simulates one point of each kind on the whole of
+       SI_SYNC2_X1 and SI_SYNC2R_X1 at the limit and 30 % short of it.
+       The separate table of the first stage without reset is SI_STAGE's.
    * - S9
      - A slave bench and the constraint tables would take CI over its limit.
      - No slave bench; characterisation 30 and metastability 10 core-minutes
@@ -360,8 +366,14 @@ changed plan gave four more cases and two lesser ones.
        per cell saves almost nothing.
      - The check reuses the whole-cell run that each specification bench
        makes, and the kit flop is measured once per corner.
-     - The CI budget projection that comes with the next synchronisers
-       (``unbuilt:cell:SI_SYNC2_X1``).
+     - The specification benches ``meta_sync2r`` and ``meta_sync2`` print
+       each cell's whole-cell tau and window over its variant's, held by the
+       rows ``shared_tau_*`` and ``shared_window_*``, and share one
+       measurement of the kit flop per corner (Metastability,
+       Specification bench). ``.ci/run`` prints its own core-minutes beside
+       the projection for all twelve cells of ``char/budget.tcl``, whose
+       ``tests/test_budget.tcl`` checks that one cell more or less changes
+       the sum by that cell's count (Characterisation, Cost).
    * - T4
      - The window's two-point check ran only on the rising edge.
      - The second deck runs on the edge that sets the Liberty window.
@@ -370,8 +382,10 @@ changed plan gave four more cases and two lesser ones.
        ``tests/test_meta.tcl``, and ``make kit-window``, whose second deck
        runs on the kit flop's falling edge.
 
-Of the lesser cases, the ``loop_min_width`` patch edits only the reset
-stage's subcircuit, which is right while SI_SYNC2R_X1 is the only
-synchroniser. It is to edit the stage without reset too when SI_SYNC2_X1
-is drawn (``unbuilt:cell:SI_SYNC2_X1``). The other, a budget bar in the
-work order for the next cells, belongs to that work order.
+Of the lesser cases, the ``loop_min_width`` patch now shrinks the loop in
+the shared stage procedure and in both loop-stage subcircuits, with and
+without reset, so that both synchronisers stay clean in LVS under it, and
+the fault entries ``loop_min_width_sync2`` and ``loop_min_width_sync2_ss``
+must break SI_SYNC2_X1's tau rows as the first two break SI_SYNC2R_X1's.
+The other, a budget bar in the work order for the next cells, is the
+projection of T3.

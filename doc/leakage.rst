@@ -22,26 +22,33 @@ States
    * - Cell
      - States
      - How the state is set
-   * - SI_INV_X1, SI_BUF_X2
+   * - SI_INV_X1, SI_INV_X2, SI_INV_X4, SI_BUF_X2
      - A = 0 and A = 1
      - A starts at the other level and steps to the held one at 5 ns
    * - SI_TIEHL
      - HI = 1, LO = 0
      - VPWR and VPB rise from 0 to VDD at 1 ns, and the cell comes up by
        itself
+   * - SI_SYNC2_X1
+     - 16, every combination of CLK, D, ``q1`` and Q
+     - two rising edges of CLK, below
    * - SI_SYNC2R_X1
      - 20, every held combination of CLK, D, RN, ``q1`` and Q
      - a reset pulse and two rising edges of CLK, below
 
-With RN low both stages of the synchroniser are cleared, so ``q1`` and Q
-are 0 and CLK and D give four states. With RN high, ``q1`` and Q can each
-hold either value on either clock level whatever D is, which gives 16
+In either synchroniser, ``q1`` and Q can each hold either value on either
+clock level whatever D is, which gives the 16 states of SI_SYNC2_X1. In
+SI_SYNC2R_X1 these are the states with RN high. With RN low both of its
+stages are cleared, so ``q1`` and Q are 0 and CLK and D give four more
 states.
 
-RN is low from 0 to 2 ns. CLK rises at 5 ns with D at Q's value, falls at
-10 ns, and rises again at 15 ns after D has taken ``q1``'s value at 12 ns.
-Where the state holds CLK low it falls at 20 ns, and D steps to its held
-level at 25 ns. In the four reset states both edges load ones, and RN falls
+Both synchronisers see the same clock and data. CLK rises at 5 ns with D at
+Q's value, falls at 10 ns, and rises again at 15 ns after D has taken
+``q1``'s value at 12 ns. Where the state holds CLK low it falls at 20 ns,
+and D steps to its held level at 25 ns. The two rising edges set both
+stages whatever the operating point at time 0 left in them, mid-rail
+latches included, so SI_SYNC2_X1 needs no reset. SI_SYNC2R_X1's RN is low
+from 0 to 2 ns. In its four reset states both edges load ones, and RN falls
 at 30 ns, so that the reset clears stages that hold ones. Every step is a
 ramp of 100 ps.
 
@@ -103,13 +110,13 @@ VGND's in the off nFET.
        125 C, VDD 1.60 V
    * - Options
      - abstol 1e-15 A, vntol 1e-12 V, gmin 1e-15 S, reltol 1e-3, gear
-       integration, KLU
+       integration, ngspice's default sparse solver
    * - Transient
      - to 100 us, maximum step 1 us
    * - Off currents
      - a DC operating point of the four single devices in one deck
    * - Sessions
-     - 26, one per state and one for the off currents, each in its own
+     - 46, one per state and one for the off currents, each in its own
        folder with one thread, at most four at a time
 
 ngspice puts gmin across every junction. At its default of 1e-12 S it adds
@@ -118,6 +125,13 @@ leakage at this corner. The default vntol leaves tens of fA of solver noise
 in the current of an on device that holds a node with no other DC path,
 such as the tie cell's outputs. Trapezoidal integration rings on the held
 nodes once the steps reach a microsecond.
+
+KLU stalls on the held low output of SI_INV_X2 and SI_INV_X4. It needs
+about 50 iterations a time step and keeps the steps near 100 ps, so that
+one state takes more than a quarter of an hour. The sparse solver settles
+the same state in a few seconds. On the other cells it gives every leakage
+figure within 0.6 pA of KLU's, and it closes the balance check to 0.1 fA
+where KLU left up to 0.56 pA.
 
 Checks
 ------
@@ -147,10 +161,10 @@ Checks
      - the VPWR and VGND supply currents against zero
      - no lower than -10 fA
    * - Hand calculation
-     - SI_INV_X1's VGND current at A = 0 against the nfet_01v8 off current
-       per um times the inverter's nFET width, and its VPWR current at
-       A = 1 against the pfet_01v8_hvt off current per um times its pFET
-       width
+     - for SI_INV_X1, SI_INV_X2 and SI_INV_X4, the VGND current at A = 0
+       against the nfet_01v8 off current per um times the inverter's
+       total nFET width, and the VPWR current at A = 1 against the
+       pfet_01v8_hvt off current per um times its total pFET width
      - 1 %
 
 A rail's only DC paths are the drains and sources on it, so its supply
@@ -162,10 +176,11 @@ whole device current and fails. The floor of 10 fA is ten times abstol, the
 current below which ngspice does not converge a branch. The tie cell's
 rails carry less than the floor.
 
-The inverter's off device sees the same bias as the single device of the
-off-current deck, so the two agree far closer than 1 %. Twice the current
-is 100 % apart, and the pFET's off current per um in place of the nFET's is
-about 400 % apart.
+Each off finger of an inverter sees the same bias as the single device of
+the off-current deck, so the two agree far closer than 1 %. The total
+widths are 0.70, 1.40 and 2.80 um of nFET and 1.33, 2.66 and 5.32 um of
+pFET for the three inverters. Twice the current is 100 % apart, and the
+pFET's off current per um in place of the nFET's is about 400 % apart.
 
 A missing netlist, a netlist line the bench cannot read, an ngspice that
 fails or prints nothing, a value that is missing, printed twice or with
@@ -180,14 +195,16 @@ Running
 
 ``make leakage`` runs ``tclsh benches/leakage.tcl build/extracted
 build/leakage`` on the netlists that ``make extract`` writes with
-``signoff extract signoff/sitesync.toml SI_INV_X1 SI_BUF_X2 SI_TIEHL
-SI_SYNC2R_X1 --to build/extracted``. ``make leakage-check`` compares the
-table that the bench writes with ``doc/leakage_table.rst``, and ``make
-test`` runs it.
+``signoff extract signoff/sitesync.toml`` into ``build/extracted``. The
+bench needs one for each of its seven cells, SI_INV_X1, SI_INV_X2,
+SI_INV_X4, SI_BUF_X2, SI_TIEHL, SI_SYNC2_X1 and SI_SYNC2R_X1, and stops at
+the first that is missing. ``make leakage-check`` compares the table that
+the bench writes with ``doc/leakage_table.rst``, and ``make test`` runs it.
 
 The table below was made by the same extraction and bench command. The
-bench took 33 s of wall time on eight cores and 117 s of user and system
-time, about two core-minutes.
+bench took 102 s of wall time on eight cores shared with other jobs and
+387 s of user and system time, about six and a half core-minutes. Loading
+the kit's models takes about 5 s of each session.
 
 .. list-table:: Outputs in build/leakage
    :header-rows: 1
@@ -208,19 +225,27 @@ Results
 
 .. include:: leakage_table.rst
 
-SI_SYNC2R_X1 leaks about 600 times as much as SI_INV_X1, and nearly all of
-it enters through the four pfet_01v8 devices of the first stage on VPWR,
-the pull-ups of ``m1b`` and ``q1b`` and the pFETs of the two feedback
+Both synchronisers leak about 600 times as much as SI_INV_X1, and nearly
+all of it enters through the four pfet_01v8 devices of the first stage on
+VPWR, the pull-ups of ``m1b`` and ``q1b`` and the pFETs of the two feedback
 inverters. In every held state two of them are off with the full supply
 across them, and per um a pfet_01v8 leaks about 2000 times as much as a
 pfet_01v8_hvt. The current leaves through the first stage's nfet_01v8_lvt
 devices on VGND, which are on and pass it. Their own off current is small
-beside it. The synchroniser's leakage changes by about 1 % from state to
-state.
+beside it. SI_SYNC2R_X1's leakage changes by about 1 % from state to state.
+SI_SYNC2_X1 leaks within 0.2 % of SI_SYNC2R_X1 in the same state with RN
+high, and its leakage changes by 0.4 % over its 16 states.
 
-In the inverter and the buffer, the current from the off devices' drains
-into the wells, junction and gate-induced drain leakage, is half or more
-of the leakage. A count of channel currents alone would miss it.
+In SI_INV_X1 and the buffer, the current from the off devices' drains into
+the wells, junction and gate-induced drain leakage, is half or more of the
+leakage. A count of channel currents alone would miss it.
+
+SI_INV_X2 and SI_INV_X4 draw two and four times SI_INV_X1's current on the
+rail of their off devices, as the hand calculation expects, but their well
+currents do not scale so. Their fingers share the output diffusion, which
+has little edge other than the gates, while SI_INV_X1's output diffusion
+has its whole outline. The well current is thus 28 % of their leakage at
+A = 0 and 44 % at A = 1, and SI_INV_X2 at A = 1 leaks less than SI_INV_X1.
 
 The tie cell's two devices are both on and no DC path joins VPWR to VGND,
 so its leakage is below the floor of the checks.

@@ -182,6 +182,34 @@ The plan sets the latch near balance before a normal clock edge, but a
 master follows its input until that edge and would lose an ``.ic`` start,
 so the check starts it with CLK already high, as just after the edge.
 
+Shared first stage
+~~~~~~~~~~~~~~~~~~
+
+Every synchroniser's first master belongs to one of two first-stage
+variants, SI_STAGE_R with the reset gates and SI_STAGE without
+(Characterisation, First-stage variants). ``make metastability`` fits both
+data edges of each variant once per corner, on the whole netlist of the
+cell the variant is cut from, SI_SYNC2R_X1 and SI_SYNC2_X1, and runs the
+window's second deck once per variant. Every cell of a variant carries that
+fit's ``metastability_tau`` and ``metastability_window``. Each cell's other
+latches are measured on the cell itself.
+
+The fit was first run on the cut netlist of the stage alone, on which the
+constraints are measured. At ss_125C_1v60 the rising edge's early side of
+SI_STAGE_R bends there between offsets of 5e-16 and 2e-15 s. The local
+slope of clock-to-q1 against -ln of the offset runs from 62 to 80 ps, where
+it is 69 ps on either side, and the fit's worst residual came to 4.5 % of
+tau against the limit of 3 %. The whole cell shows no such bend, with a
+worst residual of 0.8 % at that corner, so the fit is made on it. The cut
+would have saved about a fifth of each transient, and the fit runs once per
+variant either way.
+
+The specification bench's whole-cell run checks that the shared figure
+holds for each cell. Its tau and window on the capturing side of the
+rising data edge must lie within 5 % and a factor of 1.5 of the shared
+figures of the same edge and side, which the rows ``shared_tau_*`` and
+``shared_window_*`` of ``signoff/sitesync.toml`` hold.
+
 Liberty
 -------
 
@@ -210,10 +238,11 @@ Specification bench
 -------------------
 
 ``char/meta_bench.tcl`` is the bench ``meta_sync2r`` of
-``signoff/sitesync.toml``. signoff runs it once at each CI corner on the
-cell's netlist and model header. It extracts the kit flop with ``signoff
+``signoff/sitesync.toml`` for SI_SYNC2R_X1 and ``meta_sync2`` for
+SI_SYNC2_X1. signoff runs each once at each CI corner on the cell's
+netlist and model header. The bench extracts the kit flop with ``signoff
 extract`` in its own run folder, measures the early side of the rising
-data edge of both cells in two workers, and prints these figures.
+data edge of the cell and of the kit flop, and prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -221,34 +250,50 @@ data edge of both cells in two workers, and prints these figures.
    * - Figure
      - Meaning
    * - ``tau``
-     - SI_SYNC2R_X1's first-stage tau on that side (ps)
+     - the cell's first-stage tau on that side (ps)
    * - ``tau_kit``
      - the same for sky130_fd_sc_hd__dfrtp_1 (ps)
    * - ``tau_ratio``
      - ``tau`` over ``tau_kit``
+   * - ``tau_shared``
+     - ``tau`` over the same side's tau of the cell's first-stage variant
+       from ``make metastability``
    * - ``window``
-     - SI_SYNC2R_X1's window on that side (ps)
+     - the cell's window on that side (ps)
    * - ``window_kit``
      - the same for sky130_fd_sc_hd__dfrtp_1 (ps)
    * - ``window_ratio``
      - ``window`` over ``window_kit``
+   * - ``window_shared``
+     - ``window`` over the same side's window of the variant
 
-The locked row ``tau_ratio_sync2r`` holds ``tau_ratio`` to at most 0.80.
-The locked rows ``tau_max_sync2r_tt`` and ``tau_max_sync2r_ss`` hold
-``tau`` to the stated maximum of each corner, about 15 % above the nominal
-design. The row ``window_ratio_sync2r`` holds ``window_ratio`` to at most
-2.0, and stands open in ``signoff/pending`` until the cell meets it. The
-Liberty window of both sides is held to the same limit by ``make
-window-check`` (Window against the kit flop).
+The kit flop is measured once per corner for both benches. The first bench
+to reach a corner takes a lock in ``build/meta_kit``, measures the kit flop
+and stores its figures there with what they depend on, the corner's model
+header, the kit flop's netlist and the text of the bench's code. The other
+bench waits for the lock, polling once a second up to 900 times, and takes
+the stored figures only while all of these are unchanged. A bench that fails
+frees the lock and stores nothing.
+
+The locked rows ``tau_ratio_sync2r`` and ``tau_ratio_sync2`` hold
+``tau_ratio`` to at most 0.80. The locked rows ``tau_max_sync2r_tt`` and
+``tau_max_sync2r_ss``, and the project's ``tau_max_sync2_tt`` and
+``tau_max_sync2_ss``, hold ``tau`` to the stated maximum of each corner,
+about 15 % above the nominal design. The rows ``window_ratio_sync2r`` and
+``window_ratio_sync2`` hold ``window_ratio`` to at most 2.0, and stand open
+in ``signoff/pending`` until the cells meet them. The Liberty window of
+both sides is held to the same limit by ``make window-check`` (Window
+against the kit flop).
 
 The fault ``loop_min_width`` (``tests/faults/loop_min_width.patch``)
 draws every device of the first stage's storage loops at the minimum
-width of 0.42 um, in the layout and the schematic alike, so that the cell
-stays clean in DRC and LVS. One fault entry for each of the two rows must
-be caught.
+width of 0.42 um, in the shared stage procedure and in both loop-stage
+subcircuits, so that both synchronisers stay clean in DRC and LVS. One
+fault entry for each of the four tau_max rows must be caught.
 
 A signoff run of this change printed these figures in its spec check and
-its fault runs.
+its fault runs. ``tau_shared`` and ``window_shared`` are 1 in the plain
+runs, since the shared fit of each variant is made on the same whole cell.
 
 .. list-table:: Specification bench (ps, ratio)
    :header-rows: 1
@@ -261,7 +306,7 @@ its fault runs.
      - ``window_kit``
      - ``window_ratio``
      - Limit of ``tau``
-   * - tt_025C_1v80
+   * - SI_SYNC2R_X1, tt_025C_1v80
      - 33.11
      - 75.68
      - 0.437
@@ -269,7 +314,7 @@ its fault runs.
      - 6.31
      - 5.12
      - 40
-   * - ss_125C_1v60
+   * - SI_SYNC2R_X1, ss_125C_1v60
      - 69.82
      - 149.24
      - 0.468
@@ -277,7 +322,23 @@ its fault runs.
      - 12.61
      - 3.30
      - 82
-   * - ``loop_min_width``, tt_025C_1v80
+   * - SI_SYNC2_X1, tt_025C_1v80
+     - 29.80
+     - 75.68
+     - 0.394
+     - 31.72
+     - 6.31
+     - 5.03
+     - 34
+   * - SI_SYNC2_X1, ss_125C_1v60
+     - 64.19
+     - 149.24
+     - 0.430
+     - 36.58
+     - 12.61
+     - 2.90
+     - 74
+   * - ``loop_min_width``, SI_SYNC2R_X1, tt_025C_1v80
      - 48.81
      - 75.68
      - 0.645
@@ -285,7 +346,7 @@ its fault runs.
      - 6.31
      - 4.68
      - 40
-   * - ``loop_min_width_ss``, ss_125C_1v60
+   * - ``loop_min_width_ss``, SI_SYNC2R_X1, ss_125C_1v60
      - 113.92
      - 149.24
      - 0.763
@@ -293,12 +354,31 @@ its fault runs.
      - 12.61
      - 3.00
      - 82
+   * - ``loop_min_width_sync2``, SI_SYNC2_X1, tt_025C_1v80
+     - 44.96
+     - 75.68
+     - 0.594
+     - 27.43
+     - 6.31
+     - 4.35
+     - 34
+   * - ``loop_min_width_sync2_ss``, SI_SYNC2_X1, ss_125C_1v60
+     - 105.92
+     - 149.24
+     - 0.710
+     - 33.02
+     - 12.61
+     - 2.62
+     - 74
 
-Both fault entries are caught by their tau_max row. With the loop at its
-minimum width the ratio at ss 125 C is 0.763, still within the 0.80 of
-``tau_ratio_sync2r``, which is why the stated maximum is the row that the
-fault must break. Each corner's bench took 68 or 72 transients. The
-window's ratio misses its row at both corners (Results).
+All four fault entries are caught by their tau_max row. With the loop at
+its minimum width the ratio at ss 125 C is 0.763 and 0.710, still within
+the 0.80 of ``tau_ratio_sync2r`` and ``tau_ratio_sync2``, which is why the
+stated maximum is the row that the fault must break. In the fault runs the
+whole cell's tau is 1.47 to 1.65 times the shared figure, so the rows
+``shared_tau_*`` fail there too. The first bench at each corner took 68
+or 72 transients and the second 34 or 36, since it read the kit flop's
+figures. The window's ratio misses its row at both corners (Results).
 
 Window against the kit flop
 ---------------------------
@@ -380,9 +460,9 @@ Results
 
 These are the figures of the ``make lib`` run that wrote the committed
 Liberty files. The run fitted every side with a worst residual below
-0.8 % of its tau, and the two sides of each edge lie 0.4 to 9.3 % apart.
+0.9 % of its tau, and the two sides of each edge lie 0.1 to 9.3 % apart.
 
-.. list-table:: First stage, per data edge and side (ps)
+.. list-table:: First stage with reset, SI_STAGE_R, per data edge and side (ps)
    :header-rows: 1
 
    * - Corner
@@ -426,27 +506,91 @@ Liberty files. The run fitted every side with a worst residual below
      - 237.9
      - 395.4
 
-.. list-table:: Liberty attributes of SI_SYNC2R_X1 (ps)
+.. list-table:: First stage without reset, SI_STAGE, per data edge and side (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - tau early
+     - tau late
+     - Tw early
+     - Tw late
+     - Normal delay early
+     - Normal delay late
+   * - tt_025C_1v80
+     - rise
+     - 29.80
+     - 32.45
+     - 31.72
+     - 23.90
+     - 255.0
+     - 152.7
+   * - tt_025C_1v80
+     - fall
+     - 32.22
+     - 30.33
+     - 27.51
+     - 10.48
+     - 152.7
+     - 255.1
+   * - ss_125C_1v60
+     - rise
+     - 64.19
+     - 64.12
+     - 36.58
+     - 21.84
+     - 379.9
+     - 233.7
+   * - ss_125C_1v60
+     - fall
+     - 64.08
+     - 66.01
+     - 24.33
+     - 15.31
+     - 233.8
+     - 379.9
+
+.. list-table:: Liberty attributes (ps)
    :header-rows: 1
 
    * - Attribute
-     - tt_025C_1v80
-     - ss_125C_1v60
+     - SI_SYNC2_X1, tt_025C_1v80
+     - SI_SYNC2_X1, ss_125C_1v60
+     - SI_SYNC2R_X1, tt_025C_1v80
+     - SI_SYNC2R_X1, ss_125C_1v60
    * - ``metastability_tau``
+     - 31.28
+     - 65.04
      - 34.87
      - 71.01
    * - ``metastability_window``
+     - 55.62
+     - 58.42
      - 56.28
      - 64.10
    * - ``metastability_tau_slave``
+     - 28.51
+     - 57.66
      - 32.05
      - 63.29
    * - ``metastability_tau_stage2``
+     - 67.12
+     - 153.4
      - 74.64
      - 166.9
    * - ``metastability_tau_stage2_slave``
+     - 65.36
+     - 149.5
      - 72.29
      - 162.3
+
+Without the reset gates each storage node loses the parallel reset pFET
+and the drain of the series reset nFET, and SI_STAGE's first master resolves 10 %
+faster than SI_STAGE_R's at tt and 8 % faster at ss 125 C. The rising edge
+sets SI_STAGE's window too, 55.62 ps against the falling edge's 38.00 ps at
+tt and 58.42 against 39.64 ps at ss 125 C. Its second deck gave 56.53 ps
+at tt, and the window is 1.66 times the kit flop's at tt and 0.77 times at
+ss 125 C.
 
 The rising edge sets the window at both corners, at 56.28 ps against the
 falling edge's 50.52 ps at tt and 64.10 against 53.04 ps at ss 125 C. The
@@ -469,7 +613,8 @@ held back the normal falling output, which now comes 54 ps sooner on the
 early side.
 
 The early side of the rising edge is still 5.1 times the kit flop's on the
-same side at tt, so the row ``window_ratio_sync2r`` stays open. The kit
+same side at tt, and 5.0 times in SI_SYNC2_X1, so the rows
+``window_ratio_sync2r`` and ``window_ratio_sync2`` stay open. The kit
 flop's windows are lopsided the other way: its written node falls on a
 rising D, and its rising edge's windows sum to 8.90 ps against 33.57 ps for
 its falling edge.

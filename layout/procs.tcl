@@ -277,32 +277,100 @@ proc gate_contact {x y} {
         [expr {$x + $half}] [expr {$y + $half + $reach}]
 }
 
-# A one-gate inverter whose sources are strapped to the rails and whose
-# drains meet in an li1 column at strap_x. Returns the x of its gate.
-proc draw_inverter {x0 wn wp strap_x input_track} {
+# An inverter of one or more fingers on shared contacts, the first a
+# source, whose sources are strapped to the rails. One finger's drains meet
+# in an li1 column at strap_x, and its pad sits on the gate. With more, each
+# drain is strapped from its nFET to its pFET contact, strap_x must be one
+# of the drains, and an li1 line under the pFET contacts joins them; the
+# gates meet in a poly bar as tall as the pad at pad_x. Returns the x of
+# the pad.
+proc draw_inverter {x0 wn wp strap_x input_track {fingers 1} {pad_x ""}} {
     set half [expr {[rule contact_size] / 2.0}]
     set half_gate [expr {[rule gate_length] / 2.0}]
     set nbottom [rule ndiff_bottom]
     set ptop [rule pdiff_top_max]
-    lassign [device_strip nfet $x0 1 $wn] ncolumns ngates nspan
-    lassign [device_strip pfethvt $x0 1 $wp] pcolumns pgates pspan
-    set gate [lindex $ngates 0]
-    wire poly [expr {$gate - $half_gate}] [expr {$nbottom + $wn}] \
-        [expr {$gate + $half_gate}] [expr {$ptop - $wp}]
+    lassign [device_strip nfet $x0 $fingers $wn] ncolumns ngates nspan
+    lassign [device_strip pfethvt $x0 $fingers $wp] pcolumns pgates pspan
+    foreach gate $ngates {
+        wire poly [expr {$gate - $half_gate}] [expr {$nbottom + $wn}] \
+            [expr {$gate + $half_gate}] [expr {$ptop - $wp}]
+    }
 
     # sources to rails
-    set source [lindex $ncolumns 0]
-    wire locali [expr {$source - $half}] 0 [expr {$source + $half}] [lindex $nspan 1]
-    wire locali [expr {$source - $half}] [lindex $pspan 0] [expr {$source + $half}] [rule row_height]
+    set sources [lmap {column next} $ncolumns {snap_grid $column}]
+    set drains [lmap {column next} [lrange $ncolumns 1 end] {snap_grid $column}]
+    foreach source $sources {
+        wire locali [expr {$source - $half}] 0 [expr {$source + $half}] [lindex $nspan 1]
+        wire locali [expr {$source - $half}] [lindex $pspan 0] [expr {$source + $half}] [rule row_height]
+    }
 
-    # drains to the strap
-    set drain [lindex $ncolumns 1]
-    wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$strap_x + $half}] [lindex $nspan 1]
-    wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$strap_x + $half}] [lindex $pspan 1]
-    wire locali [expr {$strap_x - $half}] [lindex $nspan 0] [expr {$strap_x + $half}] [lindex $pspan 1]
+    if {$fingers == 1} {
+        # drains to the strap
+        set gate [lindex $ngates 0]
+        set drain [lindex $drains 0]
+        wire locali [expr {$drain - $half}] [lindex $nspan 0] [expr {$strap_x + $half}] [lindex $nspan 1]
+        wire locali [expr {$drain - $half}] [lindex $pspan 0] [expr {$strap_x + $half}] [lindex $pspan 1]
+        wire locali [expr {$strap_x - $half}] [lindex $nspan 0] [expr {$strap_x + $half}] [lindex $pspan 1]
 
-    gate_contact $gate $input_track
-    return $gate
+        gate_contact $gate $input_track
+        return $gate
+    }
+
+    # drains joined under the pFET contacts
+    if {$pad_x eq ""} {
+        layout_error "an inverter of $fingers fingers needs the x of its pad"
+    }
+    if {[units $strap_x] ni [lmap drain $drains {units $drain}]} {
+        layout_error "strap at x = $strap_x um is none of the drains at [join $drains {, }] um"
+    }
+    set spacing [snap_grid [expr {[rule li_pitch] - [rule contact_size]}]]
+    set join_y [snap_grid [expr {[lindex $pspan 0] - $spacing - $half}]]
+    set pad_top [expr {$input_track + $half + [rule li_contact_enclosure]}]
+    if {$join_y - $half < $pad_top + $spacing - 1e-9} {
+        layout_error "the drains' li1 line at y = $join_y um comes within $spacing um of the pad"
+    }
+    foreach drain $drains {
+        if {abs($drain - $pad_x) < [rule li_pitch] - 1e-9} {
+            layout_error "pad at x = $pad_x um comes within $spacing um of the drain at x = $drain um"
+        }
+        drain_strap $drain $nspan $pspan
+    }
+    li_line [lindex $drains 0] $join_y [lindex $drains end] $join_y
+
+    # gates on a bar as tall as the pad
+    set side [expr {$half + [rule poly_contact_enclosure]}]
+    set reach [expr {$half + [rule poly_contact_end_enclosure]}]
+    wire poly [expr {min([lindex $ngates 0] - $half_gate, $pad_x - $side)}] [expr {$input_track - $reach}] \
+        [expr {max([lindex $ngates end] + $half_gate, $pad_x + $side)}] [expr {$input_track + $reach}]
+    gate_contact $pad_x $input_track
+    return $pad_x
+}
+
+# An inverter cell of whole fingers of the data X1 pair, sources at both
+# ends of the strip. The strip starts at the diffusion's edge margin, so
+# that the cell takes the fewest sites, which puts the first drain on the
+# site grid under Y. The pad stands one li1 pitch right of the first drain,
+# as near as its li1 may come. Over the next source it would bring its
+# nitride cut within npc spacing of a flipped neighbour's.
+proc draw_inverter_cell {fingers} {
+    set wn [rule data_nfet_width]
+    set wp [pfet_width [rule data_ratio] $wn]
+    set pitch [expr {[rule contact_size] + 2 * [rule contact_gate_spacing] + [rule gate_length]}]
+    set diff_end [expr {[rule contact_size] / 2.0 + [rule diff_contact_enclosure]}]
+    set margin [rule diff_edge_margin]
+    set first_column [snap_grid [expr {$margin + $diff_end}]]
+    cell_sites [expr {int(ceil(($first_column + $fingers * $pitch + $diff_end + $margin) / [rule site_width] - 1e-9))}]
+    draw_rails
+    draw_wells
+
+    # strip and pins
+    set input_track 1.53
+    set output_track 1.87
+    set output_x [snap_grid [expr {$first_column + $pitch}]]
+    set pad [draw_inverter $first_column $wn $wp $output_x $input_track $fingers \
+        [snap_grid [expr {$output_x + [rule li_pitch]}]]]
+    pin A [next_pin_x $pad] $input_track input
+    pin Y $output_x $output_track output
 }
 
 proc wire {layer x1 y1 x2 y2} {
@@ -649,16 +717,6 @@ proc stage_devices {flavour} {
     }
 }
 
-# One stage of a synchroniser with reset: a clocked inverter that writes the
-# master from its input, the master latch drawn mirrored with its holding
-# gate, a clocked inverter from mb that writes the slave, and the slave
-# latch with its holding gate. Each latch is a NAND2 of its storage node and
-# RN and an inverter, closed by a transmission gate. A first stage has an
-# input inverter in front, which shares the writing gate's rail column, so
-# that m follows D. x0 is the leftmost contact, names gives the nets m, mb,
-# q and qb.
-# Returns a dict of the input gate, the q strap, the slave's qb wire and
-# the next free diffusion x.
 # Gates reach their pads above the nFETs and below the pFETs, so no
 # diffusion may come within a pad's reach of those tracks.
 proc check_pad_clearance {nwidths pwidths lower upper} {
@@ -675,7 +733,19 @@ proc check_pad_clearance {nwidths pwidths lower upper} {
     }
 }
 
-proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
+# One stage of a synchroniser: a clocked inverter that writes the master
+# from its input, the master latch drawn mirrored with its holding gate, a
+# clocked inverter from mb that writes the slave, and the slave latch with
+# its holding gate. With reset, each latch is a NAND2 of its storage node
+# and RN and an inverter; without, the NAND2 loses its reset pair and
+# becomes a second inverter. Each latch is closed by a transmission gate. A
+# first stage has an input inverter in front, which shares the writing
+# gate's rail column, so that m follows D. x0 is the leftmost contact,
+# names gives the nets m, mb, q and qb.
+# Returns a dict of the input gate, the q strap, the slave's qb wire, the
+# next free diffusion x, the slave's holding gate and, with reset, the
+# slave's reset gate.
+proc draw_sync_stage {x0 flavour names {input_inverter 0} {with_reset 1}} {
     set kind [stage_devices $flavour]
     lassign $names m_name mb_name q_name qb_name
     set half [expr {[rule contact_size] / 2.0}]
@@ -702,13 +772,21 @@ proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
 
     # columns of one latch, counted from its F contact outwards
     set nand [expr {$wide + 2 * $near}]
-    set reset [expr {$nand + [rule gate_length] + [rule hvtp_pfet_spacing]}]
-    set earliest [expr {$nand + $near}]
-    set latest [expr {$reset - [rule gate_length] / 2.0 - [rule poly_diff_spacing] - $reach}]
-    set offsets [dict create inverter $wide rail [expr {$wide + $near}] nand $nand \
-        middle [expr {($nand + $reset) / 2.0}] reset $reset \
-        upper [snap_grid [expr {($earliest + $latest) / 2.0}]] lower [expr {$reset + $wide}] \
-        reset_rail [expr {$reset + $near}]]
+    if {$with_reset} {
+        set reset [expr {$nand + [rule gate_length] + [rule hvtp_pfet_spacing]}]
+        set earliest [expr {$nand + $near}]
+        set latest [expr {$reset - [rule gate_length] / 2.0 - [rule poly_diff_spacing] - $reach}]
+        set offsets [dict create inverter $wide rail [expr {$wide + $near}] nand $nand \
+            middle [expr {($nand + $reset) / 2.0}] reset $reset \
+            upper [snap_grid [expr {($earliest + $latest) / 2.0}]] lower [expr {$reset + $wide}] \
+            reset_rail [expr {$reset + $near}]]
+    } else {
+        # The output strap keeps li1 spacing from the gate's pad on the
+        # storage track, so it stands a pitch from the gate, not a contact's
+        # reach.
+        set offsets [dict create inverter $wide rail [expr {$wide + $near}] nand $nand \
+            upper [expr {$nand + $wide}] lower [expr {$nand + $wide}]]
+    }
 
     # stage columns; the input gate's pad sits on the lower pad track, clear
     # of the inverted input's wire to the data gate on the upper one
@@ -780,12 +858,19 @@ proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
                    [list $hold_slave [dict get $kind pfet] $small_p]]]
     dict for {name at} $latches {
         dict with at {
-            dict lappend nnodes $name [list $rail contact] [list $middle open] [list $lower contact]
             dict lappend ngates $name [list $inverter [dict get $kind nfet] $nwidth] \
-                [list $nand [dict get $kind nfet] $nwidth] [list $reset [dict get $kind nfet] $nwidth]
-            dict lappend pnodes $name [list $rail contact] [list $upper contact] [list $reset_rail contact]
+                [list $nand [dict get $kind nfet] $nwidth]
             dict lappend pgates $name [list $inverter [dict get $kind pfet] $pwidth] \
-                [list $nand [dict get $kind pfet] $pwidth] [list $reset pfethvt $small_p]
+                [list $nand [dict get $kind pfet] $pwidth]
+            if {$with_reset} {
+                dict lappend nnodes $name [list $rail contact] [list $middle open] [list $lower contact]
+                dict lappend ngates $name [list $reset [dict get $kind nfet] $nwidth]
+                dict lappend pnodes $name [list $rail contact] [list $upper contact] [list $reset_rail contact]
+                dict lappend pgates $name [list $reset pfethvt $small_p]
+            } else {
+                dict lappend nnodes $name [list $rail contact] [list $lower contact]
+                dict lappend pnodes $name [list $rail contact] [list $upper contact]
+            }
         }
     }
     foreach name [dict keys $latches] {
@@ -811,10 +896,21 @@ proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
         lappend checked [list $x n nfet $nbottom [expr {$nbottom + $wn}]] \
             [list $x p pfethvt [expr {$ptop - $wp}] $ptop]
     }
-    check_threshold_spacing $checked
+
+    # Whatever follows the stage starts with a contact at the next free x,
+    # so its first gate stands at least one contact-to-gate step past it.
+    # A default pair as tall as the rows stands in for that gate, since
+    # without reset the slave's outer gates are loop devices.
+    set next [expr {[dict get $latches slave lower] + $gap}]
+    set beyond [expr {$next + $near}]
+    check_threshold_spacing [concat $checked [list \
+        [list $beyond n nfet $nbottom [rule ndiff_top_max]] \
+        [list $beyond p pfethvt [rule pdiff_bottom] $ptop]]]
+
+    # one lvtn island and one hvtp opening a latch
     if {[dict get $kind islands]} {
-        foreach side [list [list [dict get $latches master reset] $hold_master] \
-                           [list $hold_slave [dict get $latches slave reset]]] {
+        foreach side [list [list [dict get $latches master lower] $hold_master] \
+                           [list $hold_slave [dict get $latches slave lower]]] {
             lassign $side left right
             set inside {}
             foreach gate $checked {
@@ -835,17 +931,21 @@ proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
             foreach x [list $inverter $nand] {
                 gate_line $x [expr {$nbottom + $nwidth}] [expr {$ptop - $pwidth}]
             }
-            gate_line $reset [expr {$nbottom + $nwidth}] [expr {$ptop - $small_p}]
             gate_contact $inverter $high
             gate_contact $nand $low
             mcon_at $nand $low
-            gate_contact $reset $low
-            li_line $reset $low $reset [rule reset_track]
-            mcon_at $reset [rule reset_track]
+            set power_rails [list $rail]
+            if {$with_reset} {
+                gate_line $reset [expr {$nbottom + $nwidth}] [expr {$ptop - $small_p}]
+                gate_contact $reset $low
+                li_line $reset $low $reset [rule reset_track]
+                mcon_at $reset [rule reset_track]
+                lappend power_rails $reset_rail
+            }
 
             # rails
             rail_strap $rail [dict get $n_spans $rail] 0
-            foreach x [list $rail $reset_rail] {
+            foreach x $power_rails {
                 rail_strap $x [dict get $p_spans $x] [rule row_height]
             }
 
@@ -888,7 +988,6 @@ proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
     }
     mcon_at $written $low
     metal_track $written $m $low
-    set next [expr {[dict get $latches slave lower] + $gap}]
     metal_track $q [dict get $latches slave nand] $low
 
     # labels
@@ -897,8 +996,12 @@ proc draw_sync_stage {x0 flavour names {input_inverter 0}} {
     inner_label $q_name $q $high locali
     inner_label $qb_name [dict get $latches slave upper] $high locali
 
-    return [dict create input $input q $q qb [dict get $latches slave lower] next $next \
-        hold $hold_slave reset [dict get $latches slave reset]]
+    set result [dict create input $input q $q qb [dict get $latches slave lower] next $next \
+        hold $hold_slave]
+    if {$with_reset} {
+        dict set result reset [dict get $latches slave reset]
+    }
+    return $result
 }
 
 # The clock buffer of a sequential cell. CLK reaches clkn through one

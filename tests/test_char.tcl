@@ -149,7 +149,7 @@ test char-constraint-1 {setup moves D before the edge and hold after it} -body {
     set setup [lindex [dict get [char::constraint_run SI_SYNC2R_X1 tt_025C_1v80 setup_rise 0.12 0.12 0.1] commands] 2]
     set hold [lindex [dict get [char::constraint_run SI_SYNC2R_X1 tt_025C_1v80 hold_fall 0.12 0.12 0.1] commands] 2]
     list $setup $hold
-} -result {{alter @vd[pwl] = [ 0 0 5.79e-09 0 5.99e-09 1.80 ]} {alter @vd[pwl] = [ 0 0 3.96e-09 0 4.16e-09 1.80 5.99e-09 1.80 6.19e-09 0 ]}}
+} -result {{alter @vd[pwl] = [ 0 0 5.73e-09 0 5.93e-09 1.80 ]} {alter @vd[pwl] = [ 0 0 3.92e-09 0 4.12e-09 1.80 5.93e-09 1.80 6.13e-09 0 ]}}
 
 test char-constraint-2 {an unknown kind fails} -body {
     char::constraint_run SI_SYNC2R_X1 tt_025C_1v80 nokind 0.12 0.12 0.1
@@ -204,6 +204,22 @@ test char-width-1 {a clock pulse must move both stages} -body {
 test char-width-2 {a reset pulse must clear both stages} -body {
     dict get [char::width_run SI_SYNC2R_X1 tt_025C_1v80 reset_low 0.12 0.4] checks
 } -result {first 0 output 0}
+
+# The slot at tt with a 0.12 ns slew is 0.2 ns of ramp, 1.5 ns of settling
+# and 0.01 ns for the 0.5 fF load, 1.71 ns in all. Priming edges rise at
+# 0.1 and 3.52 ns, D rises at 6.94 ns (slot 4), the first edge is at
+# 8.65 ns, D falls half a slot later and the pulse starts at 12.07 ns.
+test char-width-4 {without reset two rising edges with D low come first, and D rises only after them} -body {
+    set run [char::width_run SI_SYNC2_X1 tt_025C_1v80 clock_high 0.12 0.4]
+    set commands [dict get $run commands]
+    list [lsearch -inline -all $commands "alter @vrn*"] \
+        [lrange [regexp -inline {@vclk\[pwl\] = \[ (.*) \]} [lsearch -inline $commands "alter @vclk*"]] 1 1] \
+        [lrange [regexp -inline {@vd\[pwl\] = \[ (.*) \]} [lsearch -inline $commands "alter @vd*"]] 1 1]
+} -result {{} {{0 0 1e-10 0 3e-10 1.8 1.81e-09 1.8 2.01e-09 0.0 3.52e-09 0.0 3.72e-09 1.8 5.23e-09 1.8 5.43e-09 0.0 8.65e-09 0.0 8.85e-09 1.80 1.036e-08 1.80 1.056e-08 0 1.207e-08 0 1.227e-08 1.80 1.247e-08 1.80 1.267e-08 0}} {{0 0 6.94e-09 0 7.14e-09 1.80 9.505e-09 1.80 9.705e-09 0}}}
+
+test char-width-5 {a reset pulse on a cell without reset fails} -body {
+    char::width_run SI_SYNC2_X1 tt_025C_1v80 reset_low 0.12 0.4
+} -returnCodes error -result {char: cell SI_SYNC2_X1 has no reset for reset_low}
 
 test char-width-3 {a stage left on the wrong rail fails the pulse} -body {
     set run [char::width_run SI_SYNC2R_X1 tt_025C_1v80 clock_low 0.12 0.4]
@@ -372,6 +388,10 @@ test specify-4 {the block replaces one written before} -body {
 test specify-5 {a model without endmodule fails} -body {
     specify::rewrite "module SI_TEST (A, Y);\n" {"(A => Y) = (0.100, 0.200);"}
 } -returnCodes error -result {specify: the model has 0 endmodule lines, not one}
+
+test specify-7 {a limit of -0.0001 ns is written as 0.000, one of -0.0006 ns as -0.001} -body {
+    list [specify::time -0.0001] [specify::time -0.0006] [specify::time 0.0004]
+} -result {0.000 -0.001 0.000}
 
 test specify-6 {an unknown timing type fails} -body {
     specify::lines [liberty_cell SI_TEST_SKEW]

@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+file mkdir [file join $root build tests corners]
+configure -tmpdir [file join $root build tests corners]
 
 set argv0 [info script]
 source [file join $root char corners.tcl]
@@ -60,7 +62,7 @@ test corners-table-1 {a first master 0.81 times the kit flop's is listed as a mi
 
 test corners-table-2 {a first master 0.79 times the kit flop's is no miss} -body {
     lsearch -inline -all [corners::table_lines [measured 0.79]] "No latch*"
-} -result {{No latch of SI_SYNC2R_X1 is above 0.80 times the kit flop's first master.}}
+} -result {{No latch of a synchroniser is above 0.80 times the kit flop's first master.}}
 
 test corners-table-3 {the table names the command that made it} -body {
     lindex [corners::table_lines [measured 0.5]] 0
@@ -95,7 +97,138 @@ test bench-usage-1 {the bench takes one cell} -body {
 
 test bench-ratio-1 {window_ratio is the cell's window over the kit flop's, 87.44 ps over 6.25 ps by hand} -body {
     set figures [dict create SI_SYNC2R_X1 {tau 34.43e-12 window 87.44e-12} sky130_fd_sc_hd__dfrtp_1 {tau 75.68e-12 window 6.25e-12}]
-    lsearch -inline -all [bench::figure_lines SI_SYNC2R_X1 $figures] window*
-} -result {{window = 87.44} {window_kit = 6.25} {window_ratio = 13.9904}}
+    lsearch -inline -all [bench::figure_lines SI_SYNC2R_X1 $figures {tau 34e-12 window 80e-12}] window*
+} -result {{window = 87.44} {window_kit = 6.25} {window_ratio = 13.9904} {window_shared = 1.093}}
+
+test bench-shared-1 {tau_shared is the whole cell's tau over the shared stage's, 34.43 ps over 34.0 ps by hand} -body {
+    set figures [dict create SI_SYNC2_X1 {tau 34.43e-12 window 30e-12} sky130_fd_sc_hd__dfrtp_1 {tau 75.68e-12 window 6.25e-12}]
+    lsearch -inline -all [bench::figure_lines SI_SYNC2_X1 $figures {tau 34e-12 window 20e-12}] *_shared*
+} -result {{tau_shared = 1.01265} {window_shared = 1.5}}
+
+# shared figures in a scratch root
+proc shared_root {text} {
+    set folder [makeDirectory shared_root]
+    file delete -force [file join $folder build]
+    file mkdir [file join $folder build metastability]
+    if {$text ne ""} {
+        set channel [open [file join $folder build metastability metastability.tcl] w]
+        puts $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+proc in_root {folder script} {
+    set here [pwd]
+    cd $folder
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        cd $here
+    }
+}
+
+test bench-shared-2 {each cell reads its own variant's rising early side} -body {
+    set folder [shared_root {tt_025C_1v80 {SI_STAGE {tau_rise_early 3e-11 window_rise_early 2e-11} SI_STAGE_R {tau_rise_early 4e-11 window_rise_early 5e-11}}}]
+    in_root $folder {list [bench::shared_figures tt_025C_1v80 SI_SYNC2_X1] [bench::shared_figures tt_025C_1v80 SI_SYNC2R_X1]}
+} -result {{tau 3e-11 window 2e-11} {tau 4e-11 window 5e-11}}
+
+test bench-shared-3 {no shared figures fails} -body {
+    set folder [shared_root ""]
+    in_root $folder {bench::shared_figures tt_025C_1v80 SI_SYNC2_X1}
+} -returnCodes error -result {meta: no shared first-stage figures at build/metastability/metastability.tcl; make metastability writes them}
+
+test bench-shared-4 {a variant without the side's window fails} -body {
+    set folder [shared_root {tt_025C_1v80 {SI_STAGE {tau_rise_early 3e-11}}}]
+    in_root $folder {bench::shared_figures tt_025C_1v80 SI_SYNC2_X1}
+} -returnCodes error -result {meta: build/metastability/metastability.tcl gives SI_STAGE no window_rise_early at tt_025C_1v80}
+
+test bench-shared-5 {a corner the figures lack fails} -body {
+    set folder [shared_root {tt_025C_1v80 {SI_STAGE {tau_rise_early 3e-11 window_rise_early 2e-11}}}]
+    in_root $folder {bench::shared_figures ss_125C_1v60 SI_SYNC2_X1}
+} -returnCodes error -result {meta: build/metastability/metastability.tcl holds no figures of SI_STAGE at ss_125C_1v60}
+
+# The kit flop's cache in a scratch root, with the measurement counted.
+proc cache_root {} {
+    set folder [makeDirectory cache_root]
+    file delete -force [file join $folder build]
+    foreach source $bench::sources {
+        file mkdir [file join $folder [file dirname $source]]
+        file copy -force [file join $::root $source] [file join $folder $source]
+    }
+    foreach name {header.spice kit.spice} {
+        set channel [open [file join $folder $name] w]
+        puts $channel "* $name"
+        close $channel
+    }
+    return $folder
+}
+
+proc counted_measure {corner header cell netlist folder} {
+    incr ::measured
+    return [list [dict create tau 75e-12 window 6e-12] 30]
+}
+
+test bench-cache-1 {a second bench at the corner reads the kit flop's figures and runs nothing} -setup {
+    rename bench::measure saved_measure
+    rename counted_measure bench::measure
+    set ::measured 0
+} -body {
+    set folder [cache_root]
+    in_root $folder {
+        list [bench::kit_figures tt_025C_1v80 header.spice kit.spice runs] \
+            [bench::kit_figures tt_025C_1v80 header.spice kit.spice runs] $::measured
+    }
+} -cleanup {
+    rename bench::measure counted_measure
+    rename saved_measure bench::measure
+} -result {{{tau 75e-12 window 6e-12} 30} {{tau 75e-12 window 6e-12} 0} 1}
+
+test bench-cache-2 {a changed kit netlist is measured again} -setup {
+    rename bench::measure saved_measure
+    rename counted_measure bench::measure
+    set ::measured 0
+} -body {
+    set folder [cache_root]
+    in_root $folder {
+        bench::kit_figures tt_025C_1v80 header.spice kit.spice runs
+        set channel [open kit.spice a]
+        puts $channel "* changed"
+        close $channel
+        bench::kit_figures tt_025C_1v80 header.spice kit.spice runs
+    }
+    set ::measured
+} -cleanup {
+    rename bench::measure counted_measure
+    rename saved_measure bench::measure
+} -result 2
+
+test bench-cache-3 {a lock that another bench never frees fails after its polls} -setup {
+    set saved $bench::lock_polls
+    set bench::lock_polls 1
+} -body {
+    set folder [cache_root]
+    in_root $folder {
+        file mkdir build/meta_kit
+        close [open build/meta_kit/tt_025C_1v80.lock w]
+        bench::kit_figures tt_025C_1v80 header.spice kit.spice runs
+    }
+} -cleanup {
+    set bench::lock_polls $saved
+} -returnCodes error -result {meta: the kit flop's lock build/meta_kit/tt_025C_1v80.lock stayed taken through 1 polls}
+
+test bench-cache-4 {a failed measurement frees the lock and leaves no figures} -setup {
+    rename bench::measure saved_measure
+    proc bench::measure {args} {error "meta: stand-in failure"}
+} -body {
+    set folder [cache_root]
+    in_root $folder {
+        list [catch {bench::kit_figures tt_025C_1v80 header.spice kit.spice runs} message] $message \
+            [file exists build/meta_kit/tt_025C_1v80.lock] [file exists build/meta_kit/tt_025C_1v80.tcl]
+    }
+} -cleanup {
+    rename bench::measure {}
+    rename saved_measure bench::measure
+} -result {1 {meta: stand-in failure} 0 0}
 
 cleanupTests

@@ -170,4 +170,68 @@ test hvtp-overhang-short {an hvtp overhang 5 nm short leaves a sliver above an o
     with_rule hvtp_overhang 0.185 check_island_margins
 } -returnCodes error -result {SI_TEST: island_end_margin 0.19 um leaves hvtp above an opening under 0.38 um}
 
+# Magic's painting commands, recorded as {layer x1 y1 x2 y2} in database
+# units instead of drawn
+proc box {option args} {
+    set ::box $args
+}
+proc paint {layer} {
+    lappend ::painted [list $layer {*}$::box]
+}
+proc erase {args} {}
+proc label {args} {}
+
+# a first loop stage with or without reset, its returned dict
+proc drawn_stage {with_reset} {
+    fresh_cell SI_TEST 40
+    set ::sitesync::islands {}
+    set ::sitesync::openings {}
+    set ::painted {}
+    draw_sync_stage 1.0 loop {m1 m1b q1 q1b} 1 $with_reset
+}
+
+proc painted_devices {} {
+    set counts [dict create]
+    foreach shape $::painted {
+        set layer [lindex $shape 0]
+        if {$layer in {scnfet nfetlvt scpfet scpfethvt}} {
+            dict incr counts $layer
+        }
+    }
+    return [lsort -stride 2 -index 0 $counts]
+}
+
+proc contacts_on_track {y} {
+    set centre [units $y]
+    llength [lmap shape $::painted {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ne "mcon" || $y1 + $y2 != 2 * $centre} {
+            continue
+        }
+        set shape
+    }]
+}
+
+test stage-reset-devices {a loop stage with reset draws a reset nFET and pFET and a reset contact in each latch} -body {
+    drawn_stage 1
+    list [painted_devices] [contacts_on_track [rule reset_track]]
+} -result {{nfetlvt 8 scnfet 5 scpfet 6 scpfethvt 7} 2}
+
+test stage-no-reset-devices {a loop stage without reset draws no reset gate and nothing on the reset track} -body {
+    drawn_stage 0
+    list [painted_devices] [contacts_on_track [rule reset_track]]
+} -result {{nfetlvt 6 scnfet 5 scpfet 6 scpfethvt 5} 0}
+
+test stage-no-reset-thresholds {a loop stage without reset keeps an lvtn island and an hvtp opening in each latch} -body {
+    drawn_stage 0
+    list [llength $::sitesync::islands] [llength $::sitesync::openings]
+} -result {2 2}
+
+test stage-no-reset-narrower {without reset each latch closes up by the reset gate and its hvtp spacing} -body {
+    set full [drawn_stage 1]
+    set bare [drawn_stage 0]
+    set saved [expr {[dict get $full next] - [dict get $bare next]}]
+    list [format %.3f $saved] [dict exists $bare reset] [format %.3f [expr {[dict get $full qb] - [dict get $bare qb]}]]
+} -result {1.020 0 1.020}
+
 cleanupTests

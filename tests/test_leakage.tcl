@@ -5,23 +5,28 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases leakage]
 
-# The four .spice files were written here for these tests, in the form that
-# Magic writes, and none was extracted. They carry the real cell names
+# The seven .spice files were written here for these tests, in the form
+# that Magic writes, and none was extracted. They carry the real cell names
 # because the bench keys its netlists, states and stimulus on them. The
-# inverter and the tie cell hold the cells' devices and a few capacitors,
+# inverters and the tie cell hold the cells' devices and a few capacitors,
+# with the fingers of SI_INV_X2 and SI_INV_X4 drawn in both orientations,
 # and the buffer is two single inverters. SI_SYNC2R_X1.spice is a latch of
 # 14 devices that RN clears and CLK high opens, with Q the NAND of the latch
 # node and RN, and q1 the inverse of Q. Run through the synchroniser's 20
 # states it reached six, those with RN high, Q the inverse of q1, and CLK
-# low or D equal to q1.
+# low or D equal to q1. SI_SYNC2_X1.spice is the same latch without RN, of
+# 12 devices, with Q the inverse of the latch node.
 #
-# inv_a0.txt, sync_state.txt and no_clock.txt are ngspice logs of decks that
-# leakage::state_deck wrote on these netlists, run at section ss with the
-# bench's .spiceinit and measure precision: the inverter at A=0, the latch
-# at CLK=0 D=1 RN=1 q1=1 Q=0, and the latch at CLK=1 D=1 RN=1 q1=1 Q=1 with
-# CLK's source set to 0 V.
-# The two latch logs are trimmed of the initial solution's node list.
-# off.txt is the log of the bench's off-current deck.
+# inv_a0.txt, inv_x4_a0.txt, sync_state.txt, sync2_state.txt and
+# no_clock.txt are ngspice logs of decks that leakage::state_deck wrote on
+# these netlists, run at section ss with the bench's .spiceinit and measure
+# precision: SI_INV_X1 and SI_INV_X4 at A=0, the latch at CLK=0 D=1 RN=1
+# q1=1 Q=0, the latch without RN at CLK=0 D=1 q1=1 Q=0, and the latch at
+# CLK=1 D=1 RN=1 q1=1 Q=1 with CLK's source set to 0 V. The latch logs are
+# trimmed of the initial solution's node list. off.txt is the log of the
+# bench's off-current deck. The decks of inv_a0.txt, sync_state.txt,
+# no_clock.txt and off.txt named KLU, and the sparse solver moves their
+# readings by less than 0.1 %.
 source [file join $root benches leakage.tcl]
 
 set sync_state {CLK 0 D 1 RN 1 q1 1 Q 0}
@@ -107,6 +112,12 @@ test leakage-netlist-6 {a netlist with no device on a rail is refused} -body {
     leakage::rail_netlist [list ".subckt SI_NONE A Y" "Cw0 A Y 1e-17" ".ends SI_NONE"] SI_NONE
 } -returnCodes error -result {leakage: cell SI_NONE: no device has a drain or source on a rail}
 
+test leakage-netlist-7 {the four-finger inverter's rail widths add up over its fingers} -body {
+    set terminals [terminals SI_INV_X4]
+    list [llength $terminals] [leakage::rail_width $terminals VGND sky130_fd_pr__nfet_01v8] \
+        [leakage::rail_width $terminals VPWR sky130_fd_pr__pfet_01v8_hvt]
+} -result {8 2.8 5.32}
+
 # states and stimulus
 
 test leakage-states-1 {the synchroniser holds twenty states, four of them in reset} -body {
@@ -128,6 +139,57 @@ test leakage-stimulus-2 {a reset state is clocked full of ones before RN falls} 
     set inputs [dict get [leakage::stimulus SI_SYNC2R_X1 {CLK 1 D 0 RN 0 q1 0 Q 0}] inputs]
     list [dict get $inputs D] [dict get $inputs CLK] [dict get $inputs RN]
 } -result {{{0 1} {12 1} {25 0}} {{0 0} {5 1} {10 0} {15 1}} {{0 0} {2 1} {30 0}}}
+
+test leakage-states-3 {the inverters of two and four fingers hold SI_INV_X1's states} -body {
+    lmap cell {SI_INV_X1 SI_INV_X2 SI_INV_X4} {lmap levels [leakage::states $cell] {leakage::label $levels}}
+} -result {{A=0 A=1} {A=0 A=1} {A=0 A=1}}
+
+test leakage-states-4 {the synchroniser without reset holds sixteen states} -body {
+    set labels [lmap levels [leakage::states SI_SYNC2_X1] {leakage::label $levels}]
+    list [llength $labels] [llength [lsort -unique $labels]] [lindex $labels 0] [lindex $labels 6] [lindex $labels end]
+} -result {16 16 {CLK=0 D=0 q1=0 Q=0} {CLK=0 D=1 q1=1 Q=0} {CLK=1 D=1 q1=1 Q=1}}
+
+# For CLK=0 D=1 q1=1 Q=0 the edge at 5 ns takes D=0 into q1, and the edge
+# at 15 ns moves it on to Q and takes D=1 into q1. CLK then falls at 20 ns,
+# and D already holds its level at 25 ns.
+test leakage-stimulus-3 {SI_SYNC2_X1 is set by its clock and D alone} -body {
+    set stimulus [leakage::stimulus SI_SYNC2_X1 {CLK 0 D 1 q1 1 Q 0}]
+    set inputs [dict get $stimulus inputs]
+    list [dict keys $inputs] [dict get $inputs CLK] [dict get $inputs D] [dict get $stimulus expect]
+} -result {{CLK D} {{0 0} {5 1} {10 0} {15 1} {20 0}} {{0 0} {12 1} {25 1}} {q1 1 Q 0}}
+
+test leakage-stimulus-4 {a reset state on the synchroniser without reset fails} -body {
+    leakage::stimulus SI_SYNC2_X1 {CLK 0 D 1 RN 0 q1 0 Q 0}
+} -returnCodes error -result {leakage: cell SI_SYNC2_X1, state CLK=0 D=1 RN=0 q1=0 Q=0: the cell has no pin or node RN}
+
+test leakage-stimulus-5 {a state without D fails} -body {
+    leakage::stimulus SI_SYNC2_X1 {CLK 0 q1 1 Q 0}
+} -returnCodes error -result {leakage: cell SI_SYNC2_X1, state CLK=0 q1=1 Q=0: no level is given for D}
+
+test leakage-stimulus-6 {a garbled level of D fails} -body {
+    leakage::stimulus SI_SYNC2_X1 {CLK 0 D l q1 1 Q 0}
+} -returnCodes error -result {leakage: cell SI_SYNC2_X1, state CLK=0 D=l q1=1 Q=0: D is 'l', not 0 or 1}
+
+test leakage-stimulus-7 {a state that is not in pairs fails} -body {
+    leakage::stimulus SI_INV_X2 {A}
+} -returnCodes error -result {leakage: cell SI_INV_X2: cannot read the state 'A'}
+
+test leakage-stimulus-8 {the tie cell takes no state but its own} -body {
+    leakage::stimulus SI_TIEHL {HI 0 LO 1}
+} -returnCodes error -result {leakage: cell SI_TIEHL, state HI=0 LO=1: the tie cell holds HI=1 LO=0 only}
+
+test leakage-deck-1 {the deck of the synchroniser without reset drives CLK and D only} -body {
+    set lines [split [log SI_SYNC2_X1.spice] \n]
+    set deck [leakage::state_deck models.lib SI_SYNC2_X1.spice [netlist::ports leakage $lines SI_SYNC2_X1] \
+                  SI_SYNC2_X1 {CLK 1 D 0 q1 0 Q 1} [terminals SI_SYNC2_X1]]
+    lmap line [lsearch -all -inline -glob $deck V*] {lrange $line 0 1}
+} -result {{Vvpwr vpwr} {Vvpb vpb} {Vvgnd vgnd} {Vvnb vnb} {Vin_clk clk} {Vin_d d}}
+
+test leakage-deck-2 {the reset cell's states on a netlist without RN fail} -body {
+    set lines [split [log SI_SYNC2_X1.spice] \n]
+    leakage::state_deck models.lib SI_SYNC2_X1.spice [netlist::ports leakage $lines SI_SYNC2_X1] \
+        SI_SYNC2R_X1 $sync_state [terminals SI_SYNC2_X1]
+} -returnCodes error -result {leakage: cell SI_SYNC2R_X1, state CLK=0 D=1 RN=1 q1=1 Q=0: the netlist has no port RN}
 
 test leakage-pwl-1 {steps become ramps of 100 ps} -body {
     leakage::pwl {{0 1} {5 0}} 1.6
@@ -194,6 +256,13 @@ test leakage-read-11 {an ngspice that failed names the cell and the state} -body
 test leakage-read-12 {an ngspice that exited badly names the cell and the state} -body {
     leakage::read_state [log inv_a0.txt] 1 SI_INV_X1 {A 0} [terminals SI_INV_X1]
 } -returnCodes error -result {leakage: cell SI_INV_X1, state A=0: ngspice exited with status 1}
+
+test leakage-read-13 {the latch without reset reads back with no RN input and passes every check} -body {
+    set levels {CLK 0 D 1 q1 1 Q 0}
+    set result [leakage::read_state [log sync2_state.txt] 0 SI_SYNC2_X1 $levels [terminals SI_SYNC2_X1]]
+    list [leakage::picoamperes [leakage::drawn $result]] [leakage::picoamperes [dict get $result inputs]] \
+        [rounded [leakage::check_state $result SI_SYNC2_X1 $levels 1.6]]
+} -result {5312.44 6.62 {sums VPWR 0.00 sums VGND 0.00 settled VPWR 0.00 settled VGND 0.00 balance cell 0.00}}
 
 # off currents
 
@@ -337,6 +406,16 @@ test leakage-hand-6 {the inverter's run agrees with its off current by hand} -bo
         [dict get $off sky130_fd_pr__nfet_01v8 per_um] $width SI_INV_X1 A=0 VGND sky130_fd_pr__nfet_01v8]]
 } -result {0.7 {0.000 %}}
 
+test leakage-hand-7 {the four-finger inverter's run agrees with its off current by hand} -body {
+    set off [leakage::read_off [log off.txt] 0 $leakage::off_widths]
+    set terminals [terminals SI_INV_X4]
+    set result [leakage::read_state [log inv_x4_a0.txt] 0 SI_INV_X4 {A 0} $terminals]
+    set width [leakage::rail_width $terminals VGND sky130_fd_pr__nfet_01v8]
+    list [leakage::picoamperes [dict get $result types VGND sky130_fd_pr__nfet_01v8] 4] \
+        [leakage::percent [leakage::hand_check [dict get $result types VGND sky130_fd_pr__nfet_01v8] \
+             [dict get $off sky130_fd_pr__nfet_01v8 per_um] $width SI_INV_X4 A=0 VGND sky130_fd_pr__nfet_01v8]]
+} -result {34.4392 {0.000 %}}
+
 # widths
 
 test leakage-widths-1 {a type of the cells without an off-current width fails} -body {
@@ -410,7 +489,7 @@ test leakage-bench-1 {a missing netlist names the cell} -body {
     set folder [file join [temporaryDirectory] leakage_netlists]
     file delete -force $folder
     file mkdir $folder
-    foreach cell {SI_INV_X1 SI_TIEHL SI_SYNC2R_X1} {
+    foreach cell [lsearch -all -inline -exact -not $leakage::cells SI_BUF_X2] {
         file copy [file join $cases $cell.spice] $folder
     }
     leakage::main [list $folder [file join [temporaryDirectory] leakage]]
@@ -435,5 +514,17 @@ test leakage-bench-3 {a kit without models stops the run with the failed run nam
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 0 {leakage: * ngspice failed: *}}
+
+test leakage-bench-4 {a missing netlist of the synchroniser without reset names the cell} -body {
+    set folder [file join [temporaryDirectory] leakage_netlists]
+    file delete -force $folder
+    file mkdir $folder
+    foreach cell [lsearch -all -inline -exact -not $leakage::cells SI_SYNC2_X1] {
+        file copy [file join $cases $cell.spice] $folder
+    }
+    leakage::main [list $folder [file join [temporaryDirectory] leakage]]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result "leakage: cell SI_SYNC2_X1: no extracted netlist at [file join [temporaryDirectory] leakage_netlists SI_SYNC2_X1.spice]"
 
 cleanupTests

@@ -420,7 +420,9 @@ proc checked_results {deck_edge} {
 proc quiet_metastability {results figures} {
     proc ::char::puts {args} {}
     try {
-        return [char::metastability $results $figures tt_025C_1v80 SI_SYNC2R_X1]
+        char::variant_report $results $figures tt_025C_1v80 SI_STAGE_R SI_SYNC2R_X1
+        return [char::metastability $results [dict create tt_025C_1v80 [dict create SI_STAGE_R $figures]] \
+                    tt_025C_1v80 SI_SYNC2R_X1]
     } finally {
         rename ::char::puts {}
     }
@@ -438,7 +440,7 @@ test meta-edge-6 {a second deck run on the other edge fails} -body {
     dict set figures window_rise 3e-12
     dict set figures window_fall 10e-12
     quiet_metastability $results $figures
-} -returnCodes error -result {char: cell SI_SYNC2R_X1, corner tt_025C_1v80: no second deck of the fall edge's early side}
+} -returnCodes error -result {char: variant SI_STAGE_R, corner tt_025C_1v80: no second deck of the fall edge's early side}
 
 test meta-edge-7 {the falling edge's window 1.51 times the second deck's fails the check} -body {
     lassign [checked_results fall] results figures
@@ -446,7 +448,12 @@ test meta-edge-7 {the falling edge's window 1.51 times the second deck's fails t
     dict set figures window_fall 15.1e-12
     dict set figures window 15.1e-12
     quiet_metastability $results $figures
-} -returnCodes error -match glob -result {meta: cell SI_SYNC2R_X1, corner tt_025C_1v80, fall edge: the fitted window 1.51e-11 s is 1.51 times*}
+} -returnCodes error -match glob -result {meta: variant SI_STAGE_R, corner tt_025C_1v80, fall edge: the fitted window 1.51e-11 s is 1.51 times*}
+
+test meta-costs-1 {side jobs count under their variant, latch jobs under their cell} -body {
+    char::variant_costs {{SI_SYNC2R_X1 meta_side 36 200000} {SI_SYNC2R_X1 meta_latch 20 30000} {SI_SYNC2_X1 meta_side 30 100}} \
+        {SI_STAGE_R SI_SYNC2R_X1 SI_STAGE SI_SYNC2_X1}
+} -result {{SI_STAGE_R meta_side 36 200000} {SI_SYNC2R_X1 meta_latch 20 30000} {SI_STAGE meta_side 30 100}}
 
 test meta-growth-1 {a growth 16 % from the fitted tau fails, and 14 % passes} -body {
     set figures {tau_rise_early 30e-12}

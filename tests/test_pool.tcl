@@ -216,7 +216,7 @@ test pool-chain-fail {a failing command within a chain is named by its task} -bo
 # the characteriser's workers
 
 # The stand-in takes the worker's arguments and writes each job's key and
-# value as its result, with 5 ms for each. A job with fail prints it and
+# value as its result, with one run and 5 ms for each. A job with fail prints it and
 # exits 1, and a job with silent exits without results.
 set stand_in [file join $scratch stand_in]
 file mkdir $stand_in
@@ -227,6 +227,7 @@ write_file [file join $stand_in worker.tcl] {
     close $channel
     set results {}
     set times {}
+    set costs {}
     foreach job $jobs {
         if {[dict exists $job fail]} {
             puts stderr [dict get $job fail]
@@ -237,9 +238,10 @@ write_file [file join $stand_in worker.tcl] {
         }
         lappend results [list [dict get $job key] [dict get $job value]]
         lappend times [list [dict get $job run] 5]
+        lappend costs [list [lindex [dict get $job key] 1] [dict get $job run] 1 5]
     }
     set channel [open $results_file w]
-    puts $channel [list runs [llength $jobs] results $results times $times]
+    puts $channel [list runs [llength $jobs] results $results times $times costs $costs]
     close $channel
 }
 
@@ -255,13 +257,13 @@ proc stand_in_workers {lists} {
     }
 }
 
-test pool-workers-results {results, runs and times come back in worker order} -body {
+test pool-workers-results {results, runs, times and costs come back in worker order} -body {
     stand_in_workers {
         {{key {tt SI_INV_X1 table} value 1 run table} {key {tt SI_BUF_X2 table} value 2 run table}}
         {{key {tt SI_TIEHL leakage} value 3 run leakage}}
         {{key {ss SI_INV_X1 table} value 4 run table}}
     }
-} -result {{{tt SI_INV_X1 table} 1 {tt SI_BUF_X2 table} 2 {tt SI_TIEHL leakage} 3 {ss SI_INV_X1 table} 4} 4 {table 15 leakage 5}}
+} -result {{{tt SI_INV_X1 table} 1 {tt SI_BUF_X2 table} 2 {tt SI_TIEHL leakage} 3 {ss SI_INV_X1 table} 4} 4 {table 15 leakage 5} {{SI_INV_X1 table 1 5} {SI_BUF_X2 table 1 5} {SI_TIEHL leakage 1 5} {SI_INV_X1 table 1 5}}}
 
 test pool-workers-fail {a failing worker's own message is the error} -body {
     stand_in_workers {
@@ -279,7 +281,7 @@ test pool-workers-silent {a worker that ends without results is named} -body {
 
 test pool-workers-none {no job lists give no results} -body {
     stand_in_workers {}
-} -result {{} 0 {}}
+} -result {{} 0 {} {}}
 
 file delete -force $scratch
 cleanupTests

@@ -111,11 +111,11 @@ test second-push-1 {push-out against the reference run} -body {
 test second-run-1 {a follow-up edge carries the first stage to Q} -body {
     set run [char::constraint_run SI_SYNC2R_X1 tt_025C_1v80 setup_rise 0.12 0.12 0.5 1]
     list [lindex [dict get $run commands] 3] [lsearch -inline -glob [dict get $run commands] "meas tran output_end *"]
-} -result {{alter @vclk[pwl] = [ 0 0 2.03e-09 0 2.23e-09 1.80 3.96e-09 1.80 4.16e-09 0 5.89e-09 0 6.09e-09 1.80 7.82e-09 1.80 8.02e-09 0 9.75e-09 0 9.95e-09 1.80 ]} {meas tran output_end find v(q) at=1.168e-08}}
+} -result {{alter @vclk[pwl] = [ 0 0 2.01e-09 0 2.21e-09 1.80 3.92e-09 1.80 4.12e-09 0 5.83e-09 0 6.03e-09 1.80 7.74e-09 1.80 7.94e-09 0 9.65e-09 0 9.85e-09 1.80 ]} {meas tran output_end find v(q) at=1.156e-08}}
 
 test second-main-1 {a missing netlist names the cell} -body {
     second::main [list [file join $cases none] [file join $root lib] [file join [temporaryDirectory] second]]
-} -returnCodes error -result "second: cell SI_SYNC2R_X1: no extracted netlist at [file join $cases none SI_SYNC2R_X1.spice]"
+} -returnCodes error -result "second: cell SI_SYNC2_X1: no extracted netlist at [file join $cases none SI_SYNC2_X1.spice]"
 
 test second-main-3 {a missing Liberty file fails before any run} -body {
     second::main [list [file join $root build extracted] [file join $cases none] [file join [temporaryDirectory] second]]

@@ -176,46 +176,84 @@ test window-table-10 {a miss listed without the heading fails} -body {
 # check
 
 test window-check-1 {a cell at exactly twice the kit flop's window passes at both corners} -body {
-    ratios [windowcheck::compare [kit_table written] [liberty_folder twice 0.0345 0.1]]
+    ratios [windowcheck::compare [kit_table written] [liberty_folder twice 0.0345 0.1] SI_SYNC2R_X1]
 } -result {{tt_025C_1v80 2.00000 0} {ss_125C_1v60 2.00000 0}}
 
 test window-check-2 {a cell just past twice the kit flop's window fails} -body {
-    ratios [windowcheck::compare [kit_table written] [liberty_folder past 0.0345 0.10001]]
+    ratios [windowcheck::compare [kit_table written] [liberty_folder past 0.0345 0.10001] SI_SYNC2R_X1]
 } -result {{tt_025C_1v80 2.00000 0} {ss_125C_1v60 2.00020 1}}
 
 test window-check-3 {the check fails when a corner is past twice the kit flop's window} -body {
-    windowcheck::main [list [kit_table written] [liberty_folder past 0.0345 0.10001]]
+    windowcheck::main [list [kit_table written] [liberty_folder past 0.0345 0.10001] SI_SYNC2R_X1]
 } -output "window-check tt_025C_1v80: SI_SYNC2R_X1 34.50 ps, sky130_fd_sc_hd__dfrtp_1 17.25 ps, ratio 2.000, limit 2
 window-check ss_125C_1v60: SI_SYNC2R_X1 100.01 ps, sky130_fd_sc_hd__dfrtp_1 50.00 ps, ratio 2.000, limit 2
-" -returnCodes error -result {window-check: the window of SI_SYNC2R_X1 is more than 2.0 times the kit flop's at ss_125C_1v60}
+" -returnCodes error -result {window-check: the window is more than 2.0 times the kit flop's for SI_SYNC2R_X1 at ss_125C_1v60}
+
+# SI_SYNC2_X1 beside SI_SYNC2R_X1, each with its own windows
+proc two_cell_folder {name sync2 sync2r} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set text [netlist::read_text [file join $::cases sitesync.lib]]
+    regexp {\n(    cell \(SI_SYNC2R_X1\) \{.*?\n    \})} $text -> group
+    set text [string map [list $group "[string map {SI_SYNC2R_X1 SI_SYNC2_X1} $group]\n$group"] $text]
+    foreach corner {tt_025C_1v80 ss_125C_1v60} first $sync2 second $sync2r {
+        set lines {}
+        set seen 0
+        foreach line [split $text \n] {
+            if {[string match "*metastability_window : 0.08;*" $line]} {
+                set line "        metastability_window : [expr {[incr seen] == 1 ? $first : $second}];"
+            }
+            lappend lines $line
+        }
+        netlist::write_lines [file join $folder sitesync__$corner.lib] [list [join $lines \n]]
+    }
+    return $folder
+}
+
+test window-check-10 {of two cells the one past twice the kit flop's window is named, SI_SYNC2_X1 first} -body {
+    windowcheck::main [list [kit_table written] [two_cell_folder sync2_over {0.0346 0.1} {0.0345 0.1}]]
+} -output "window-check tt_025C_1v80: SI_SYNC2_X1 34.60 ps, sky130_fd_sc_hd__dfrtp_1 17.25 ps, ratio 2.006, limit 2
+window-check ss_125C_1v60: SI_SYNC2_X1 100.00 ps, sky130_fd_sc_hd__dfrtp_1 50.00 ps, ratio 2.000, limit 2
+window-check tt_025C_1v80: SI_SYNC2R_X1 34.50 ps, sky130_fd_sc_hd__dfrtp_1 17.25 ps, ratio 2.000, limit 2
+window-check ss_125C_1v60: SI_SYNC2R_X1 100.00 ps, sky130_fd_sc_hd__dfrtp_1 50.00 ps, ratio 2.000, limit 2
+" -returnCodes error -result {window-check: the window is more than 2.0 times the kit flop's for SI_SYNC2_X1 at tt_025C_1v80}
+
+test window-check-11 {of two cells the one past twice the kit flop's window is named, SI_SYNC2R_X1 second} -body {
+    windowcheck::main [list [kit_table written] [two_cell_folder sync2r_over {0.0345 0.1} {0.0346 0.1}]]
+} -match glob -output "*" -returnCodes error -result {window-check: the window is more than 2.0 times the kit flop's for SI_SYNC2R_X1 at tt_025C_1v80}
+
+test window-check-12 {a Liberty file without SI_SYNC2_X1 fails the whole check} -body {
+    windowcheck::main [list [kit_table written] [liberty_folder sync2_absent 0.0345 0.1]]
+} -returnCodes error -result {liberty: sitesync__tt_025C_1v80.lib has 0 groups cell (SI_SYNC2_X1), not one}
 
 test window-check-4 {a corner missing from the kit table fails} -body {
-    windowcheck::compare [kit_table no_ss {^   ss_125C_1v60 .*$} ""] [liberty_folder twice 0.0345 0.1]
+    windowcheck::compare [kit_table no_ss {^   ss_125C_1v60 .*$} ""] [liberty_folder twice 0.0345 0.1] SI_SYNC2R_X1
 } -returnCodes error -result {window-check: no_ss.rst has no row for corner ss_125C_1v60}
 
 test window-check-5 {a corner without its Liberty file fails} -body {
     set folder [liberty_folder no_ss_lib 0.0345 0.1]
     file delete [file join $folder sitesync__ss_125C_1v60.lib]
-    windowcheck::compare [kit_table written] $folder
+    windowcheck::compare [kit_table written] $folder SI_SYNC2R_X1
 } -returnCodes error -match glob -result {window-check: no Liberty file at */no_ss_lib/sitesync__ss_125C_1v60.lib}
 
 test window-check-6 {a garbled Liberty window fails} -body {
-    windowcheck::compare [kit_table written] [liberty_folder garbled 0.03A5 0.1]
+    windowcheck::compare [kit_table written] [liberty_folder garbled 0.03A5 0.1] SI_SYNC2R_X1
 } -returnCodes error -result {window-check: sitesync__tt_025C_1v80.lib, cell SI_SYNC2R_X1: metastability_window is '0.03A5', not a time in ns}
 
 test window-check-7 {a Liberty file without the window fails} -body {
-    windowcheck::compare [kit_table written] [liberty_folder missing 0.0345 ""]
+    windowcheck::compare [kit_table written] [liberty_folder missing 0.0345 ""] SI_SYNC2R_X1
 } -returnCodes error -result {liberty: sitesync__ss_125C_1v60.lib, cell SI_SYNC2R_X1 has 0 attributes metastability_window, not one}
 
 test window-check-8 {a Liberty file in another time unit fails} -body {
     set folder [liberty_folder picoseconds 0.0345 0.1]
     set path [file join $folder sitesync__tt_025C_1v80.lib]
     netlist::write_lines $path [list [string map {1ns 1ps} [netlist::read_text $path]]]
-    windowcheck::compare [kit_table written] $folder
+    windowcheck::compare [kit_table written] $folder SI_SYNC2R_X1
 } -returnCodes error -result {window-check: sitesync__tt_025C_1v80.lib has the time unit '1ps', not 1ns}
 
 test window-check-9 {a kit table that does not exist fails} -body {
-    windowcheck::compare [file join [temporaryDirectory] absent.rst] [liberty_folder twice 0.0345 0.1]
+    windowcheck::compare [file join [temporaryDirectory] absent.rst] [liberty_folder twice 0.0345 0.1] SI_SYNC2R_X1
 } -returnCodes error -match glob -result {kit-window: no table at */absent.rst}
 
 cleanupTests

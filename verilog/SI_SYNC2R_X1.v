@@ -23,8 +23,8 @@ module SI_SYNC2R_X1 (CLK, D, RN, Q);
     specify
         (CLK => Q) = (0.471, 0.361);
         (RN => Q) = 0.299;
-        $setuphold(posedge CLK, D, 0.458, 0.000);
-        $recrem(posedge RN, posedge CLK, -0.043, 0.274);
+        $setuphold(posedge CLK, D, 0.461, 0.003);
+        $recrem(posedge RN, posedge CLK, -0.040, 0.277);
         $width(posedge CLK, 1.667);
         $width(negedge CLK, 1.667);
         $width(negedge RN, 1.667);
