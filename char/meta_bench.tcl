@@ -146,9 +146,16 @@ proc bench::main {arguments} {
     # costs for the budget projection
     variable costs_folder
     file mkdir $costs_folder
-    netlist::write_lines [file join $costs_folder ${name}_$corner.tcl] [list [list \
-        [list $name spec $runs [expr {$middle - $start}]] \
-        [list $kit spec $kit_runs [expr {[clock milliseconds] - $middle}]]]]
+    netlist::write_lines [file join $costs_folder ${name}_$corner.tcl] \
+        [list [cost_records $name $runs [expr {$middle - $start}] $kit_runs [expr {[clock milliseconds] - $middle}]]]
+}
+
+# A bench that read the kit flop's stored figures spent its time waiting
+# for the lock, not simulating, so the kit flop costs it nothing.
+proc bench::cost_records {name runs milliseconds kit_runs kit_milliseconds} {
+    variable kit
+    return [list [list $name spec $runs $milliseconds] \
+                [list $kit spec $kit_runs [expr {$kit_runs ? $kit_milliseconds : 0}]]]
 }
 
 # Each figure of the cell and the kit flop in ps, the cell's over the kit

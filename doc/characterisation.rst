@@ -356,21 +356,49 @@ projection, with the run's other stages taken as they were.
 Results
 -------
 
-In the clean-clone ``.ci/run`` of this change, whose Liberty files
-signoff's rebuilt check found within its tolerance of the committed ones,
-the ``liberty``
-stage took 1764 transients, 410 s of wall time on eight cores and 41.6
-core-minutes. Its constraint searches took 1510 s of worker time, the
-synchroniser's delay sequences 652 s, the leakage states 160 s, the pulse
-widths 130 s and the combinational tables 82 s, each with the loading of
-its circuits. The metastability stage that ``make lib``
-runs first is counted in Metastability, Cost.
+In the clean-clone ``.ci/run`` of the commit that drew SI_INV_X2,
+SI_INV_X4 and SI_SYNC2_X1, whose Liberty files signoff's rebuilt check
+found within its tolerance of the committed ones, the ``liberty`` stage
+took 3028 transients, 985 s of wall time on eight cores and 116.7
+core-minutes. Its constraint searches on the two variants took 3023 s of
+worker time, the synchronisers' delay sequences 2306 s, the leakage states
+647 s, the pulse widths 472 s, the combinational tables 421 s and the
+insertion runs 150 s, each with the loading of its circuits. The
+metastability stage that ``make lib`` runs first took 1052 transients and
+54.3 core-minutes (Metastability, Cost).
+
+.. list-table:: Budget of that run (core-minutes)
+   :header-rows: 1
+
+   * - Part
+     - This run
+     - Projected for the twelve cells
+   * - Characterisation, metastability and specification benches
+     - 182.1
+     - 301.7
+   * - The whole run
+     - 209.1
+     - 328.7
+   * - The plan's budget
+     - 80
+     - 80
+
+The projection misses the plan's 80 core-minutes by a factor of about
+four. The first-stage variants took 93.1 core-minutes of it, SI_STAGE_R
+53.2 and SI_STAGE 39.9, in constraint searches of 1384 and 936 transients
+and first-master fits of 334 transients each. Each synchroniser's own
+delay sequences take 50 transients of about 23 s, each a run of 20 slots
+of up to 7.2 ns at a step of 5 ps. These three lines are where the counts show
+the cost, and none of them is cut yet beyond the shorter settling time of
+the delay tables.
 
 The figures themselves are in the two Liberty files. SI_SYNC2R_X1's
 ``cell_leakage_power`` at ss_125C_1v60 agrees with the mean leakage of the
-leakage bench (Leakage at ss 125 C, Results) to 0.1 %, which checks the
+leakage bench (Leakage at ss 125 C, Results) to 0.1 %, and SI_SYNC2_X1's
+to 0.02 %, which checks the
 characteriser's leakage against a second bench. Two of SI_SYNC2R_X1's
-figures stand out against the kit's sky130_fd_sc_hd__dfrtp_1.
+figures stand out against the kit's sky130_fd_sc_hd__dfrtp_1, and
+SI_SYNC2_X1 shares the first of them.
 
 * CLK's pin capacitance at tt is 10.1 fF against the kit flop's 1.8 fF, as
   it drives both the clkn inverter and the feed of the clkp driver, each of

@@ -251,8 +251,8 @@ covers it, or the row of ``signoff/pending`` that keeps it open.
        ``make tau-estimate`` run gives 35.2 nepers at ss -40 C against
        41.48, with 200 ps of each phase kept for setup, so the datasheet is
        to name SI_SYNC3R_X1 there. The ``make corners`` table gives every
-       latch's tau of the drawn cell at ss -40 C and the exponent it earns
-       (Metastability, Other corners).
+       latch's tau of both drawn synchronisers at ss -40 C and the exponent
+       each earns, 18.9 and 21.2 nepers (Metastability, Other corners).
    * - S3
      - The last stage was credited with a full period that logic after Q can
        consume.

@@ -625,7 +625,7 @@ and 2.35 times at ss 125 C, as its loops use the default pair.
 Other corners
 -------------
 
-``make corners`` runs the bench on SI_SYNC2R_X1 and the kit flop at
+``make corners`` runs the bench on each synchroniser and the kit flop at
 ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95, with the fit, the growth
 checks and the held latches as at the CI corners, and writes the table
 below. The ratio of each latch is its tau over the kit flop's first master
@@ -640,17 +640,20 @@ bit of a 32.768 kHz Gray counter, with the cell's own Tw at that corner.
 
 .. include:: metastability_corners.rst
 
-At ss -40 C the first stage's taus of 231 and 202 ps give 18.9 nepers at
-200 MHz against the 43.4 that 1e9 years needs, so a two-stage crossing of
-SI_SYNC2R_X1 falls short there by far. The second stage's default pair
+At ss -40 C SI_SYNC2R_X1's first-stage taus of 231 and 202 ps give 18.9
+nepers at 200 MHz against the 43.4 that 1e9 years needs, and
+SI_SYNC2_X1's of 210 and 181 ps give 21.2 against 43.5, so a two-stage
+crossing falls short there by far. The second stage's default pair
 resolves about nine times more slowly than the loop pair at that corner
 and adds nothing worth counting, which is the case for SI_SYNC3R_X1's
 second loop stage. The kit flop's taus of 3.3 and 4.5 ns give under one
 neper.
 
-At both ff corners the fit's two sides of SI_SYNC2R_X1 lie 17 to 25 %
-apart and the growth near balance departs from the fit by up to 27 %, and
-the kit flop's fits miss the 3 % residual limit at ff and at ss -40 C. Those
+At both ff corners the fit's two sides of either synchroniser lie 15 to
+25 % apart and the growth near balance departs from the fit by up to 33 %,
+and the kit flop's fits miss the 3 % residual limit at ff and at ss -40 C,
+as does the late side of SI_SYNC2_X1's rising edge at ss -40 C with
+4.4 %. Those
 figures stand in the table as measured, with the limits they miss listed
 below it. The cause has not been separated, and no Liberty file is made at
 these corners yet.
@@ -658,17 +661,15 @@ these corners yet.
 Cost
 ----
 
-In the clean-clone ``.ci/run`` of this change the metastability stage took
-526 transients in 16 jobs, 397 s of wall time on eight cores and 28.8
-core-minutes. The ten jobs of data edges and sides, the second deck's two
-among them, took 1401 s of worker time and the six held latches 340 s,
-models loading included. The ``liberty`` stage took 41.6
-core-minutes, signoff 14.2 and the whole run 91.5 core-minutes, against
-the plan's 80 and the 10 that it sets for this stage. The clean-clone runs
-before the repair took 16.5 to 19.9 core-minutes for this stage and 71.3
-to 84.4 in all, with 542 transients. The cause of the rise has not been
-separated. The repaired cell has 62 devices against 55, the second deck
-now runs after the fit, and each of its runs holds D 1.5 ns after the
-clock edge's earliest start. Each side needs its own bisection of about
-26 runs, since the two sides balance at different offsets, where the plan
-counted about 40 transients for a whole edge.
+In the clean-clone ``.ci/run`` of the commit that drew SI_SYNC2_X1 the
+metastability stage took 1052 transients in 32 jobs, 571 s of wall time on
+eight cores and 54.3 core-minutes, against the 10 that the plan sets for
+it. The fits of the two first-stage variants took 334 transients each,
+1176 s of worker time for SI_STAGE and 1308 s for SI_STAGE_R, the second
+deck's runs among them, and the held latches of each cell 192 transients
+and about 390 s, models loading included. Each side needs its own
+bisection of about 26 runs, since the two sides balance at different
+offsets, where the plan counted about 40 transients for a whole edge. The
+specification benches took 34 to 36 transients a cell and corner, and the
+kit flop was measured once at each corner for both benches. The whole run took 209.1
+core-minutes against the plan's 80 (Characterisation, Cost, and Results).

@@ -203,6 +203,10 @@ test bench-cache-2 {a changed kit netlist is measured again} -setup {
     rename saved_measure bench::measure
 } -result 2
 
+test bench-costs-1 {a bench that measured the kit flop counts its time, one that read the stored figures counts none} -body {
+    list [bench::cost_records SI_SYNC2_X1 34 72087 34 42694] [bench::cost_records SI_SYNC2R_X1 34 94412 0 37052]
+} -result {{{SI_SYNC2_X1 spec 34 72087} {sky130_fd_sc_hd__dfrtp_1 spec 34 42694}} {{SI_SYNC2R_X1 spec 34 94412} {sky130_fd_sc_hd__dfrtp_1 spec 0 0}}}
+
 test bench-cache-3 {a lock that another bench never frees fails after its polls} -setup {
     set saved $bench::lock_polls
     set bench::lock_polls 1

@@ -33,13 +33,13 @@ proc record {} {
 }
 
 # SI_SYNC2_X1's setup and hold tables with each row's shift scaled
-proc cell_group {setup_scale hold_scale} {
+proc cell_group {setup_scale hold_scale {hold_offset 0.0}} {
     set rows [dict create setup_rising {} hold_rising {}]
     foreach clock_slew $char::constraint_slews {
         set delta [expr {([dict get $::own $clock_slew] - [dict get $::shared $clock_slew]) * 1e9}]
         set margin $char::shared_margin_ns
         dict lappend rows setup_rising "\"[join [lrepeat 3 [format %.6g [expr {0.3 - $setup_scale * $delta + $margin}]]] {, }]\""
-        dict lappend rows hold_rising "\"[join [lrepeat 3 [format %.6g [expr {0.3 + $hold_scale * $delta + $margin}]]] {, }]\""
+        dict lappend rows hold_rising "\"[join [lrepeat 3 [format %.6g [expr {0.3 + $hold_scale * $delta + $margin + $hold_offset}]]] {, }]\""
     }
     set timings {}
     dict for {type values} $rows {
@@ -92,6 +92,11 @@ test shift-check-6 {a table shifted without its margin fails} -setup {
 } -cleanup {
     set char::shared_margin_ns $saved
 } -result 18
+
+test shift-check-7 {an entry 0.11 ps from its shifted value fails and one 0.09 ps from it passes} -body {
+    list [llength [shiftcheck::compare [record] tt_025C_1v80 SI_SYNC2_X1 [cell_group 1 1 0.00011] shift]] \
+        [llength [shiftcheck::compare [record] tt_025C_1v80 SI_SYNC2_X1 [cell_group 1 1 -0.00009] shift]]
+} -result {9 0}
 
 test shift-check-4 {a table left unshifted fails} -body {
     llength [shiftcheck::compare [record] tt_025C_1v80 SI_SYNC2_X1 [cell_group 0 1] shift]
