@@ -13,19 +13,28 @@ BUILD ?= $(CURDIR)/build
 CELLS := SI_TAP SI_FILL1 SI_INV_X1 SI_INV_X2 SI_INV_X4 SI_BUF_X2 SI_TIEHL SI_SYNC2_X1 SI_SYNC2R_X1
 DEVICE_CELLS := SI_INV_X1 SI_INV_X2 SI_INV_X4 SI_BUF_X2 SI_TIEHL SI_SYNC2_X1 SI_SYNC2R_X1
 CONFIG := signoff/sitesync.toml
-PYTHON ?= python3
+DEBIAN_PACKAGES := tcl8.6 tcllib make patch diffutils rsync git time python3-numpy python3-pytest
+TOOLS := tclsh magic netgen ngspice klayout openroad yosys signoff
+PYTHON ?= /usr/bin/python3
 export PYTHON
+DEPS := $(BUILD)/deps.stamp
 BLOCK_RESULTS := $(BUILD)/block/results/sitesync/cdc_gray/base
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all layout kit site lef block block-check extract metastability liberty lib shift-check corners specify verilog constraints constraints-check leakage leakage-check clock-phases clock-phases-check sizing sizing-check tau-estimate tau-estimate-check clock-energy clock-energy-check kit-window window-check drive drive-check own-tests signoff test clean
+.PHONY: all deps layout kit site lef block block-check extract metastability liberty lib shift-check corners specify verilog constraints constraints-check leakage leakage-check clock-phases clock-phases-check sizing sizing-check tau-estimate tau-estimate-check clock-energy clock-energy-check kit-window window-check drive drive-check own-tests signoff test clean
 
-all: layout lef lib verilog block
+all: deps layout lef lib verilog block
+
+# Debian packages, tools, kit, flow and interpreter, checked once per build folder
+deps: $(DEPS)
+
+$(DEPS): setup/deps.sh Makefile
+	@setup/deps.sh $@ $(PDK) "$(DEBIAN_PACKAGES)" "$(TOOLS)"
 
 kit:
 	@test -r $(MAGICRC) || { echo "kit $(PDK): no Magic set-up at $(MAGICRC)"; exit 1; }
 
-layout: kit $(CELLS:%=$(BUILD)/gds/%.gds) site
+layout: deps kit $(CELLS:%=$(BUILD)/gds/%.gds) site
 
 $(BUILD)/gds/%.gds: layout/%.tcl layout/procs.tcl layout/run.tcl tech/rules.tcl
 	@mkdir -p $(BUILD)/layout/$*
@@ -177,7 +186,7 @@ signoff: layout
 	@if tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)'; then exit 1; fi
 	@tail -n 1 $(BUILD)/signoff.txt | grep -qE 'SIGNOFF (PASS|OPEN)'
 
-test: layout own-tests window-check clock-energy-check drive-check liberty shift-check specify constraints-check leakage-check clock-phases-check block-check signoff
+test: deps layout own-tests window-check clock-energy-check drive-check liberty shift-check specify constraints-check leakage-check clock-phases-check block-check signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

@@ -773,7 +773,7 @@ proc meta::python {} {
     if {[info exists ::env(PYTHON)] && $::env(PYTHON) ne ""} {
         return $::env(PYTHON)
     }
-    return python3
+    return /usr/bin/python3
 }
 
 # numpy fits each side's line; its figures come back as name = value.

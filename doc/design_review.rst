@@ -389,3 +389,84 @@ the fault entries ``loop_min_width_sync2`` and ``loop_min_width_sync2_ss``
 must break SI_SYNC2_X1's tau rows as the first two break SI_SYNC2R_X1's.
 The other, a budget bar in the work order for the next cells, is the
 projection of T3.
+
+Fourth review of the plan
+-------------------------
+
+A clean-clone CI run and a held-out bench on the repaired SI_SYNC2R_X1 and
+on SI_SYNC2_X1 found two faults in the plan, U1 and U2. A reading of the
+changed plan found five more, V1 to V5. The plan now retires the window
+rows, carries each window with its delay, and keeps CI regenerating both CI
+corners with a cheaper characteriser. Three of the fixes are not built yet.
+The locked pending list has a row for the CI cost only, and the project may
+add no row of its own, so the rows below name the part that will cover each
+open finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - U1
+     - The window rows compared each cell's Tw, which refers to the cell's
+       own normal delay, so they would fail a stage that resolves sooner
+       and pass one slowed down.
+     - No row judges a window against the kit flop's. Liberty carries each
+       window with its delay, and MTBF is judged by the MTBF report's row.
+     - The rows ``window_ratio_sync2r`` and ``window_ratio_sync2`` are gone
+       from ``signoff/sitesync.toml`` and ``signoff/pending``, as the locked
+       list retires them, and ``signoff lock`` in every signoff run compares
+       the pending list with the locked one. The side-by-side table of
+       windows at one time and the MTBF report's tests are not built yet.
+       The report stands in ``unbuilt:report:mtbf``.
+   * - U2
+     - Regenerating every characterised figure in CI projects to 216
+       core-minutes for the twelve cells, about 110 minutes on two cores.
+     - The characteriser is made cheaper, with every figure within 1 % of
+       the one it replaces.
+     - Not met. ``.ci/run`` prints its core-minutes beside the projection for
+       the twelve cells (Characterisation, Cost), and the gap stands in
+       ``unbuilt:budget:ci``.
+   * - V1
+     - A delay counted from the CLK pin or from an internal clock node moves
+       a window ratio against the kit flop by up to e^3.
+     - No cross-cell ratio is judged. The MTBF report counts each stage's
+       time from its window's delay to where the next stage balances.
+     - The retired rows as for U1. The MTBF report's tests stand in
+       ``unbuilt:report:mtbf``.
+   * - V2
+     - Stamps checked at the CI corners only let a change that raises tau at
+       ss -40 C leave the committed ss -40 C figures in force.
+     - The files of the three other corners carry stamps over their inputs,
+       which CI checks on every run.
+     - Not built yet. The stamps and their tests (a stale, a missing and a
+       garbled stamp, each failing) come with the cheaper characteriser
+       that ``unbuilt:budget:ci`` holds open.
+   * - V3
+     - A sample compared equal as printed fails on another host, and a
+       search started from its neighbour depends on the worker partition.
+     - Every figure stays within 1 % of the one it replaces, and every
+       search starts from a fixed bracket.
+     - signoff's ``rebuilt`` check compares the Liberty that each run builds
+       with the committed one. The fixed brackets and the run with two
+       workers against eight come with the cheaper characteriser
+       (``unbuilt:budget:ci``).
+   * - V4
+     - The two sides of an edge refer to different delays, so Liberty could
+       keep the wrong edge, optimistically.
+     - Every side is referred to the largest of the four sides' normal
+       delays before summing, and Liberty carries that delay as
+       ``metastability_window_delay``.
+     - Not built yet. The Liberty attribute and its test with unequal side
+       delays in both orders come with the window's repair. No row of
+       ``signoff/pending`` holds it.
+   * - V5
+     - A CI that stopped building ``build/lib`` would break signoff's
+       ``rebuilt`` check and drop the specification's CI characterisation.
+     - CI keeps regenerating both CI corners.
+     - ``make test`` runs ``make liberty`` at both CI corners before
+       signoff, whose ``rebuilt`` check compares ``build/lib`` with ``lib``
+       on every run.

@@ -20,18 +20,76 @@ proc read_misses {path} {
     return $misses
 }
 
+# Every path below folder, relative to it, but the top-level names in skip.
+proc walk {folder {skip {}}} {
+    set paths {}
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        set tail [file tail $path]
+        if {$tail in [list . .. {*}$skip]} {
+            continue
+        }
+        lappend paths $tail
+        if {[file type $path] eq "directory"} {
+            foreach inner [walk $path] {
+                lappend paths [file join $tail $inner]
+            }
+        }
+    }
+    return $paths
+}
+
+# Every path under the project's root but .git and build, and every path
+# under build/tests, where the tests keep their scratch folders.
+proc tree_paths {root} {
+    set paths [walk $root {.git build}]
+    foreach path [walk [file join $root build tests]] {
+        lappend paths [file join build tests $path]
+    }
+    return [lsort $paths]
+}
+
+# The topmost paths that a test file made under root and did not remove.
+# Those under build/tests are removed here, so that the next file is judged
+# on its own.
+proc left_behind {root before} {
+    set made [dict create]
+    foreach path [tree_paths $root] {
+        if {$path ni $before} {
+            dict set made $path 1
+        }
+    }
+    set left {}
+    foreach path [dict keys $made] {
+        if {![dict exists $made [file dirname $path]]} {
+            lappend left $path
+        }
+    }
+    foreach path $left {
+        if {[string match build/tests/* $path]} {
+            file delete -force [file join $root $path]
+        }
+    }
+    return $left
+}
+
 # Runs each file in its own tclsh and returns the passed, failed and missed
 # counts. Every file's output and a line for each miss or fault go to the
-# command prefix report.
-proc run_files {files misses {whole_list 1} {report puts}} {
+# command prefix report. A file that leaves a path behind under root fails.
+proc run_files {files misses root {whole_list 1} {report puts}} {
     set passed 0
     set failed 0
     set missed 0
     set seen {}
     foreach file $files {
         set name [file tail $file]
+        set before [tree_paths $root]
         set status [catch {exec [info nameofexecutable] $file -verbose e 2>@1} output]
         {*}$report $output
+        set left [left_behind $root $before]
+        if {[llength $left]} {
+            {*}$report "FAIL $name: left behind [join $left {, }]"
+            incr failed
+        }
 
         # tcltest's count line, the last one where a file prints others
         set counts [regexp -all -inline -line \
@@ -77,11 +135,23 @@ proc run_files {files misses {whole_list 1} {report puts}} {
     return [list $passed $failed $missed]
 }
 
+# The interpreter that Debian's numpy and pytest serve, unless PYTHON names
+# another.
+proc python {} {
+    if {[info exists ::env(PYTHON)] && $::env(PYTHON) ne ""} {
+        return $::env(PYTHON)
+    }
+    return /usr/bin/python3
+}
+
 # Runs pytest over the folder with the interpreter python and returns the
 # passed and failed counts. With -q, pytest's summary is its last line; every
 # error and skip counts as a failure, and so does a run with no summary.
-proc run_pytest {python folder {report puts}} {
-    set status [catch {exec $python -B -m pytest -q -p no:cacheprovider $folder 2>@1} output options]
+# pytest keeps its temporary folders under basetemp, which is removed after.
+proc run_pytest {python folder basetemp {report puts}} {
+    set status [catch {exec $python -B -m pytest -q -p no:cacheprovider --basetemp $basetemp $folder 2>@1} \
+                    output options]
+    file delete -force $basetemp
     {*}$report $output
     set code 0
     if {$status} {
@@ -140,6 +210,7 @@ proc pytest_counts {output code {report puts}} {
 
 proc main {arguments} {
     set here [file dirname [file normalize [info script]]]
+    set root [file dirname $here]
     set pattern [expr {[llength $arguments] ? [lindex $arguments 0] : "test_*.tcl"}]
     set files [lsort [glob -nocomplain -directory $here $pattern]]
     if {![llength $files]} {
@@ -148,12 +219,17 @@ proc main {arguments} {
     }
     set misses [read_misses [file join $here misses]]
     set whole_list [expr {$pattern eq "test_*.tcl"}]
-    lassign [run_files $files $misses $whole_list] passed failed missed
+    lassign [run_files $files $misses $root $whole_list] passed failed missed
     if {$whole_list} {
-        set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-        lassign [run_pytest $python $here] python_passed python_failed
+        set before [tree_paths $root]
+        lassign [run_pytest [python] $here [file join $root build tests pytest]] python_passed python_failed
         incr passed $python_passed
         incr failed $python_failed
+        set left [left_behind $root $before]
+        if {[llength $left]} {
+            puts "FAIL pytest: left behind [join $left {, }]"
+            incr failed
+        }
     }
     if {$missed} {
         puts "$missed known misses listed in tests/misses"

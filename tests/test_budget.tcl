@@ -3,8 +3,10 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-file mkdir [file join $root build tests budget]
-configure -tmpdir [file join $root build tests budget]
+set scratch [file join $root build tests budget]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 set argv0 [info script]
 source [file join $root char budget.tcl]
@@ -110,4 +112,5 @@ test budget-read-5 {an empty cost file fails} -body {
     budget::read_costs [build_folder empty {} {{SI_STAGE meta_side 1 1}} {{{SI_SYNC2_X1 spec 1 1}}}]
 } -returnCodes error -match glob -result {budget: */empty/lib/costs.tcl holds no cost record}
 
+file delete -force $scratch
 cleanupTests

@@ -4,8 +4,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases clock_energy]
-file mkdir [file join $root build tests clock_energy]
-configure -tmpdir [file join $root build tests clock_energy]
+set scratch [file join $root build tests clock_energy]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 set argv0 [info script]
 source [file join $root benches clock_energy.tcl]
@@ -103,4 +105,5 @@ test energy-table-1 {the table says which command generates it} -body {
 foreach path [glob -nocomplain -directory [temporaryDirectory] *.lib] {
     file delete $path
 }
+file delete -force $scratch
 cleanupTests

@@ -3,8 +3,10 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-file mkdir [file join $root build tests corners]
-configure -tmpdir [file join $root build tests corners]
+set scratch [file join $root build tests corners]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 set argv0 [info script]
 source [file join $root char corners.tcl]
@@ -235,4 +237,5 @@ test bench-cache-4 {a failed measurement frees the lock and leaves no figures} -
     rename saved_measure bench::measure
 } -result {1 {meta: stand-in failure} 0 0}
 
+file delete -force $scratch
 cleanupTests

@@ -4,8 +4,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases drive]
-file mkdir [file join $root build tests drive]
-configure -tmpdir [file join $root build tests drive]
+set scratch [file join $root build tests drive]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 # main_tt.txt is the log of the comparison deck that make drive ran on the
 # extracted SI_INV_X1 and inv_1. stuck_output.txt is the same deck run with
@@ -477,5 +479,5 @@ test drive-lef-6 {a missing kit library fails} -body {
     drive::areas [file join $root lef] [file join [temporaryDirectory] nokit.lef]
 } -returnCodes error -result "drive: the kit has no LEF library at [file join [temporaryDirectory] nokit.lef]"
 
-file delete -force [file join [temporaryDirectory] drive_netlists] [file join [temporaryDirectory] drive_lef]
+file delete -force $scratch
 cleanupTests

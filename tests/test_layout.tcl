@@ -234,4 +234,5 @@ test stage-no-reset-narrower {without reset each latch closes up by the reset ga
     list [format %.3f $saved] [dict exists $bare reset] [format %.3f [expr {[dict get $full qb] - [dict get $bare qb]}]]
 } -result {1.020 0 1.020}
 
+file delete -force [file join $root build tests layout]
 cleanupTests

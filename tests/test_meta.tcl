@@ -4,8 +4,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases meta]
-file mkdir [file join $root build tests meta]
-configure -tmpdir [file join $root build tests meta]
+set scratch [file join $root build tests meta]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 set argv0 [info script]
 source [file join $root char char.tcl]
@@ -528,4 +530,5 @@ test meta-latch-4 {a pair held in the wrong clock phase does not regenerate and 
     held_tau swapped 0 1
 } -returnCodes error -match glob -result {meta: cell LINEAR_PAIR, corner tt_025C_1v80, held held: still unresolved after 6 doublings of the window}
 
+file delete -force $scratch
 cleanupTests

@@ -3,8 +3,10 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-file mkdir [file join $root build tests shift]
-configure -tmpdir [file join $root build tests shift]
+set scratch [file join $root build tests shift]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 set argv0 [info script]
 source [file join $root char shift_check.tcl]
@@ -127,4 +129,5 @@ test shift-main-3 {the check wants its record and Liberty folder} -body {
     shiftcheck::main {}
 } -returnCodes error -result {usage: tclsh char/shift_check.tcl SHARED_RECORD LIBERTY_FOLDER}
 
+file delete -force $scratch
 cleanupTests

@@ -4,8 +4,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases stage]
-file mkdir [file join $root build tests stage]
-configure -tmpdir [file join $root build tests stage]
+set scratch [file join $root build tests stage]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 source [file join $root benches netlist.tcl]
 source [file join $root char stage.tcl]
@@ -72,4 +74,5 @@ test stage-variant-1 {an unknown variant fails} -body {
     stage::variant SI_STAGE_NOKIT
 } -returnCodes error -result {stage: no first-stage variant SI_STAGE_NOKIT}
 
+file delete -force $scratch
 cleanupTests

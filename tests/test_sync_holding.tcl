@@ -3,8 +3,10 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-file mkdir [file join $root build tests holding]
-configure -tmpdir [file join $root build tests holding]
+set scratch [file join $root build tests holding]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 # These tests simulate the netlist of SI_SYNC2R_X1 that make extract
 # writes, so they run after the layout has been drawn.
@@ -227,6 +229,5 @@ foreach {number corner node level text} $cases {
     } -match glob -result {1 *}
 }
 
-removeDirectory tt_025C_1v80
-removeDirectory ss_125C_1v60
+file delete -force $scratch
 cleanupTests

@@ -96,4 +96,5 @@ test labels-missing-gds {a missing layout stops the extraction} -body {
     extracted_nets [file join $root build tests labels none.gds] SI_SYNC2R_X1 [file join $root build tests labels none]
 } -returnCodes error -match glob -result {couldn't open "*SI_SYNC2R_X1.spice": no such file or directory}
 
+file delete -force [file join $root build tests labels]
 cleanupTests

@@ -4,8 +4,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases window]
-file mkdir [file join $root build tests window]
-configure -tmpdir [file join $root build tests window]
+set scratch [file join $root build tests window]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
 
 # sitesync.lib is a Liberty file cut down to the time unit and the
 # synchroniser's metastability attributes, with a window of 0.08 ns.
@@ -256,4 +258,5 @@ test window-check-9 {a kit table that does not exist fails} -body {
     windowcheck::compare [file join [temporaryDirectory] absent.rst] [liberty_folder twice 0.0345 0.1] SI_SYNC2R_X1
 } -returnCodes error -match glob -result {kit-window: no table at */absent.rst}
 
+file delete -force $scratch
 cleanupTests

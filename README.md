@@ -17,8 +17,15 @@ manual is in `doc/`.
 
 ## Commands
 
+On a fresh machine `make` and `make test` do all the set-up themselves. Both
+start with `make deps`, which installs the Debian packages that the project
+uses where they are missing and checks everything else it needs (Tools). The
+process kit, OpenROAD-flow-scripts and `signoff` belong to the machine, and
+`make deps` only checks that they are there.
+
 | Command | What it does |
 |---|---|
+| `make deps` | installs the missing Debian packages among tcl8.6, tcllib, make, patch, diffutils, rsync, git, time, python3-numpy and python3-pytest (as root, else it names them and stops), then checks the tools on `PATH`, the kit's files under `$PDK_ROOT`, the flow under `$FLOW_HOME` and that the interpreter imports numpy and pytest; it stops with a message that names the first thing missing, and once it passes it leaves `build/deps.stamp` and is not run again |
 | `make` | draws every cell, writes its GDS and LEF into `build/`, characterises it, copies the LEF views, the Liberty files and the Verilog models to `lef/`, `lib/` and `verilog/`, and routes the block |
 | `make test` | runs the project's own tests, `make window-check`, `make clock-energy-check`, `make drive-check`, `make metastability`, `make liberty`, `make shift-check`, `make specify`, `make constraints-check`, `make leakage-check`, `make clock-phases-check` and `make block-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
 | `make block` | places and routes the block `cdc_gray` with OpenROAD-flow-scripts on the project's platform in `block/platform`, into `build/block` |
@@ -39,7 +46,7 @@ manual is in `doc/`.
 | `make drive` | compares SI_INV_X1, SI_INV_X2 and SI_INV_X4 with the kit's inv_1, inv_2 and inv_4 on their extracted netlists into `build/drive`; `make drive-check`, part of `make test`, compares its table with `doc/drive_table.rst` |
 | `make tau-estimate` | estimates the synchroniser's first-stage tau from its schematic, beside the kit flop's, into `build/tau_estimate`; `make tau-estimate-check` compares its table with `doc/tau_estimate_table.rst` |
 
-`.ci/run` installs what the project uses, runs `make test`, and ends by
+`.ci/run` runs `make layout` and `make test`, and ends by
 printing its own core-minutes beside the projection of `char/budget.tcl`
 for all twelve cells of the library (Characterisation, Cost).
 
@@ -48,9 +55,15 @@ for all twelve cells of the library (Characterisation, Cost).
 The project needs the process kit under `$PDK_ROOT` (sky130A), Magic, Netgen,
 ngspice, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD
 and Yosys, Tcl 8.6 with tcllib, GNU Make, Python 3 with numpy for the
-tau fit and pytest for its tests (the interpreter named by `PYTHON`,
-`python3` by default), and the sign-off command `signoff`. `signoff` judges every cell in DRC, abutment, LVS, extraction, LEF,
-originality and logic, and compares the committed views with rebuilt ones.
+tau fit and pytest for its tests, and the sign-off command `signoff`.
+The interpreter is `/usr/bin/python3`, which Debian's python3-numpy and
+python3-pytest serve, unless `PYTHON` names another. `signoff` judges every
+cell in DRC, abutment, LVS, extraction, LEF, originality and logic, and
+compares the committed views with rebuilt ones.
+
+The own tests keep their files in `build/tests` and remove them, and a test
+file that leaves a path behind there or anywhere in the project outside
+`build/` fails.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on a row of `signoff/pending`, which
