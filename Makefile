@@ -21,7 +21,7 @@ DEPS := $(BUILD)/deps.stamp
 BLOCK_RESULTS := $(BUILD)/block/results/sitesync/cdc_gray/base
 STAGE = TIMEFORMAT="stage $@: wall %R s, user %U s, system %S s"; time
 
-.PHONY: all deps layout kit site lef block block-check extract metastability liberty lib shift-check corners specify verilog constraints constraints-check leakage leakage-check clock-phases clock-phases-check sizing sizing-check tau-estimate tau-estimate-check clock-energy clock-energy-check kit-window window-check drive drive-check own-tests signoff test clean
+.PHONY: all deps layout kit site lef block block-check extract metastability liberty lib shift-check corners specify verilog constraints constraints-check leakage leakage-check clock-phases clock-phases-check sizing sizing-check tau-estimate tau-estimate-check clock-energy clock-energy-check kit-window window-table window-check drive drive-check own-tests signoff test clean
 
 all: deps layout lef lib verilog block
 
@@ -154,7 +154,8 @@ corners: extract
 	@$(STAGE) tclsh char/corners.tcl $(BUILD)/extracted $(BUILD)/corners
 	cp $(BUILD)/corners/metastability_corners.rst doc/
 
-# the kit flop's window at both CI corners, committed with its generator
+# the kit flop's first master per data edge and side at both CI corners,
+# committed with its generator
 kit-window:
 	@mkdir -p $(BUILD)/kit_window
 	@signoff extract $(CONFIG) sky130_fd_sc_hd__dfrtp_1 --to $(BUILD)/kit_window/extracted \
@@ -163,9 +164,20 @@ kit-window:
 	@$(STAGE) tclsh char/kit_window.tcl $(BUILD)/kit_window/extracted $(BUILD)/kit_window
 	cp $(BUILD)/kit_window/kit_window_table.rst doc/
 
-# each synchroniser's window in the committed Liberty against the kit flop's
-window-check:
-	@tclsh char/window_check.tcl doc/kit_window_table.rst lib
+# each synchroniser's windows beside the kit flop's at one time, from this
+# run's metastability figures, with the committed Liberty's window and delay
+# checked against the sides
+WINDOW_TABLE = tclsh char/window_check.tcl doc/kit_window_table.rst $(BUILD)/metastability/metastability.tcl lib $(BUILD)/window
+
+window-table: metastability
+	@rm -f $(BUILD)/window/window_table.rst
+	@$(WINDOW_TABLE)
+	cp $(BUILD)/window/window_table.rst doc/
+
+window-check: metastability
+	@rm -f $(BUILD)/window/window_table.rst
+	@$(WINDOW_TABLE) >/dev/null
+	diff -u doc/window_table.rst $(BUILD)/window/window_table.rst
 
 drive: layout
 	@mkdir -p $(BUILD)/drive

@@ -121,10 +121,23 @@ def fit(paths, sides, misses=None):
         if apart >= APART_LIMIT:
             limit(misses, f"{path}: edge {edge}: early tau {taus[0]:.6g} s and late tau "
                           f"{taus[1]:.6g} s are {apart:.3f} % apart, not within {APART_LIMIT:g} %")
-        edges[edge] = {"path": path, "fits": fits, "apart": apart,
-                       "tau": sum(taus) / len(taus),
-                       "window": sum(fits[side]["window"] for side in sides)}
+        edges[edge] = {"path": path, "fits": fits, "apart": apart, "tau": sum(taus) / len(taus)}
+    refer(edges)
     return edges
+
+
+# Each side's window refers to its own normal delay, and the two sides of
+# an edge drive the output opposite ways, so every side is moved to the
+# largest normal delay of the sides fitted before the sums and the edge
+# are taken.
+def refer(edges):
+    fits = [fit for edge in edges.values() for fit in edge["fits"].values()]
+    delay = max(fit["normal"] for fit in fits)
+    for edge in edges.values():
+        for fit in edge["fits"].values():
+            fit["referred"] = fit["window"] * math.exp(-(delay - fit["normal"]) / fit["tau"])
+        edge["window"] = sum(fit["referred"] for fit in edge["fits"].values())
+        edge["delay"] = delay
 
 
 def report(edges, sides):
@@ -136,7 +149,8 @@ def report(edges, sides):
             lines += [(f"tau_{edge}_{side}", side_fit["tau"]),
                       (f"window_{edge}_{side}", side_fit["window"]),
                       (f"residual_{edge}_{side}_percent", side_fit["residual"]),
-                      (f"normal_{edge}_{side}", side_fit["normal"])]
+                      (f"normal_{edge}_{side}", side_fit["normal"]),
+                      (f"window_{edge}_{side}_referred", side_fit["referred"])]
         lines += [(f"tau_{edge}", edges[edge]["tau"]), (f"window_{edge}", edges[edge]["window"])]
         if len(sides) == 2:
             lines.append((f"apart_{edge}_percent", edges[edge]["apart"]))
@@ -144,7 +158,8 @@ def report(edges, sides):
     # ties go to the rising edge
     tau_edge = max(names, key=lambda edge: edges[edge]["tau"])
     window_edge = max(names, key=lambda edge: edges[edge]["window"])
-    lines += [("tau", edges[tau_edge]["tau"]), ("window", edges[window_edge]["window"])]
+    lines += [("tau", edges[tau_edge]["tau"]), ("window", edges[window_edge]["window"]),
+              ("delay", edges[window_edge]["delay"])]
     text = [f"{name} = {value:.17g}" for name, value in lines]
     return text + [f"tau_edge = {tau_edge}", f"window_edge = {window_edge}"]
 

@@ -146,6 +146,7 @@ proc char::header {corner library_name} {
         "    default_operating_conditions : $corner;" \
         "    define (metastability_tau, cell, float);" \
         "    define (metastability_window, cell, float);" \
+        "    define (metastability_window_delay, cell, float);" \
         "    define (metastability_tau_slave, cell, float);" \
         "    define (metastability_tau_stage2, cell, float);" \
         "    define (metastability_tau_stage2_slave, cell, float);" \

@@ -803,8 +803,9 @@ proc meta::fit {files side {listed 0}} {
 }
 
 # Two points near balance and the normal one give a side's window with no
-# fit: tau from the two, then Tw_side = delta exp((tCQ - tCQnormal) / tau).
-proc meta::two_point_window {points} {
+# fit: tau from the two, then Tw_side = delta exp((tCQ - d) / tau), referred
+# to the delay d, or to the side's own normal delay where none is given.
+proc meta::two_point_window {points {delay ""}} {
     if {[llength $points] != 6} {
         error "meta: a two-point window needs two offsets and the normal one, not '$points'"
     }
@@ -813,14 +814,20 @@ proc meta::two_point_window {points} {
     if {$tau <= 0.0} {
         error "meta: the two offsets give a tau of $tau s"
     }
-    return [expr {$large * exp(($large_delay - $normal_delay) / $tau)}]
+    if {$delay eq ""} {
+        set delay $normal_delay
+    } elseif {![string is double -strict $delay] || $delay <= 0.0} {
+        error "meta: a two-point window is referred to '$delay', not a delay in s"
+    }
+    return [expr {$large * exp(($large_delay - $delay) / $tau)}]
 }
 
-proc meta::window_check {fitted sides where} {
+# The fitted window and the second deck's sides are referred to one delay.
+proc meta::window_check {fitted delay sides where} {
     variable window_factor
     set estimate 0.0
     dict for {side result} $sides {
-        set estimate [expr {$estimate + [two_point_window [dict get $result points]]}]
+        set estimate [expr {$estimate + [two_point_window [dict get $result points] $delay]}]
     }
     set ratio [expr {$fitted / $estimate}]
     if {$ratio > $window_factor || $ratio < 1.0 / $window_factor} {
@@ -856,6 +863,13 @@ proc meta::edge_figures {results corner name folder {listed 0}} {
         dict set edges $edge $sides
     }
     set figures [fit $files both $listed]
+
+    # balance leads
+    dict for {edge sides} $edges {
+        dict for {side result} $sides {
+            dict set figures lead_${edge}_$side [dict get $result balance]
+        }
+    }
     dict for {edge sides} $edges {
         dict for {side result} $sides {
             if {[catch {growth_check $figures $edge $side $result "$where, $edge edge, $side side"} message]} {

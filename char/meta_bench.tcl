@@ -39,6 +39,7 @@ proc bench::measure {corner header cell netlist folder} {
     netlist::write_lines $path [meta::sweep_lines $cell $corner rise [dict create early $result]]
     set fit [meta::fit [list $path] early]
     meta::growth_check $fit rise early $result "cell $cell, corner $corner, rise edge, early side"
+    dict set fit lead_rise_early [dict get $result balance]
     return [list $fit $runs]
 }
 
@@ -158,20 +159,39 @@ proc bench::cost_records {name runs milliseconds kit_runs kit_milliseconds} {
                 [list $kit spec $kit_runs [expr {$kit_runs ? $kit_milliseconds : 0}]]]
 }
 
-# Each figure of the cell and the kit flop in ps, the cell's over the kit
-# flop's as a ratio, and the cell's over the shared first stage's.
+# tau and the window of the cell and the kit flop in ps, the cell's tau over
+# the kit flop's, and each over the shared first stage's. The normal delay
+# and the balance lead of both are reported beside them, since a window
+# means something only with its delay.
 proc bench::figure_lines {name figures shared} {
     variable kit
     set lines {}
     foreach figure {tau window} {
-        set value [dict get $figures $name $figure]
-        set reference [dict get $figures $kit $figure]
+        set value [figure $figures $name $figure]
+        set reference [figure $figures $kit $figure]
         lappend lines [format "%s = %.6g" $figure [expr {$value * 1e12}]] \
-            [format "%s_kit = %.6g" $figure [expr {$reference * 1e12}]] \
-            [format "%s_ratio = %.6g" $figure [expr {$value / $reference}]] \
-            [format "%s_shared = %.6g" $figure [expr {$value / [dict get $shared $figure]}]]
+            [format "%s_kit = %.6g" $figure [expr {$reference * 1e12}]]
+        if {$figure eq "tau"} {
+            lappend lines [format "%s_ratio = %.6g" $figure [expr {$value / $reference}]]
+        }
+        lappend lines [format "%s_shared = %.6g" $figure [expr {$value / [dict get $shared $figure]}]]
+    }
+    foreach figure {delay lead} field {normal_rise_early lead_rise_early} {
+        lappend lines [format "%s = %.6g" $figure [expr {[figure $figures $name $field] * 1e12}]] \
+            [format "%s_kit = %.6g" $figure [expr {[figure $figures $kit $field] * 1e12}]]
     }
     return $lines
+}
+
+proc bench::figure {figures cell name} {
+    if {![dict exists $figures $cell $name]} {
+        error "meta: the figures of $cell give no $name"
+    }
+    set value [dict get $figures $cell $name]
+    if {![string is double -strict $value]} {
+        error "meta: the figures of $cell give $name as '$value', not a number"
+    }
+    return $value
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

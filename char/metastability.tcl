@@ -6,11 +6,19 @@ source [file join $here meta.tcl]
 # The first master's tau and window come from the fit of both data edges of
 # the cell's first-stage variant, the other latches' from their growth in
 # the holding phase on the cell itself.
+# The window's delay is counted from the CLK pin of the reference cell, so
+# it holds only for that cell until it is moved by another cell's clock
+# insertion.
 proc char::metastability {results fits corner name} {
     set variant [dict get [cell $name] variant]
+    set reference [dict get [stage::variant $variant] reference]
+    if {$name ne $reference} {
+        error "char: cell $name: the window delay of $variant is measured on $reference and not yet moved by $name's clock insertion"
+    }
     set figures [dict get $fits $corner $variant]
     set attributes [dict create metastability_tau [dict get $figures tau] \
-                        metastability_window [dict get $figures window]]
+                        metastability_window [dict get $figures window] \
+                        metastability_window_delay [dict get $figures delay]]
     set checked [dict get [meta::cell $name] slope]
     if {$checked ne ""} {
         set latch [dict get $results [list $corner $name latch $checked]]
@@ -49,7 +57,8 @@ proc char::variant_report {results figures corner variant reference} {
         }
         dict set sides $side [dict get $results $key]
     }
-    set estimate [meta::window_check [dict get $figures window_$edge] $sides "variant $variant, corner $corner, $edge edge"]
+    set estimate [meta::window_check [dict get $figures window_$edge] [dict get $figures delay] $sides \
+                      "variant $variant, corner $corner, $edge edge"]
     puts [format "metastability %s %s: %s edge window %.4g ps, second deck %.4g ps" $corner $variant $edge \
               [expr {[dict get $figures window_$edge] * 1e12}] [expr {$estimate * 1e12}]]
 }

@@ -25,11 +25,11 @@ Findings of the plan's review
      - Each side is primed to the opposite of the value it captures, and the
        outcome is judged on the master pair.
      - ``make metastability`` in ``make test`` runs both sides of both data
-       edges of SI_SYNC2R_X1 at both CI corners, and the fit gives a finite,
-       positive window on each side (Metastability, Results). The bench reads
-       every outcome from the master pair, and ``meta-delay-3`` and
-       ``meta-delay-4`` in ``tests/test_meta.tcl`` refuse an output that was
-       not primed opposite or has not moved.
+       edges of SI_SYNC2R_X1 at both CI corners, and the fit gives a
+       finite, positive window on each side (Metastability, Side by side).
+       The bench reads every outcome from the master pair, and
+       ``meta-delay-3`` and ``meta-delay-4`` in ``tests/test_meta.tcl``
+       refuse an output that was not primed opposite or has not moved.
    * - 2
      - ``loop_min_width`` cannot fail the 0.80 times dfrtp_1 row, since a
        minimum loop raises tau only 1.3 to 1.7 times.
@@ -357,10 +357,12 @@ changed plan gave four more cases and two lesser ones.
        the row does not look.
      - The row names its side, and a check compares the Liberty windows of
        the cell and the kit flop.
-     - ``make window-check`` in ``make test`` against the table of ``make
-       kit-window`` (Metastability, Window against the kit flop), with
-       ``tests/test_window.tcl``, whose cases pick the larger edge with
-       unequal windows in both orders.
+     - The comparison with the kit flop's window is retired with U1 of the
+       fourth review. ``make window-check`` in ``make test`` now sets every
+       side of both edges beside the kit flop's at one time (Metastability,
+       Windows beside the kit flop's), and ``tests/test_window.tcl`` and
+       ``tests/test_fit_tau.py`` pick Liberty's edge with unequal windows
+       and unequal side delays in both orders.
    * - T3
      - A shared first-stage measurement checked by a whole-cell bisection
        per cell saves almost nothing.
@@ -397,10 +399,10 @@ A clean-clone CI run and a held-out bench on the repaired SI_SYNC2R_X1 and
 on SI_SYNC2_X1 found two faults in the plan, U1 and U2. A reading of the
 changed plan found five more, V1 to V5. The plan now retires the window
 rows, carries each window with its delay, and keeps CI regenerating both CI
-corners with a cheaper characteriser. Three of the fixes are not built yet.
-The locked pending list has a row for the CI cost only, and the project may
-add no row of its own, so the rows below name the part that will cover each
-open finding.
+corners with a cheaper characteriser. The fixes of U2, V2 and V3 are not
+built yet. The locked pending list has a row for the CI cost only, and the
+project may add no row of its own, so the rows below name the part that
+will cover each open finding.
 
 .. list-table::
    :header-rows: 1
@@ -419,9 +421,15 @@ open finding.
      - The rows ``window_ratio_sync2r`` and ``window_ratio_sync2`` are gone
        from ``signoff/sitesync.toml`` and ``signoff/pending``, as the locked
        list retires them, and ``signoff lock`` in every signoff run compares
-       the pending list with the locked one. The side-by-side table of
-       windows at one time and the MTBF report's tests are not built yet.
-       The report stands in ``unbuilt:report:mtbf``.
+       the pending list with the locked one. ``make window-check`` in
+       ``make test`` regenerates the side-by-side table of each side's
+       windows at one time, with the resolution time from which the cell
+       fails less often (Metastability, Windows beside the kit flop's).
+       ``window-compare-1`` to ``window-compare-3`` in
+       ``tests/test_window.tcl`` check that crossing against a hand
+       calculation within 1 ps, and with the two flops swapped. The MTBF
+       report's tests are not built yet, and the report stands in
+       ``unbuilt:report:mtbf``.
    * - U2
      - Regenerating every characterised figure in CI projects to 216
        core-minutes for the twelve cells, about 110 minutes on two cores.
@@ -460,9 +468,14 @@ open finding.
      - Every side is referred to the largest of the four sides' normal
        delays before summing, and Liberty carries that delay as
        ``metastability_window_delay``.
-     - Not built yet. The Liberty attribute and its test with unequal side
-       delays in both orders come with the window's repair. No row of
-       ``signoff/pending`` holds it.
+     - ``make lib`` writes ``metastability_window_delay`` for both
+       synchronisers at both CI corners (Metastability, Liberty), and
+       signoff's ``rebuilt`` check compares it on every run.
+       ``test_sides_referred_to_one_delay`` and
+       ``test_delay_is_the_largest_of_four`` in ``tests/test_fit_tau.py``
+       give sides 40 ps apart at a tau of 36.5 ps in both orders the same
+       window, delay and edge, and ``make window-check`` refers the sides
+       again in Tcl and fails where Liberty's window or delay differs.
    * - V5
      - A CI that stopped building ``build/lib`` would break signoff's
        ``rebuilt`` check and drop the specification's CI characterisation.

@@ -115,9 +115,19 @@ its output must start within 10 % of VDD of the primed rail and end within
 the delay against -ln(delta) is that side's tau, the fit's worst residual
 must be below 3 % of it, and the two sides' slopes must lie within 10 % of
 the smaller. The edge's tau is their mean. Each side's line gives
-Tw_side = exp((a - tCQnormal) / tau_side), with a its intercept, and the
-edge's Tw is the sum of its two sides. Liberty carries the larger tau and
-the larger Tw of the two data edges.
+Tw_side = exp((a - tCQnormal) / tau_side), with a its intercept, which is
+the offset at which that side's output crosses at its own normal delay
+tCQnormal.
+
+On each data edge ``q1`` rises on one side and falls on the other, so the
+two sides' normal delays differ, by 44 ps in the kit flop at tt (Kit
+flop's figures). A window means something only with the delay it is
+referred to, so before the sides are summed every side is referred to one
+delay d, the largest normal delay of the four sides:
+Tw_side(d) = Tw_side exp(-(d - tCQnormal) / tau_side). The edge's Tw is
+the sum of its two sides so referred. Liberty carries the larger tau and
+the larger Tw of the two data edges, and d beside that Tw. A tie goes to
+the rising edge.
 
 Cross-checks
 ~~~~~~~~~~~~
@@ -139,8 +149,8 @@ every offset, 1.5 ns after the earliest start of the measured clock edge,
 and the clock edge stands the offset after it. The clock edge thus stays at
 least one low phase after CLK falls for every offset above -1.5 ns, which
 takes in the late side's normal offset, and a run at a lower offset fails.
-Each side's window is taken from two offsets, 1e-14 and 1e-13 s, and the
-normal one: tau from the two, and Tw_side = delta exp((tCQ - tCQnormal) /
+Each side's window is taken from two offsets, 1e-14 and 1e-13 s: tau from
+the two, and the window at the fit's delay d as delta exp((tCQ - d) /
 tau). The fitted Tw of that edge must lie within a factor of 1.5 of their
 sum, which catches a factor of 2 in either.
 
@@ -224,7 +234,11 @@ in the library header.
    * - ``metastability_tau``
      - first stage, master, larger of the two data edges
    * - ``metastability_window``
-     - first stage, master, larger of the two data edges
+     - first stage, master, larger of the two data edges, referred to
+       ``metastability_window_delay``
+   * - ``metastability_window_delay``
+     - first stage, master, the largest normal delay of the four sides from
+       CLK's 50 % point to ``q1``'s
    * - ``metastability_tau_slave``
      - first stage, slave
    * - ``metastability_tau_stage2``
@@ -233,6 +247,13 @@ in the library header.
      - second stage, slave
 
 OpenSTA reads these attributes without a warning and does not use them.
+A data edge at a random offset from a clock of frequency fc leaves ``q1``
+uncrossed at d plus t with the probability fc Tw exp(-t / tau), while the
+first master regenerates, so the window is of use only with its delay
+(MTBF from the Liberty attributes). The delay is measured
+on the cell whose first stage the variant is cut from, and a cell of the
+same variant with another clock insertion stops the run until its delay
+is moved by that insertion.
 
 Specification bench
 -------------------
@@ -262,10 +283,18 @@ data edge of the cell and of the kit flop, and prints these figures.
      - the cell's window on that side (ps)
    * - ``window_kit``
      - the same for sky130_fd_sc_hd__dfrtp_1 (ps)
-   * - ``window_ratio``
-     - ``window`` over ``window_kit``
    * - ``window_shared``
      - ``window`` over the same side's window of the variant
+   * - ``delay``
+     - the cell's normal delay on that side, from CLK's 50 % point to
+       ``q1``'s (ps), to which ``window`` is referred
+   * - ``delay_kit``
+     - the same for sky130_fd_sc_hd__dfrtp_1, to Q (ps)
+   * - ``lead``
+     - the time by which D's 50 % point leads CLK's at the cell's balance
+       on that side (ps)
+   * - ``lead_kit``
+     - the same for sky130_fd_sc_hd__dfrtp_1 (ps)
 
 The kit flop is measured once per corner for both benches. The first bench
 to reach a corner takes a lock in ``build/meta_kit``, measures the kit flop
@@ -279,15 +308,16 @@ The locked rows ``tau_ratio_sync2r`` and ``tau_ratio_sync2`` hold
 ``tau_ratio`` to at most 0.80. The locked rows ``tau_max_sync2r_tt`` and
 ``tau_max_sync2r_ss``, and the project's ``tau_max_sync2_tt`` and
 ``tau_max_sync2_ss``, hold ``tau`` to the stated maximum of each corner,
-about 15 % above the nominal design. No row judges ``window_ratio``. Each
-side's window is referred to that side's own normal delay, so two cells'
-windows compare only at one time after one instant, and the verdict turns
-on the instant chosen. The rows ``window_ratio_sync2r`` and
-``window_ratio_sync2`` were therefore retired from the locked limits, and
-MTBF is to be judged in the MTBF report, where each window enters with its
-delay. The bench still prints ``window_ratio``. ``make window-check`` still
-holds the Liberty window of both sides to twice the kit flop's (Window
-against the kit flop).
+about 15 % above the nominal design. ``delay``, ``lead``, ``delay_kit``
+and ``lead_kit`` are reported and not judged. No row judges a window
+against the kit flop's. Each side's window is referred to that side's own
+normal delay, so two cells' windows compare only at one time after one
+instant, and the verdict turns on the instant chosen. The rows
+``window_ratio_sync2r`` and ``window_ratio_sync2``, which held the ratio of
+the two windows, were therefore retired from the locked limits, and the
+bench no longer prints that ratio. MTBF is to be judged in the MTBF report,
+where each window enters with its delay, and the windows stand beside the
+kit flop's at one time in Windows beside the kit flop's.
 
 The fault ``loop_min_width`` (``tests/faults/loop_min_width.patch``)
 draws every device of the first stage's storage loops at the minimum
@@ -298,6 +328,8 @@ fault entry for each of the four tau_max rows must be caught.
 A signoff run of this change printed these figures in its spec check and
 its fault runs. ``tau_shared`` and ``window_shared`` are 1 in the plain
 runs, since the shared fit of each variant is made on the same whole cell.
+The fault runs read the kit flop's figures that the plain runs stored, so
+theirs are the same.
 
 .. list-table:: Specification bench (ps, ratio)
    :header-rows: 1
@@ -308,7 +340,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - ``tau_ratio``
      - ``window``
      - ``window_kit``
-     - ``window_ratio``
+     - ``delay``
+     - ``delay_kit``
+     - ``lead``
+     - ``lead_kit``
      - Limit of ``tau``
    * - SI_SYNC2R_X1, tt_025C_1v80
      - 33.11
@@ -316,7 +351,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.437
      - 32.32
      - 6.31
-     - 5.12
+     - 268.9
+     - 335.6
+     - 149.2
+     - 48.4
      - 40
    * - SI_SYNC2R_X1, ss_125C_1v60
      - 69.82
@@ -324,7 +362,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.468
      - 41.65
      - 12.61
-     - 3.30
+     - 395.4
+     - 565.8
+     - 230.4
+     - 101.1
      - 82
    * - SI_SYNC2_X1, tt_025C_1v80
      - 29.80
@@ -332,7 +373,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.394
      - 31.72
      - 6.31
-     - 5.03
+     - 255.0
+     - 335.6
+     - 138.3
+     - 48.4
      - 34
    * - SI_SYNC2_X1, ss_125C_1v60
      - 64.19
@@ -340,7 +384,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.430
      - 36.58
      - 12.61
-     - 2.90
+     - 379.9
+     - 565.8
+     - 213.2
+     - 101.1
      - 74
    * - ``loop_min_width``, SI_SYNC2R_X1, tt_025C_1v80
      - 48.81
@@ -348,7 +395,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.645
      - 29.51
      - 6.31
-     - 4.68
+     - 238.2
+     - 335.6
+     - 139.4
+     - 48.4
      - 40
    * - ``loop_min_width_ss``, SI_SYNC2R_X1, ss_125C_1v60
      - 113.92
@@ -356,7 +406,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.763
      - 37.87
      - 12.61
-     - 3.00
+     - 359.2
+     - 565.8
+     - 220.0
+     - 101.1
      - 82
    * - ``loop_min_width_sync2``, SI_SYNC2_X1, tt_025C_1v80
      - 44.96
@@ -364,7 +417,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.594
      - 27.43
      - 6.31
-     - 4.35
+     - 224.4
+     - 335.6
+     - 128.0
+     - 48.4
      - 34
    * - ``loop_min_width_sync2_ss``, SI_SYNC2_X1, ss_125C_1v60
      - 105.92
@@ -372,7 +428,10 @@ runs, since the shared fit of each variant is made on the same whole cell.
      - 0.710
      - 33.02
      - 12.61
-     - 2.62
+     - 338.3
+     - 565.8
+     - 199.0
+     - 101.1
      - 74
 
 All four fault entries are caught by their tau_max row. With the loop at
@@ -382,177 +441,190 @@ stated maximum is the row that the fault must break. In the fault runs the
 whole cell's tau is 1.47 to 1.65 times the shared figure, so the rows
 ``shared_tau_*`` fail there too. The first bench at each corner took 68
 or 72 transients and the second 34 or 36, since it read the kit flop's
-figures. The window's ratio was past 2.0 at both corners (Results), which
-the retired window rows failed.
+figures. ``delay`` and ``delay_kit`` are the normal delays of the
+capturing side of the rising edge, to which ``window`` and ``window_kit``
+refer, so the two windows are not compared here (Windows beside the kit
+flop's).
 
-Window against the kit flop
----------------------------
+Windows beside the kit flop's
+-----------------------------
 
-MTBF falls in proportion to Tw, so SI_SYNC2R_X1's window may be at most
-twice that of the kit flop, which costs ln 2, under 0.7 nepers.
-``make window-check``, part of ``make test``, holds the
-window that Liberty carries, both sides of the larger data edge, to the kit
-flop's window taken the same way at each CI corner.
+No row judges a window against the kit flop's, but a designer choosing
+between a sitesync synchroniser and a chain of kit flops needs the two side
+by side. Each window refers to its own delay, so the two are set beside
+each other at one common time, the kit flop's normal delay on the same data
+edge and side, and from there the resolution time runs on for both.
 
-Kit flop's window
-~~~~~~~~~~~~~~~~~
+Kit flop's figures
+~~~~~~~~~~~~~~~~~~
 
 ``make kit-window`` extracts the kit flop with ``signoff extract`` into
 ``build/kit_window/extracted`` and runs ``char/kit_window.tcl`` on that
 netlist. Its jobs are the bench's jobs for both sides of both data edges at
 each CI corner, in four workers, and their sweeps are fitted as for Liberty
-(Sweep and fit), with the growth check of every side. The window of each
-edge is summed again from its two sides, and the larger must agree with the
-fit's. At tt_025C_1v80 the second deck then runs on that edge
-(Cross-checks).
+(Sweep and fit), with the growth check of every side. At tt_025C_1v80 the
+second deck then runs on the edge whose window is the larger (Cross-checks).
+The table gives each side's tau, its window referred to its own normal
+delay, that delay from CLK's 50 % point to Q's, and the balance lead of D.
 
-A fit or growth limit missed on the smaller edge of a corner is listed
-below the table, since the check does not read that edge. A miss on either
-side of the larger edge stops the run and no table is written, and so does
-a sweep that lacks a point, a line that cannot be read, a miss that names
-no corner and edge, or a second deck beyond its factor. The table is copied
-to ``doc/kit_window_table.rst`` and committed, since the kit does not
-change, and ``make test`` does not run the target.
+Every fit or growth limit that a side misses is listed below the table,
+since the side-by-side table reads all four sides. A sweep that lacks a
+point, a line that cannot be read, a miss that names no corner and edge, or
+a second deck beyond its factor stops the run, and no table is written. The
+table is copied to ``doc/kit_window_table.rst`` and committed, since the
+kit does not change, and ``make test`` does not run the target.
 
-The run that wrote the table took 336 transients, 12.7 core-minutes of
-worker time and 246 s of wall time on four cores, of which the second deck
-took 58 transients and 2.4 core-minutes. It shared the host with other
-simulations, which stretched both times.
+The run that wrote the table took 336 transients, 12.1 core-minutes of
+worker time and 224 s of wall time on four cores, of which the second deck
+took 58 transients. It shared the host with a ``make lib`` run, which
+stretched both times.
 
 .. include:: kit_window_table.rst
 
 The miss at tt_025C_1v80 is a real bend of the kit flop's curve: the slope
 of the rising edge's late side against -ln delta falls from 74.7 ps between
-the two shortest offsets to 69.0 ps between the two longest. The falling
-edge sets the window at both corners, so the check reads none of that
-side's figures. The second deck gives 35.02 ps for the falling edge at
-tt_025C_1v80, and the fitted window is 0.959 times that.
+the two shortest offsets to 69.0 ps between the two longest. Referred to
+its largest normal delay, the kit flop's falling edge sets its window, at
+24.20 ps and 379.5 ps at tt and 60.75 ps and 635.8 ps at ss 125 C. The
+second deck gives 25.37 ps for the falling edge at tt, and the fitted
+window is 0.954 times that.
 
-Check
-~~~~~
+Side by side
+~~~~~~~~~~~~
 
-``make window-check`` reads ``metastability_window`` of SI_SYNC2R_X1 from
-the committed Liberty file of each CI corner, in the library's time unit of
-1 ns, and the kit flop's window of the same corner from the committed
-table. It prints one line for each corner.
+Each side of the cell, with tau_c, Tw_c, normal delay d_c and lead l_c, is
+set beside the same side of the kit flop, with tau_k, Tw_k, d_k and l_k, in
+two counts.
 
-.. list-table:: Figures of a line
+.. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Meaning
-   * - SI_SYNC2R_X1
-     - the cell's ``metastability_window`` (ps)
-   * - sky130_fd_sc_hd__dfrtp_1
-     - the kit flop's window, both sides of its larger data edge (ps)
-   * - ratio
-     - the first over the second
-   * - limit
-     - 2
+   * - Count
+     - Common time
+     - Cell's window there
+   * - from the CLK pin
+     - d_k after CLK's 50 % point
+     - Tw_c exp(-(d_k - d_c) / tau_c)
+   * - from each balance instant
+     - d_k + l_k after the instant at which D balances each flop
+     - Tw_c exp(-(d_k + l_k - d_c - l_c) / tau_c)
 
-The check fails where a ratio is above 2.0. It fails too where a corner's
-Liberty file, its cell or the attribute is missing, where the attribute is
-not a positive number or the time unit is not 1 ns, and where the table is
-missing, lacks a corner or one of its figures, holds a line that is not
-part of it, or names an edge or a window that its sums do not give. A table
-that lists a miss on the edge it reads fails, and so does one that neither
-lists the limits missed nor says that none was. ``tests/test_window.tcl``
-holds cases of these and of the generator's list of misses.
+The kit flop's window at the common time is its own Tw_k in both counts.
+A resolution time r past the common time shrinks the cell's window by
+exp(-r / tau_c) and the kit flop's by exp(-r / tau_k), so the two fail
+equally often at r = ln(W_c / Tw_k) / (1 / tau_c - 1 / tau_k), where W_c
+is the cell's window at the common time. Where the cell's tau is the
+shorter, the cell fails less often from that r on, which the table writes
+as "from r". Where it is the longer, the cell fails less often only until
+r ("until r"), and equal taus give "always" or "never". A negative r means
+that the lines cross before the common time, which lies outside the range
+where the lines hold, and that the cell's window is the smaller at every
+time from the common time on.
+
+The count from the balance instant matters in a chain, where the first
+stage's resolution time ends where the next stage balances, its lead
+before the next clock edge. A cell whose D path is longer must see D
+earlier to balance, and that count adds its lead to its delay.
+
+``make window-table`` writes the table below with ``char/window_check.tcl``
+from the first-stage figures of ``make metastability`` and the committed
+kit table, and copies it to ``doc/window_table.rst``. The first table gives
+each side's figures as the fit gives them, each cell with those of its
+first-stage variant. ``make window-check``, part of ``make test``, makes
+the table again from the same run's ``make metastability`` figures and
+fails on any difference from the committed one. It also reads
+``metastability_window`` and ``metastability_window_delay`` of each
+synchroniser from the committed Liberty file of each CI corner, refers the
+four sides again in Tcl, and fails where either attribute differs from
+that by more than 1e-5 of its value, the rounding of Liberty's six digits.
+
+The check fails too where the figures file, a variant, a corner or one of
+a side's four figures is missing or not a number, where tau, a window or a
+delay is not positive, where the kit table is missing, lacks a side of a
+corner, repeats one, holds a line that is not part of it, or neither lists
+the limits missed nor says that none was, and where a Liberty file, its
+cell or an attribute is missing, garbled or in a time unit other than
+1 ns. ``tests/test_window.tcl`` holds cases of each, a crossing checked
+against a hand calculation within 1 ps, the same crossing with the two
+flops swapped, and sides 40 ps apart at a tau of 36.5 ps in both orders.
+
+.. include:: window_table.rst
+
+These tables come from the ``make lib`` run that wrote the committed
+Liberty files, and every CI run regenerates them. Counted from the CLK pin,
+each synchroniser's window at the kit flop's delay is the smaller on every
+side at both corners. Counted from each balance instant, the larger
+window at the common time is found only on the rising edge's early side,
+at tt in both cells and at ss 125 C in SI_SYNC2R_X1. There SI_SYNC2R_X1
+fails less often from 156.6 ps of resolution time on at tt and from
+79.6 ps at ss 125 C, and SI_SYNC2_X1 from 94.7 ps at tt. At
+200 MHz SI_SYNC2R_X1's first stage has about 4.6 ns to resolve at tt
+before the next stage balances, far past these crossings, and its tau,
+under half the kit flop's, decides.
+
+MTBF from the Liberty attributes
+--------------------------------
+
+The MTBF of a crossing is exp(S) / (Tw fc fd), with fc the capturing clock,
+fd the toggle rate of the crossing bit and S the sum, over the latches that
+regenerate, of each latch's time divided by its own tau. Tw enters with its
+delay. The first master regenerates from ``metastability_window_delay``
+after the clock edge until CLK falls, and the first slave from CLK's fall
+until the next stage balances, at that stage's lead before the next clock
+edge. The last stage drives user logic through its open slave and is
+credited only with the setup slack that the user reserves at Q.
+
+As an example, take SI_SYNC2R_X1 at ss_125C_1v60 with a 200 MHz clock of
+equal phases and a bit that toggles at 16.384 kHz, the busiest bit of a
+32.768 kHz Gray counter, with no slack reserved. The second stage's own
+lead is not measured yet, so the example takes the first stage's largest
+lead at that corner from the side-by-side figures, 230.4 ps on the rising
+edge's early side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Source
+     - Value
+   * - ``metastability_tau``
+     - Liberty, ss_125C_1v60
+     - 71.01 ps
+   * - ``metastability_tau_slave``
+     - Liberty, ss_125C_1v60
+     - 63.29 ps
+   * - ``metastability_window``
+     - Liberty, ss_125C_1v60
+     - 44.02 ps
+   * - ``metastability_window_delay``
+     - Liberty, ss_125C_1v60
+     - 395.4 ps
+   * - master's time
+     - 2500 - 395.4 ps
+     - 2104.6 ps, 29.64 tau
+   * - slave's time
+     - 2500 - 230.4 ps
+     - 2269.6 ps, 35.86 tau
+   * - S
+     - sum
+     - 65.50
+   * - Tw fc fd
+     - 44.02 ps x 200 MHz x 16.384 kHz
+     - 144.2 per s
+   * - MTBF
+     - exp(65.50) / 144.2 per s
+     - 1.9e26 s, 6.1e18 years
+
+1e9 years needs an S of 42.96 here, so the first stage alone clears it at
+this corner with 22.5 nepers to spare.
 
 Results
 -------
 
 These are the figures of the ``make lib`` run that wrote the committed
-Liberty files. The run fitted every side with a worst residual below
-0.9 % of its tau, and the two sides of each edge lie 0.1 to 9.3 % apart.
-
-.. list-table:: First stage with reset, SI_STAGE_R, per data edge and side (ps)
-   :header-rows: 1
-
-   * - Corner
-     - Edge
-     - tau early
-     - tau late
-     - Tw early
-     - Tw late
-     - Normal delay early
-     - Normal delay late
-   * - tt_025C_1v80
-     - rise
-     - 33.11
-     - 36.19
-     - 32.32
-     - 23.95
-     - 268.9
-     - 155.4
-   * - tt_025C_1v80
-     - fall
-     - 35.93
-     - 33.80
-     - 37.18
-     - 13.34
-     - 155.4
-     - 268.9
-   * - ss_125C_1v60
-     - rise
-     - 69.82
-     - 70.07
-     - 41.65
-     - 22.44
-     - 395.4
-     - 237.8
-   * - ss_125C_1v60
-     - fall
-     - 70.03
-     - 71.99
-     - 31.94
-     - 21.10
-     - 237.9
-     - 395.4
-
-.. list-table:: First stage without reset, SI_STAGE, per data edge and side (ps)
-   :header-rows: 1
-
-   * - Corner
-     - Edge
-     - tau early
-     - tau late
-     - Tw early
-     - Tw late
-     - Normal delay early
-     - Normal delay late
-   * - tt_025C_1v80
-     - rise
-     - 29.80
-     - 32.45
-     - 31.72
-     - 23.90
-     - 255.0
-     - 152.7
-   * - tt_025C_1v80
-     - fall
-     - 32.22
-     - 30.33
-     - 27.51
-     - 10.48
-     - 152.7
-     - 255.1
-   * - ss_125C_1v60
-     - rise
-     - 64.19
-     - 64.12
-     - 36.58
-     - 21.84
-     - 379.9
-     - 233.7
-   * - ss_125C_1v60
-     - fall
-     - 64.08
-     - 66.01
-     - 24.33
-     - 15.31
-     - 233.8
-     - 379.9
+Liberty files, whose sides are in Side by side. The run fitted every side
+with a worst residual below 0.9 % of its tau, and the two sides of each
+edge lie 0.1 to 9.3 % apart.
 
 .. list-table:: Liberty attributes (ps)
    :header-rows: 1
@@ -568,10 +640,15 @@ Liberty files. The run fitted every side with a worst residual below
      - 34.87
      - 71.01
    * - ``metastability_window``
-     - 55.62
-     - 58.42
-     - 56.28
-     - 64.10
+     - 32.73
+     - 38.81
+     - 33.36
+     - 44.02
+   * - ``metastability_window_delay``
+     - 255.1
+     - 379.9
+     - 268.9
+     - 395.4
    * - ``metastability_tau_slave``
      - 28.51
      - 57.66
@@ -588,19 +665,21 @@ Liberty files. The run fitted every side with a worst residual below
      - 72.29
      - 162.3
 
-Without the reset gates each storage node loses the parallel reset pFET
-and the drain of the series reset nFET, and SI_STAGE's first master resolves 10 %
-faster than SI_STAGE_R's at tt and 8 % faster at ss 125 C. The rising edge
-sets SI_STAGE's window too, 55.62 ps against the falling edge's 38.00 ps at
-tt and 58.42 against 39.64 ps at ss 125 C. Its second deck gave 56.53 ps
-at tt, and the window is 1.66 times the kit flop's at tt and 0.77 times at
-ss 125 C.
+In both synchronisers the rising edge sets the window at both corners. For
+SI_SYNC2R_X1 it is 33.36 ps against the falling edge's 14.92 ps at tt and
+44.02 against 24.46 ps at ss 125 C, each referred to the delay in the
+table, and the second deck gave 34.20 ps for the rising edge at tt. For
+SI_SYNC2_X1 it is 32.73 against 11.63 ps at tt and 38.81 against 17.79 ps
+at ss 125 C, with 33.27 ps from the second deck. Without the reset gates
+each storage node loses the parallel reset pFET and the drain of the
+series reset nFET, and SI_STAGE's first master resolves 10 % faster than
+SI_STAGE_R's at tt and 8 % faster at ss 125 C.
 
-The rising edge sets the window at both corners, at 56.28 ps against the
-falling edge's 50.52 ps at tt and 64.10 against 53.04 ps at ss 125 C. The
-second deck gave 57.09 ps for the rising edge at tt. The window is 1.68
-times the kit flop's at tt and 0.85 times at ss 125 C (Window against the
-kit flop).
+``q1`` falls about 114 ps sooner than it rises at tt, so the sides on which
+it falls count little once referred to the later delay. Before the sides
+were referred to one delay, the Liberty window of SI_SYNC2R_X1 was their
+plain sum, 56.28 ps at tt. The rising edge's late side then counted
+23.95 ps at its own delay of 155.4 ps, and it counts 1.04 ps at 268.9 ps.
 
 The ``make lib`` run of the first drawing gave the rising edge's early
 side a window of 87.44 ps at tt, against 8.11 to 14.88 ps on the other
@@ -616,13 +695,9 @@ first drawing clkn cut that edge's writing nFET sharply, and the late clkp
 held back the normal falling output, which now comes 54 ps sooner on the
 early side.
 
-The early side of the rising edge is still 5.1 times the kit flop's on the
-same side at tt, and 5.0 times in SI_SYNC2_X1. The rows
-``window_ratio_sync2r`` and ``window_ratio_sync2``, which judged that ratio,
-are retired (Specification bench). The kit
-flop's windows are lopsided the other way: its written node falls on a
-rising D, and its rising edge's windows sum to 8.90 ps against 33.57 ps for
-its falling edge.
+The kit flop's windows are lopsided the other way: its written node falls
+on a rising D, and referred to its largest normal delay its rising edge's
+windows sum to 6.13 ps against 24.20 ps for its falling edge at tt.
 
 The second stage resolves about 2.1 times more slowly than the first at tt
 and 2.35 times at ss 125 C, as its loops use the default pair.
@@ -642,6 +717,12 @@ latch that takes the resolved value and is the longest normal delay of the
 cell's first stage at that corner. The exponent needed is
 ln(1e9 years x Tw x 200 MHz x 16.384 kHz), the toggle rate of the busiest
 bit of a 32.768 kHz Gray counter, with the cell's own Tw at that corner.
+
+The committed table was made before the sides were referred to one delay.
+Its Tw is the plain sum of each edge's sides at their own normal delays,
+which is larger than the referred sum, so its exponent needed is higher by
+the logarithm of the ratio, under one neper at the CI corners' figures. The
+table stays as that run made it until ``make corners`` runs again.
 
 .. include:: metastability_corners.rst
 

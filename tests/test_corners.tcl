@@ -97,15 +97,36 @@ test bench-usage-1 {the bench takes one cell} -body {
     bench::main {}
 } -returnCodes error -result {usage: tclsh char/meta_bench.tcl CELL}
 
-test bench-ratio-1 {window_ratio is the cell's window over the kit flop's, 87.44 ps over 6.25 ps by hand} -body {
-    set figures [dict create SI_SYNC2R_X1 {tau 34.43e-12 window 87.44e-12} sky130_fd_sc_hd__dfrtp_1 {tau 75.68e-12 window 6.25e-12}]
-    lsearch -inline -all [bench::figure_lines SI_SYNC2R_X1 $figures {tau 34e-12 window 80e-12}] window*
-} -result {{window = 87.44} {window_kit = 6.25} {window_ratio = 13.9904} {window_shared = 1.093}}
+# figures of the cell and the kit flop as the fit and the bench give them
+proc bench_figures {name tau window} {
+    return [dict create $name [dict create tau $tau window $window normal_rise_early 307.6e-12 lead_rise_early 122.9e-12] \
+                sky130_fd_sc_hd__dfrtp_1 {tau 75.68e-12 window 6.25e-12 normal_rise_early 358.4e-12 lead_rise_early 50.2e-12}]
+}
+
+test bench-ratio-1 {tau_ratio is the cell's tau over the kit flop's, 34.43 ps over 75.68 ps by hand, and no window ratio is printed} -body {
+    set lines [bench::figure_lines SI_SYNC2R_X1 [bench_figures SI_SYNC2R_X1 34.43e-12 87.44e-12] {tau 34e-12 window 80e-12}]
+    list [lsearch -inline -all $lines tau_ratio*] [lsearch -inline -all $lines window*]
+} -result {{{tau_ratio = 0.454942}} {{window = 87.44} {window_kit = 6.25} {window_shared = 1.093}}}
 
 test bench-shared-1 {tau_shared is the whole cell's tau over the shared stage's, 34.43 ps over 34.0 ps by hand} -body {
-    set figures [dict create SI_SYNC2_X1 {tau 34.43e-12 window 30e-12} sky130_fd_sc_hd__dfrtp_1 {tau 75.68e-12 window 6.25e-12}]
-    lsearch -inline -all [bench::figure_lines SI_SYNC2_X1 $figures {tau 34e-12 window 20e-12}] *_shared*
+    lsearch -inline -all [bench::figure_lines SI_SYNC2_X1 [bench_figures SI_SYNC2_X1 34.43e-12 30e-12] {tau 34e-12 window 20e-12}] *_shared*
 } -result {{tau_shared = 1.01265} {window_shared = 1.5}}
+
+test bench-delay-1 {the normal delay and the balance lead of the cell and the kit flop are printed in ps} -body {
+    lrange [bench::figure_lines SI_SYNC2R_X1 [bench_figures SI_SYNC2R_X1 34.43e-12 87.44e-12] {tau 34e-12 window 80e-12}] end-3 end
+} -result {{delay = 307.6} {delay_kit = 358.4} {lead = 122.9} {lead_kit = 50.2}}
+
+test bench-delay-2 {a kit flop's figures without the lead fail} -body {
+    set figures [bench_figures SI_SYNC2R_X1 34.43e-12 87.44e-12]
+    dict unset figures sky130_fd_sc_hd__dfrtp_1 lead_rise_early
+    bench::figure_lines SI_SYNC2R_X1 $figures {tau 34e-12 window 80e-12}
+} -returnCodes error -result {meta: the figures of sky130_fd_sc_hd__dfrtp_1 give no lead_rise_early}
+
+test bench-delay-3 {a garbled delay of the cell fails} -body {
+    set figures [bench_figures SI_SYNC2R_X1 34.43e-12 87.44e-12]
+    dict set figures SI_SYNC2R_X1 normal_rise_early 3.076e-1O
+    bench::figure_lines SI_SYNC2R_X1 $figures {tau 34e-12 window 80e-12}
+} -returnCodes error -result {meta: the figures of SI_SYNC2R_X1 give normal_rise_early as '3.076e-1O', not a number}
 
 # shared figures in a scratch root
 proc shared_root {text} {

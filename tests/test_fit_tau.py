@@ -12,12 +12,12 @@ GRID = [10.0 ** (-15 + step / 3) for step in range(7)]
 NORMAL = 0.45e-9
 
 
-def points(side, tau, window, bump=0.0):
+def points(side, tau, window, bump=0.0, normal=NORMAL):
     lines = []
     for step, delta in enumerate(GRID):
-        tcq = NORMAL + tau * math.log(window / delta) + (bump if step == 3 else 0.0)
+        tcq = normal + tau * math.log(window / delta) + (bump if step == 3 else 0.0)
         lines.append(f"{side} {delta:.17g} {tcq:.17g}")
-    return lines + [f"{side} 1e-09 {NORMAL:.17g}"]
+    return lines + [f"{side} 1e-09 {normal:.17g}"]
 
 
 BOTH = points("early", 25e-12, 8e-12) + points("late", 26e-12, 12e-12)
@@ -60,8 +60,9 @@ def test_both_sides(tmp_path):
     check(result, {
         "tau_rise_early": 25e-12, "window_rise_early": 8e-12, "normal_rise_early": NORMAL,
         "tau_rise_late": 26e-12, "window_rise_late": 12e-12, "normal_rise_late": NORMAL,
+        "window_rise_early_referred": 8e-12, "window_rise_late_referred": 12e-12,
         "tau_rise": 25.5e-12, "window_rise": 20e-12, "apart_rise_percent": 4.0,
-        "tau": 25.5e-12, "window": 20e-12,
+        "tau": 25.5e-12, "window": 20e-12, "delay": NORMAL,
     })
     assert result["residual_rise_early_percent"] < 1e-9
     assert (result["tau_edge"], result["window_edge"]) == ("rise", "rise")
@@ -80,9 +81,10 @@ def test_early_side_only(tmp_path):
     result = values(run("--side", "early", sweep(tmp_path, "rise", points("early", 25e-12, 8e-12))))
     assert list(result) == [
         "tau_rise_early", "window_rise_early", "residual_rise_early_percent", "normal_rise_early",
-        "tau_rise", "window_rise", "tau", "window", "tau_edge", "window_edge",
+        "window_rise_early_referred", "tau_rise", "window_rise", "tau", "window", "delay", "tau_edge",
+        "window_edge",
     ]
-    check(result, {"tau_rise": 25e-12, "window_rise": 8e-12, "tau": 25e-12, "window": 8e-12})
+    check(result, {"tau_rise": 25e-12, "window_rise": 8e-12, "tau": 25e-12, "window": 8e-12, "delay": NORMAL})
 
 
 # residual limit
@@ -178,3 +180,38 @@ def test_edges(tmp_path, order, slow, wide):
     check(result, {f"tau_{slow}": 30e-12, f"window_{slow}": 12e-12, f"tau_{wide}": 20e-12,
                    f"window_{wide}": 27e-12, "tau": 30e-12, "window": 27e-12})
     assert (result["tau_edge"], result["window_edge"]) == (slow, wide)
+
+
+# sides referred to one delay
+
+TAU = 36.5e-12
+SHORT, LONG = 300e-12, 340e-12
+
+
+@pytest.mark.parametrize("early, late", [(SHORT, LONG), (LONG, SHORT)], ids=["late-slower", "early-slower"])
+def test_sides_referred_to_one_delay(tmp_path, early, late):
+    rise = points("early", TAU, 10e-12, normal=early) + points("late", TAU, 10e-12, normal=late)
+    fall = points("early", TAU, 7e-12, normal=LONG) + points("late", TAU, 7e-12, normal=LONG)
+    result = values(run(sweep(tmp_path, "rise", rise), sweep(tmp_path, "fall", fall)))
+
+    # 40 ps at 36.5 ps shrinks the faster side by exp(-40 / 36.5) = 0.3342
+    shrunk = 10e-12 * math.exp(-40 / 36.5)
+    faster = "early" if early < late else "late"
+    check(result, {"delay": LONG, f"window_rise_{faster}": 10e-12, f"window_rise_{faster}_referred": shrunk,
+                   "window_rise": 10e-12 + shrunk, "window_fall": 14e-12, "window": 14e-12})
+    assert result["window_edge"] == "fall"
+
+
+@pytest.mark.parametrize("slowest", ["rise early", "rise late", "fall early", "fall late"])
+def test_delay_is_the_largest_of_four(tmp_path, slowest):
+    paths = []
+    for edge in ("rise", "fall"):
+        lines = []
+        for side in ("early", "late"):
+            normal = LONG if slowest == f"{edge} {side}" else SHORT
+            lines += points(side, TAU, 10e-12, normal=normal)
+        paths.append(sweep(tmp_path, edge, lines))
+    result = values(run(*paths))
+    shrunk = 10e-12 * math.exp(-40 / 36.5)
+    check(result, {"delay": LONG, "window": 10e-12 + shrunk})
+    assert result["window_edge"] == slowest.split()[0]

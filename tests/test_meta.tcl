@@ -352,24 +352,39 @@ test meta-window-1 {two points and the normal one give a side's window by hand} 
     format %.6g [meta::two_point_window $points]
 } -result 8e-12
 
-proc side_points {window} {
+proc side_points {window {normal 0.45e-9}} {
     set points {}
     foreach delta {1e-14 1e-13 1e-9} {
-        lappend points $delta [expr {$delta < 1e-10 ? 0.45e-9 + 25e-12 * log($window / $delta) : 0.45e-9}]
+        lappend points $delta [expr {$delta < 1e-10 ? $normal + 25e-12 * log($window / $delta) : $normal}]
     }
     return [dict create points $points]
 }
 
 test meta-window-2 {a fitted window 1.51 times the second deck's fails, and 1.49 times passes} -body {
     set sides [dict create early [side_points 4e-12] late [side_points 6e-12]]
-    list [catch {meta::window_check 15.1e-12 $sides $where}] [format %.6g [meta::window_check 14.9e-12 $sides $where]]
+    list [catch {meta::window_check 15.1e-12 0.45e-9 $sides $where}] \
+        [format %.6g [meta::window_check 14.9e-12 0.45e-9 $sides $where]]
 } -result {1 1e-11}
 
 test meta-window-3 {a fitted window 1.51 times smaller fails, and 1.49 times smaller passes} -body {
     set sides [dict create early [side_points 4e-12] late [side_points 6e-12]]
-    list [catch {meta::window_check [expr {10e-12 / 1.51}] $sides $where}] \
-        [catch {meta::window_check [expr {10e-12 / 1.49}] $sides $where}]
+    list [catch {meta::window_check [expr {10e-12 / 1.51}] 0.45e-9 $sides $where}] \
+        [catch {meta::window_check [expr {10e-12 / 1.49}] 0.45e-9 $sides $where}]
 } -result {1 0}
+
+test meta-window-4 {a side referred 40 ps past its normal delay at a tau of 25 ps shrinks by exp(-1.6)} -body {
+    format %.5g [meta::two_point_window [dict get [side_points 8e-12] points] 0.49e-9]
+} -result 1.6152e-12
+
+test meta-window-5 {sides of unequal normal delays are summed at the later one, in both orders} -body {
+    set one [dict create early [side_points 4e-12 0.45e-9] late [side_points 6e-12 0.49e-9]]
+    set other [dict create early [side_points 6e-12 0.49e-9] late [side_points 4e-12 0.45e-9]]
+    lmap sides [list $one $other] {format %.5g [meta::window_check 6.8e-12 0.49e-9 $sides $where]}
+} -result {6.8076e-12 6.8076e-12}
+
+test meta-window-6 {a garbled delay fails the second deck's check} -body {
+    meta::window_check 10e-12 0.45e-9s [dict create early [side_points 4e-12]] $where
+} -returnCodes error -result {meta: a two-point window is referred to '0.45e-9s', not a delay in s}
 
 # the edge of the second deck
 
@@ -401,7 +416,7 @@ test meta-plan-1 {the first round moves D only, and the second deck moves the cl
 # second deck run on the edge given.
 proc checked_results {deck_edge} {
     set results [dict create]
-    set figures [dict create tau 30e-12 window 10e-12]
+    set figures [dict create tau 30e-12 window 10e-12 delay 0.45e-9]
     foreach edge {rise fall} {
         foreach side {early late} {
             dict set results [list tt_025C_1v80 SI_SYNC2R_X1 meta $edge $side data] growth 30e-12
@@ -451,6 +466,53 @@ test meta-edge-7 {the falling edge's window 1.51 times the second deck's fails t
     dict set figures window 15.1e-12
     quiet_metastability $results $figures
 } -returnCodes error -match glob -result {meta: variant SI_STAGE_R, corner tt_025C_1v80, fall edge: the fitted window 1.51e-11 s is 1.51 times*}
+
+test meta-liberty-delay-1 {the fit's delay goes into Liberty beside the window} -body {
+    lassign [checked_results rise] results figures
+    set figures [dict merge $figures {window_rise 10e-12 window_fall 3e-12}]
+    set attributes [quiet_metastability $results $figures]
+    list [dict get $attributes metastability_window] [dict get $attributes metastability_window_delay]
+} -result {10e-12 0.45e-9}
+
+test meta-liberty-delay-2 {a cell other than its variant's reference gets no window delay} -setup {
+    set saved $stage::variants
+    dict set stage::variants SI_STAGE_R reference SI_SYNC3R_X1
+} -body {
+    lassign [checked_results rise] results figures
+    char::metastability $results [dict create tt_025C_1v80 [dict create SI_STAGE_R $figures]] tt_025C_1v80 SI_SYNC2R_X1
+} -cleanup {
+    set stage::variants $saved
+} -returnCodes error -result {char: cell SI_SYNC2R_X1: the window delay of SI_STAGE_R is measured on SI_SYNC3R_X1 and not yet moved by SI_SYNC2R_X1's clock insertion}
+
+# Four sides on the sweep's grid with normal delays 40 ps apart and
+# balances of their own.
+proc grid_results {} {
+    set results [dict create]
+    set normals {rise {early 0.30e-9 late 0.34e-9} fall {early 0.31e-9 late 0.32e-9}}
+    set leads {rise {early 120e-12 late 125e-12} fall {early 90e-12 late 95e-12}}
+    foreach edge {rise fall} {
+        foreach side {early late} {
+            set normal [dict get $normals $edge $side]
+            set points {}
+            foreach delta [meta::sweep] {
+                lappend points $delta [expr {$normal + 36.5e-12 * log(10e-12 / $delta)}]
+            }
+            lappend points 1e-9 $normal
+            dict set results [list tt_025C_1v80 SI_SYNC2R_X1 meta $edge $side data] \
+                [dict create points $points balance [dict get $leads $edge $side] growth 36.5e-12 growth_run 3]
+        }
+    }
+    return $results
+}
+
+test meta-lead-1 {each side's balance lead and the largest normal delay come back with the fit} -body {
+    set figures [meta::edge_figures [grid_results] tt_025C_1v80 SI_SYNC2R_X1 $scratch]
+    lmap name {lead_rise_early lead_rise_late lead_fall_early lead_fall_late delay} {
+        format %.6g [dict get $figures $name]
+    }
+} -cleanup {
+    file delete {*}[glob -nocomplain -directory $scratch SI_SYNC2R_X1_*.txt]
+} -result {1.2e-10 1.25e-10 9e-11 9.5e-11 3.4e-10}
 
 test meta-costs-1 {side jobs count under their variant, latch jobs under their cell} -body {
     char::variant_costs {{SI_SYNC2R_X1 meta_side 36 200000} {SI_SYNC2R_X1 meta_latch 20 30000} {SI_SYNC2_X1 meta_side 30 100}} \

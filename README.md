@@ -27,7 +27,7 @@ process kit, OpenROAD-flow-scripts and `signoff` belong to the machine, and
 |---|---|
 | `make deps` | installs the missing Debian packages among tcl8.6, tcllib, make, patch, diffutils, rsync, git, time, python3-numpy and python3-pytest (as root, else it names them and stops), then checks the tools on `PATH`, the kit's files under `$PDK_ROOT`, the flow under `$FLOW_HOME` and that the interpreter imports numpy and pytest; it stops with a message that names the first thing missing, and once it passes it leaves `build/deps.stamp` and is not run again |
 | `make` | draws every cell, writes its GDS and LEF into `build/`, characterises it, copies the LEF views, the Liberty files and the Verilog models to `lef/`, `lib/` and `verilog/`, and routes the block |
-| `make test` | runs the project's own tests, `make window-check`, `make clock-energy-check`, `make drive-check`, `make metastability`, `make liberty`, `make shift-check`, `make specify`, `make constraints-check`, `make leakage-check`, `make clock-phases-check` and `make block-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
+| `make test` | runs the project's own tests, `make metastability`, `make window-check`, `make clock-energy-check`, `make drive-check`, `make liberty`, `make shift-check`, `make specify`, `make constraints-check`, `make leakage-check`, `make clock-phases-check` and `make block-check`, then `signoff run signoff/sitesync.toml`, and prints `signoff/pending` |
 | `make block` | places and routes the block `cdc_gray` with OpenROAD-flow-scripts on the project's platform in `block/platform`, into `build/block` |
 | `make block-check` | checks that every cell of the routed block lies within 15 um of a tap along its wells, and that the block meets its constraints at tt_025C_1v80 and ss_125C_1v60 |
 | `make extract` | writes the netlists of the cells with devices with `signoff extract` into `build/extracted` |
@@ -35,8 +35,9 @@ process kit, OpenROAD-flow-scripts and `signoff` belong to the machine, and
 | `make liberty` | characterises the cells at tt_025C_1v80 and ss_125C_1v60 into `build/lib`; `make lib` copies the Liberty files to `lib/` |
 | `make shift-check` | checks each synchroniser's constraint tables against its first-stage variant's, shifted by the cell's clock insertion delay; `make test` runs it after `make liberty` |
 | `make corners` | measures the metastability of the synchronisers SI_SYNC2_X1 and SI_SYNC2R_X1 and the kit flop sky130_fd_sc_hd__dfrtp_1 at ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95, and writes `doc/metastability_corners.rst` |
-| `make kit-window` | measures the metastability window of the kit flop sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 and ss_125C_1v60 into `build/kit_window`, and writes `doc/kit_window_table.rst` |
-| `make window-check` | holds the `metastability_window` of every synchroniser in the committed Liberty files to at most twice the kit flop's window in `doc/kit_window_table.rst` |
+| `make kit-window` | measures tau, window, normal delay and balance lead of each side of the kit flop sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 and ss_125C_1v60 into `build/kit_window`, and writes `doc/kit_window_table.rst` |
+| `make window-table` | sets each synchroniser's windows beside the kit flop's at one time, from `make metastability` and `doc/kit_window_table.rst`, and writes `doc/window_table.rst` |
+| `make window-check` | makes the same table again and fails on any difference from `doc/window_table.rst`, or where the committed Liberty's `metastability_window` or `metastability_window_delay` differs from the sides' |
 | `make specify` | writes the Verilog models with the specify numbers of the committed tt Liberty into `build/verilog`; `make verilog` copies them to `verilog/` |
 | `make constraints` | simulates every synchroniser at one point of each constraint table, at the limit and 30 % short of it, into `build/constraints`; `make constraints-check` compares its table with `doc/constraint_table.rst` |
 | `make leakage` | gives each cell's leakage at ss_125C_1v60 in every static state, split by device type over the rail devices, and each device type's off current per um, into `build/leakage`; `make leakage-check` compares its table with `doc/leakage_table.rst` |
