@@ -5,10 +5,9 @@ source [file join $here meta.tcl]
 
 # The first master's tau and window come from the fit of both data edges of
 # the cell's first-stage variant, the other latches' from their growth in
-# the holding phase on the cell itself.
-# The window's delay is counted from the CLK pin of the reference cell, so
-# it holds only for that cell until it is moved by another cell's clock
-# insertion.
+# the holding phase on the cell itself. The window's delay is counted from
+# the CLK pin of the variant's reference cell, so it holds only for that
+# cell until it is moved by another cell's clock insertion.
 proc char::metastability {results fits corner name} {
     set variant [dict get [cell $name] variant]
     set reference [dict get [stage::variant $variant] reference]

@@ -3,7 +3,6 @@ source [file join $here kit_window.tcl]
 source [file join $here liberty_read.tcl]
 
 namespace eval windowcheck {
-    variable cells {SI_SYNC2_X1 SI_SYNC2R_X1}
     variable command "make window-table"
     variable table_name window_table.rst
     variable figures_title "First master of each synchroniser per data edge and side"
@@ -193,15 +192,20 @@ proc windowcheck::table_lines {figure_rows window_rows} {
                 {*}[sizing::table_block $windows_title $windows_header $window_rows]]
 }
 
+# every synchroniser of the library, so that a new one cannot be left out
+proc windowcheck::synchronisers {} {
+    return [lmap name [dict keys $char::cells] {
+        expr {[dict get $char::cells $name kind] eq "synchroniser" ? $name : [continue]}}]
+}
+
 proc windowcheck::main {arguments} {
-    variable cells
     variable table_name
     if {[llength $arguments] < 4} {
         error "usage: tclsh char/window_check.tcl KIT_TABLE METASTABILITY LIBERTY_FOLDER OUTDIR ?CELL ...?"
     }
     set chosen [lassign $arguments kit_table figures_path liberty_folder folder]
     if {![llength $chosen]} {
-        set chosen $cells
+        set chosen [synchronisers]
     }
     lassign [tables $kit_table $figures_path $liberty_folder $chosen] figure_rows window_rows
     file mkdir $folder

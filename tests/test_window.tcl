@@ -365,6 +365,10 @@ test window-tables-16 {a Liberty file without the cell fails} -body {
     windowcheck::tables [kit_table written] [figures_file figures [cell_measured]] $folder SI_SYNC2_X1
 } -returnCodes error -result {liberty: sitesync__tt_025C_1v80.lib has 0 groups cell (SI_SYNC2_X1), not one}
 
+test window-tables-17 {without named cells the table takes every synchroniser of the library} -body {
+    windowcheck::synchronisers
+} -result {SI_SYNC2_X1 SI_SYNC2R_X1}
+
 test window-tables-14 {the generator fails on too few arguments} -body {
     windowcheck::main [list [kit_table written] [figures_file figures [cell_measured]]]
 } -returnCodes error -result {usage: tclsh char/window_check.tcl KIT_TABLE METASTABILITY LIBERTY_FOLDER OUTDIR ?CELL ...?}
