@@ -114,16 +114,6 @@ proc energy::templates {statements} {
     return $templates
 }
 
-proc energy::numbers {text what where} {
-    set numbers [split [string map {" " "" "\t" ""} $text] ,]
-    foreach number $numbers {
-        if {![string is double -strict $number]} {
-            error "energy: $where holds '$number' in its $what"
-        }
-    }
-    return $numbers
-}
-
 proc energy::attributes {statements name} {
     set values {}
     foreach statement $statements {
@@ -132,15 +122,6 @@ proc energy::attributes {statements name} {
         }
     }
     return $values
-}
-
-proc energy::complex {statements name} {
-    foreach statement $statements {
-        if {[dict get $statement kind] eq "complex" && [dict get $statement name] eq $name} {
-            return [dict get $statement arguments]
-        }
-    }
-    return ""
 }
 
 # A table of one variable, the input slew, with its index from the table or
@@ -155,14 +136,14 @@ proc energy::table {group templates where} {
         error "energy: $where: template $name is not a table of the input transition time alone"
     }
     set body [dict get $group body]
-    set index [complex $body index_1]
+    set index [libread::complex $body index_1]
     if {$index eq ""} {
-        set index [complex $template index_1]
+        set index [libread::complex $template index_1]
     }
     if {[llength $index] != 1} {
         error "energy: $where has no single index_1"
     }
-    set index [numbers [lindex $index 0] index $where]
+    set index [libread::numbers [lindex $index 0] index $where]
     set rows [libread::values $group $where]
     if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index]} {
         error "energy: $where has [llength [lindex $rows 0]] values in [llength $rows] rows for an index of [llength $index]"

@@ -238,8 +238,11 @@ proc char::physical_lines {name ports area} {
     return $lines
 }
 
-proc char::sequence_figure {sequence slew load name} {
-    return [dict get $sequence [list $slew $load] $name]
+# An arc without when stands for its worst side state: the largest of the
+# figures measured in each state, in units of scale.
+proc char::largest {figures measurements scale} {
+    set values [lmap measurement $measurements {dict get $figures $measurement}]
+    return [expr {[tcl::mathfunc::max {*}$values] * $scale}]
 }
 
 # figures in seconds, written in the library's time unit of 1 ns
@@ -392,13 +395,16 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
     }
 
     # output
-    set figure [list apply {{sequence measurement slew load} {
-        expr {[dict get $sequence [list $slew $load] $measurement] * 1e9}}} $sequence]
-    set energy [list apply {{sequence leakage vdd measurement charged slew load} {
+    set figure [list apply {{sequence measurements slew load} {
+        char::largest [dict get $sequence [list $slew $load]] $measurements 1e9}} $sequence]
+    set energy [list apply {{sequence leakage vdd measurements charged slew load} {
         set figures [dict get $sequence [list $slew $load]]
         set load_charge [expr {$charged ? $load * 1e-12 * $vdd : 0.0}]
-        expr {[char::internal_energy [dict get $figures $measurement] $load_charge $leakage \
-                   [expr {[dict get $figures slot] * 1e-9}] $vdd] * 1e12}}} $sequence $leakage $vdd]
+        foreach measurement $measurements {
+            dict set figures $measurement [char::internal_energy [dict get $figures $measurement] $load_charge \
+                                               $leakage [expr {[dict get $figures slot] * 1e-9}] $vdd]
+        }
+        char::largest $figures $measurements 1e12}} $sequence $leakage $vdd]
     lappend lines {*}[signal_pin_head $output output] \
         "            function : \"IQ[dict get $cell stages]\";" \
         "            max_capacitance : [number [lindex $loads end]];" \
@@ -406,14 +412,14 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
         "                timing_type : rising_edge;" "                timing_sense : non_unate;"
     foreach {group measurement} {cell_rise clock_rise rise_transition clock_rise_slew
                                  cell_fall clock_fall fall_transition clock_fall_slew} {
-        lappend lines {*}[table 16 $group delay_template [grid_indices] [grid [concat $figure $measurement]]]
+        lappend lines {*}[table 16 $group delay_template [grid_indices] [grid [concat $figure [list $measurement]]]]
     }
     lappend lines "            \}"
     if {$reset ne ""} {
         lappend lines "            timing () \{" "                related_pin : \"$reset\";" \
             "                timing_type : clear;" "                timing_sense : positive_unate;"
-        foreach {group measurement} {cell_fall clear_fall fall_transition clear_fall_slew} {
-            lappend lines {*}[table 16 $group delay_template [grid_indices] [grid [concat $figure $measurement]]]
+        foreach {group measurements} {cell_fall {clear_low clear_high} fall_transition {clear_low_slew clear_high_slew}} {
+            lappend lines {*}[table 16 $group delay_template [grid_indices] [grid [concat $figure [list $measurements]]]]
         }
         lappend lines "            \}"
     }
@@ -423,7 +429,8 @@ proc char::synchroniser_lines {results corner name ports area metastability} {
         "            \}"
     if {$reset ne ""} {
         lappend lines "            internal_power () \{" "                related_pin : \"$reset\";" \
-            {*}[table 16 fall_power energy_template [grid_indices] [grid [concat $energy clear_fall_supply 0]]] \
+            {*}[table 16 fall_power energy_template [grid_indices] \
+                    [grid [concat $energy [list {clear_low_supply clear_high_supply}] 0]]] \
             "            \}"
     }
     lappend lines "        \}" "    \}"

@@ -143,22 +143,32 @@ proc libread::attribute {statements name where} {
     return [lindex $found 0]
 }
 
-# the values of a table as rows of numbers
-proc libread::values {table where} {
-    set rows {}
-    foreach statement [dict get $table body] {
-        if {[dict get $statement kind] eq "complex" && [dict get $statement name] eq "values"} {
-            foreach row [dict get $statement arguments] {
-                set numbers [split [string map {" " ""} $row] ,]
-                foreach number $numbers {
-                    if {![string is double -strict $number]} {
-                        error "liberty: $where holds '$number' in its values"
-                    }
-                }
-                lappend rows $numbers
-            }
-            return $rows
+# the arguments of a complex attribute, or none
+proc libread::complex {statements name} {
+    foreach statement $statements {
+        if {[dict get $statement kind] eq "complex" && [dict get $statement name] eq $name} {
+            return [dict get $statement arguments]
         }
     }
-    error "liberty: $where has no values"
+    return ""
+}
+
+# one quoted list of numbers, such as an index or a row of values
+proc libread::numbers {text what where} {
+    set numbers [split [string map {" " "" "\t" ""} $text] ,]
+    foreach number $numbers {
+        if {![string is double -strict $number]} {
+            error "liberty: $where holds '$number' in its $what"
+        }
+    }
+    return $numbers
+}
+
+# the values of a table as rows of numbers
+proc libread::values {table where} {
+    set arguments [complex [dict get $table body] values]
+    if {![llength $arguments]} {
+        error "liberty: $where has no values"
+    }
+    return [lmap row $arguments {numbers $row values $where}]
 }

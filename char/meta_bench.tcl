@@ -17,10 +17,7 @@ namespace eval bench {
 }
 
 proc bench::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "meta: $name is not set; signoff runs this bench"
-    }
-    return $::env($name)
+    return [session::signoff_setting meta $name]
 }
 
 # The capturing side of the rising edge of one cell, bisected, swept and
@@ -120,13 +117,9 @@ proc bench::main {arguments} {
         error "usage: tclsh char/meta_bench.tcl CELL"
     }
     set name [lindex $arguments 0]
-    set corner [setting SIGNOFF_CORNER]
+    set corner [session::signoff_corner meta]
     set header [setting SIGNOFF_HEADER]
     set folder [file normalize [setting SIGNOFF_DIR]]
-    set vdd [dict get [meta::corner $corner] vdd]
-    if {abs([setting SIGNOFF_VDD] - $vdd) > 1e-9} {
-        error "meta: corner $corner is at [setting SIGNOFF_VDD] V in signoff and $vdd V here"
-    }
     set shared [shared_figures $corner $name]
 
     # netlists

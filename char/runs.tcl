@@ -9,13 +9,12 @@ proc char::net {port} {
 }
 
 # Every input has a PWL source that each run rewrites with alter, and every
-# output a load capacitor that each run sets.
-proc char::deck_lines {name corner library netlist ports} {
+# output a load capacitor that each run sets. The models are the corner's
+# section of the kit's library, or the header of a signoff bench.
+proc char::deck_lines {name corner models netlist ports} {
     set settings [corner $corner]
-    set lines [list "* char $name $corner" \
-                   ".lib $library [dict get $settings section]" \
+    set lines [list "* char $name $corner" {*}$models \
                    ".include $netlist" \
-                   ".temp [dict get $settings temperature]" \
                    ".option klu reltol=1e-4" \
                    "Vvpwr vpwr 0 [dict get $settings vdd]"]
     foreach pin [inputs $name] {
@@ -199,17 +198,19 @@ proc char::read_combinational {lines run name corner slew load} {
 # Slot k starts at 0.1 + k h. RN is released, D = 1 reaches Q at the second
 # rising edge (slot 3), a rising edge with nothing to change (slot 5), D
 # falls and reaches Q (slot 10), D rises and reaches Q again (slot 15), RN
-# clears Q (slot 17), and RN rises and falls with Q low (slots 18 and 19).
-# A cell without reset is cleared instead by two rising edges with D low,
-# which move every slot after them four places on, and has no slots 17 to
-# 19.
+# clears Q with CLK low (slot 17), and RN rises and falls with Q low (slots
+# 18 and 19). RN is then released, two edges load Q again, and RN clears it
+# with CLK high (slot 24). A cell without reset is cleared instead by two
+# rising edges with D low, which move every slot after them four places on,
+# and has no slots 17 to 24.
 proc char::sequence_slots {{reset 1}} {
     if {$reset} {
         return {
-            rn {0 {0 1} {17 0} {18 1} {19 0}}
-            clk {0 {1 1} {2 0} {3 1} {4 0} {5 1} {6 0} {8 1} {9 0} {10 1} {11 0} {13 1} {14 0} {15 1} {16 0}}
+            rn {0 {0 1} {17 0} {18 1} {19 0} {20 1} {24 0}}
+            clk {0 {1 1} {2 0} {3 1} {4 0} {5 1} {6 0} {8 1} {9 0} {10 1} {11 0} {13 1} {14 0} {15 1} {16 0}
+                 {21 1} {22 0} {23 1}}
             d {1 {7 0} {12 1}}
-            last 20
+            last 25
             shift 0
         }
     }
@@ -257,11 +258,12 @@ proc char::sequence_run {name corner slew load} {
     set clk [net [dict get $cell clock]]
     set measurements [list clock_rise $clk $q rise 3 clock_fall $clk $q fall 10]
     if {$reset} {
-        lappend measurements clear_fall [net [dict get $cell reset]] $q fall 17
+        set rn [net [dict get $cell reset]]
+        lappend measurements clear_low $rn $q fall 17 clear_high $rn $q fall 24
     }
     foreach {measurement from to direction index} $measurements {
         set start [expr {0.1 + ($index + $shift) * $slot}]
-        set from_direction [expr {$measurement eq "clear_fall" ? "fall" : "rise"}]
+        set from_direction [expr {[string match clear_* $measurement] ? "fall" : "rise"}]
         lappend commands \
             {*}[measure $measurement [delay_text $from $from_direction $to $direction $vdd $start]] \
             {*}[measure ${measurement}_slew [slew_text $to $direction $vdd $start]]
@@ -279,9 +281,11 @@ proc char::sequence_run {name corner slew load} {
         q_after_fifth {12 0} first_after_fourth {10 0}
     }
     if {$reset} {
-        lappend windows clear_fall_supply {i(vvpwr) 17} reset_pin_rise {i(vvpwr) 18} \
-            reset_pin_fall {i(vvpwr) 19} reset_charge_rise {RN 18} reset_charge_fall {RN 19}
-        lappend levels q_before_clear {17 1} q_after_clear {18 0} first_after_clear {18 0} q_end {20 0}
+        lappend windows clear_low_supply {i(vvpwr) 17} reset_pin_rise {i(vvpwr) 18} \
+            reset_pin_fall {i(vvpwr) 19} reset_charge_rise {RN 18} reset_charge_fall {RN 19} \
+            clear_high_supply {i(vvpwr) 24}
+        lappend levels q_before_clear {17 1} q_after_clear {18 0} first_after_clear {18 0} q_after_pulse {20 0} \
+            q_before_clear_high {24 1} q_after_clear_high {25 0} first_after_clear_high {25 0}
     } else {
         lappend levels q_end {17 1}
     }

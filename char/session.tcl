@@ -79,3 +79,23 @@ proc session::outcome {lines values name where} {
     }
     return [value $lines $values $name $where]
 }
+
+# a setting that signoff gives a command bench
+proc session::signoff_setting {bench name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$bench: $name is not set; signoff runs this bench"
+    }
+    return $::env($name)
+}
+
+# The corner that signoff runs a command bench at, whose supply must be the
+# one the characteriser gives it.
+proc session::signoff_corner {bench} {
+    set corner [signoff_setting $bench SIGNOFF_CORNER]
+    set vdd [dict get [char::corner $corner] vdd]
+    set given [signoff_setting $bench SIGNOFF_VDD]
+    if {![string is double -strict $given] || abs($given - $vdd) > 1e-9} {
+        error "$bench: corner $corner is at $given V in signoff and $vdd V here"
+    }
+    return $corner
+}

@@ -23,7 +23,7 @@ proc worker::deck {job} {
     set kind [expr {[dict exists $job deck] ? [dict get $job deck] : "char"}]
     switch -- $kind {
         char {
-            return [char::deck_lines $name $corner [dict get $job library] [dict get $job netlist] \
+            return [char::deck_lines $name $corner [meta::models $job] [dict get $job netlist] \
                         [dict get $job ports]]
         }
         edge {

@@ -113,15 +113,25 @@ of D, and the minimum pulse widths of CLK high and CLK low. SI_SYNC2R_X1
 adds RN to Q as a clear, recovery and removal of RN, and the minimum pulse
 width of RN low.
 
-Each delay point is one transient. In SI_SYNC2R_X1 it has 20 slots. RN is
+Each delay point is one transient. In SI_SYNC2R_X1 it has 25 slots. RN is
 released, D = 1 reaches Q at the second rising edge, a third edge changes
 nothing, D falls and reaches Q two edges later, D rises and reaches Q
-again, RN clears Q, and RN rises and falls once more with Q low.
-SI_SYNC2_X1 has no reset, so two rising edges with D low clear it first,
-and the same sequence follows four slots later without its last three
-slots. All edges of the run take the slew of the point. The delay tables,
-the output arcs' energy, the input pins' energy and the pin capacitances
-come from the slots where the edge in question is the only change.
+again, RN clears Q with CLK low, and RN rises and falls once more with Q
+low. RN is then released, two rising edges load Q again, and RN clears it
+while CLK stays high. SI_SYNC2_X1 has no reset, so two rising edges with
+D low clear it first, and the same sequence follows four slots later
+without its last eight slots. All edges of the run take the slew of the
+point. The delay tables, the output arcs' energy, the input pins' energy
+and the pin capacitances come from the slots where the edge in question is
+the only change.
+
+The clear arc has no ``when``, so it stands for the slower of the two
+states in which RN can fall. With CLK high the second stage's slave is
+transparent and its clocked inverter keeps driving Q's stage from the
+master until the master's own reset gate acts, so Q falls later and more
+slowly than with CLK low, where the slave's loop helps the reset. Each
+entry of the clear arc's delay, transition and energy tables is the larger
+of the two states' figures at that point (Second simulation of the clear).
 
 Q does not move at the edge that captures D, so the constraints are
 defined by the first stage's output ``q1``. A run releases any RN, gives a
@@ -246,6 +256,52 @@ table with the one below. A missing netlist, Liberty file or table, a
 garbled value, and a reference run that does not capture each stop it.
 
 .. include:: constraint_table.rst
+
+Second simulation of the clear
+------------------------------
+
+signoff's ``arcs`` check re-simulates each table at one grid point. The
+clear arc's transition differs most between its two states at the
+largest slew and the smallest load, where the slave's pull lasts longest
+against a slow RN and the load does least to hide it. The specification
+bench ``clear_sync2r`` (``char/clear_bench.tcl``)
+re-simulates the clear arc of SI_SYNC2R_X1 at that point, 1 ns and
+0.5 fF, on the netlist that signoff extracted, at each CI corner. In one
+transient two rising edges load a one into both stages and RN falls while
+CLK stays high, then two more edges load the one again, CLK falls, and RN
+falls with CLK low. Q must be at its rail before and after each clear.
+
+For the delay and the transition the bench takes the slower of the two
+states and prints its distance from the committed Liberty table as a
+share of the tolerance, 5 % of the simulated figure or 2 ps, whichever is
+larger. The rows ``clear_delay_sync2r`` and ``clear_transition_sync2r`` of
+``signoff/sitesync.toml`` hold that share to at most 1. A missing or
+garbled Liberty table, a point that is not in its index, a failed
+measurement and a Q that has not reached its rail each stop the bench.
+
+.. list-table:: The clear of SI_SYNC2R_X1 at 1 ns and 0.5 fF
+   :header-rows: 1
+
+   * - Corner
+     - Delay, CLK high (ps)
+     - Delay, CLK low (ps)
+     - Transition, CLK high (ps)
+     - Transition, CLK low (ps)
+   * - tt_025C_1v80
+     - 607.08
+     - 604.09
+     - 61.52
+     - 57.93
+   * - ss_125C_1v60
+     - 795.81
+     - 793.08
+     - 74.99
+     - 71.69
+
+These figures are from ``signoff sim signoff/sitesync.toml clear_sync2r``
+at each corner. ``tests/test_clear.tcl`` reads a Liberty table that
+carries the CLK-low figures alone and finds its transition 1.17 times the
+tolerance from the CLK-high one.
 
 Verilog timing
 --------------

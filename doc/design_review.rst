@@ -483,3 +483,18 @@ will cover each open finding.
      - ``make test`` runs ``make liberty`` at both CI corners before
        signoff, whose ``rebuilt`` check compares ``build/lib`` with ``lib``
        on every run.
+
+Findings on the built library
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The clear arc was measured with CLK low only. With CLK high its tt
+       transition at 1 ns and 0.5 fF was 5.8 % slower than the table.
+     - Each clear figure is the slower CLK state's.
+     - Rows ``clear_delay_sync2r`` and ``clear_transition_sync2r``.

@@ -315,6 +315,100 @@ test char-area-1 {a LEF view without SIZE fails} -body {
     char::area $folder SI_TEST
 } -returnCodes error -result "char: cell SI_TEST: no SIZE in [file join [temporaryDirectory] char_lef SI_TEST.lef]"
 
+# the clear arc
+
+# Made-up results of SI_SYNC2R_X1 at one corner, every figure 1e-10 but the
+# clears: with CLK high the clear is slower at the smaller slews and
+# faster at the larger ones.
+proc clear_results {corner} {
+    set name SI_SYNC2R_X1
+    set variant SI_STAGE_R
+    set results [dict create]
+    dict set results [list $corner $name leakage] \
+        [dict create {*}[concat {*}[lmap state [char::leakage_states $name] {list $state 1e-12}]]]
+    foreach slew $char::slews {
+        set points [dict create]
+        foreach load $char::loads {
+            set run [char::sequence_run $name $corner $slew $load]
+            set values [dict create slot 1.0]
+            foreach figure [concat [dict get $run measured] [dict get $run windows]] {
+                dict set values $figure 1e-10
+            }
+            set faster [expr {$slew < 0.3 ? "low" : "high"}]
+            dict set values clear_$faster 6.0e-10
+            dict set values clear_[expr {$faster eq "low" ? "high" : "low"}] 6.1e-10
+            dict set values clear_${faster}_slew 5.8e-11
+            dict set values clear_[expr {$faster eq "low" ? "high" : "low"}]_slew 6.2e-11
+            dict set points [list $slew $load] $values
+        }
+        dict set results [list $corner $name sequence $slew] $points
+    }
+    foreach kind {setup_rise setup_fall hold_rise hold_fall recovery removal} {
+        foreach point [char::constraint_points] {
+            dict set results [list $corner $variant constraint $kind] $point {limit 0.1}
+        }
+    }
+    foreach cell [list $name $variant] {
+        dict set results [list $corner $cell insertion] \
+            [dict create {*}[concat {*}[lmap slew $char::constraint_slews {list $slew 1e-10}]]]
+    }
+    foreach kind {clock_high clock_low reset_low} {
+        dict set results [list $corner $name width $kind] \
+            [dict create {*}[concat {*}[lmap slew $char::constraint_slews {list $slew 0.2}]]]
+    }
+    return $results
+}
+
+proc clear_table {group} {
+    set corner tt_025C_1v80
+    set lines [char::synchroniser_lines [clear_results $corner] $corner SI_SYNC2R_X1 \
+                   {CLK D RN VGND VNB VPB VPWR Q} 75.0 {metastability_tau 3e-11}]
+    set cell [lindex [libread::parse [join $lines \n]] 0]
+    set pin [libread::group [dict get $cell body] pin Q "cell"]
+    foreach timing [libread::groups [dict get $pin body] timing] {
+        if {[libread::attribute [dict get $timing body] timing_type "pin Q"] eq "clear"} {
+            return [libread::values [libread::group [dict get $timing body] $group "" "clear"] "clear $group"]
+        }
+    }
+    error "test: no clear arc"
+}
+
+test char-clear-1 {the clear sequence clears Q with CLK low and then with CLK high} -body {
+    set slots [char::sequence_slots]
+    set clocks {}
+    foreach slot {17 24} {
+        set clock 0
+        foreach edge [lrange [dict get $slots clk] 1 end] {
+            if {[lindex $edge 0] < $slot} {
+                set clock [lindex $edge 1]
+            }
+        }
+        lappend clocks $clock
+    }
+    set levels [dict get [char::sequence_run SI_SYNC2R_X1 tt_025C_1v80 1.0 0.0005] levels]
+    list $clocks [dict get $levels q_before_clear_high] [dict get $levels q_after_clear_high]
+} -result {{0 1} {24 1} {25 0}}
+
+test char-clear-2 {the clear's delay takes the slower state, CLK high at small slews and CLK low at large ones} -body {
+    lmap row [clear_table cell_fall] {lsort -unique $row}
+} -result {0.61 0.61 0.61 0.61 0.61}
+
+test char-clear-3 {the clear's transition takes the slower state in either order} -body {
+    lmap row [clear_table fall_transition] {lsort -unique $row}
+} -result {0.062 0.062 0.062 0.062 0.062}
+
+test char-largest-1 {the larger of two states, first} -body {
+    char::largest {clear_low 6.1e-10 clear_high 6.0e-10} {clear_low clear_high} 1e9
+} -result 0.61
+
+test char-largest-2 {the larger of two states, second} -body {
+    char::largest {clear_low 6.0e-10 clear_high 6.1e-10} {clear_low clear_high} 1e9
+} -result 0.61
+
+test char-largest-3 {one state gives its own figure} -body {
+    char::largest {clock_rise 6.6e-10 clear_high 7e-10} {clock_rise} 1e9
+} -result 0.66
+
 # jobs
 
 test char-plan-1 {constraint points run in a snake so that each starts next to the last} -body {

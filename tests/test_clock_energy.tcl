@@ -83,7 +83,7 @@ test energy-garbled-1 {a garbled number in the values fails} -body {
 
 test energy-garbled-2 {a garbled number in the index fails} -body {
     energy::clock_energy [variant garbled_index {{"0.01, 0.05"} {"0.01, 0..05"}}] HAND_FLOP
-} -returnCodes error -result {energy: pin CLK of HAND_FLOP in garbled_index.lib, rise_power holds '0..05' in its index}
+} -returnCodes error -result {liberty: pin CLK of HAND_FLOP in garbled_index.lib, rise_power holds '0..05' in its index}
 
 test energy-when-1 {groups with D held low and high give their mean} -body {
     femtojoules [energy::clock_energy [variant held [conditioned !D D]] HAND_FLOP]

@@ -22,7 +22,7 @@ module SI_SYNC2R_X1 (CLK, D, RN, Q);
     // written by make verilog from char/specify.tcl and the tt Liberty
     specify
         (CLK => Q) = (0.471, 0.361);
-        (RN => Q) = 0.299;
+        (RN => Q) = 0.302;
         $setuphold(posedge CLK, D, 0.461, 0.003);
         $recrem(posedge RN, posedge CLK, -0.040, 0.277);
         $width(posedge CLK, 1.667);
