@@ -498,3 +498,8 @@ Findings on the built library
        transition at 1 ns and 0.5 fF was 5.8 % slower than the table.
      - Each clear figure is the slower CLK state's.
      - Rows ``clear_delay_sync2r`` and ``clear_transition_sync2r``.
+   * - The corner table's fitted first-master taus at both ff corners read
+       low against the growth near balance, which is up to a third higher,
+       making an MTBF optimistic.
+     - An MTBF there takes the growth figures.
+     - The growth lines of ``make corners`` (Metastability, Other corners).

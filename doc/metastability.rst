@@ -722,7 +722,9 @@ The committed table was made before the sides were referred to one delay.
 Its Tw is the plain sum of each edge's sides at their own normal delays,
 which is larger than the referred sum, so its exponent needed is higher by
 the logarithm of the ratio, under one neper at the CI corners' figures. The
-table stays as that run made it until ``make corners`` runs again.
+table stays as that run made it until ``make corners`` runs again. At both
+ff corners the synchronisers' first-master taus in it read low, and an
+MTBF there takes the growth near balance listed below it.
 
 .. include:: metastability_corners.rst
 
@@ -736,13 +738,14 @@ second loop stage. The kit flop's taus of 3.3 and 4.5 ns give under one
 neper.
 
 At both ff corners the fit's two sides of either synchroniser lie 15 to
-25 % apart and the growth near balance departs from the fit by up to 33 %,
-and the kit flop's fits miss the 3 % residual limit at ff and at ss -40 C,
-as does the late side of SI_SYNC2_X1's rising edge at ss -40 C with
-4.4 %. Those
-figures stand in the table as measured, with the limits they miss listed
-below it. The cause has not been separated, and no Liberty file is made at
-these corners yet.
+25 % apart, and the fitted taus read low. The growth near balance listed
+below the table is up to a third higher than the side it checks, 25.8 ps
+against 19.4 ps on SI_SYNC2_X1's rising edge at ff_125C_1v95, so an MTBF
+at these corners is to take the growth figures. The kit flop's fits miss
+the 3 % residual limit at ff and at ss -40 C, as does the late side of
+SI_SYNC2_X1's rising edge at ss -40 C with 4.4 %, and every limit missed
+is listed below the table. The cause has not been separated, and no
+Liberty file is made at these corners yet.
 
 Cost
 ----
